@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CONFIG := signoff/leotap.toml
+CORNERS := ss_cold ff_hot sf_cold fs_hot
+
+.PHONY: all setup lint test demo signoff ripple-corners clean
+
+all: lint
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+
+lint:
+	$(PYTHON) -m leotap.lint cells
+
+test: lint
+	$(PYTHON) -m pytest -q tests
+
+demo:
+	signoff sim $(CONFIG) demo --corner tt
+
+signoff:
+	signoff run $(CONFIG)
+
+# The ripple row binds at tt alone; these runs record the other corners.
+ripple-corners:
+	for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) ripple --corner $$corner --out build/ripple_$$corner || exit 1; \
+	done
+
+clean:
+	rm -rf build

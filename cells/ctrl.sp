@@ -1,0 +1,93 @@
+.subckt ctrl CLK CEQ WEQ SAE ACTIVE PRE_B RDEN WREN STROBE LE LEB RWL_R VDD VSS
+
+* CLOCK EDGE PULSE
+* The pulse is three long-channel inverters wide, which sets ACTIVE at ss_cold and still
+* ends well before the replica path can fire tap 0 at ff_hot.
+XD1 CLK CD1 VDD VSS ctl_inv wn=0.42 wp=0.84 l=0.5
+XD2 CD1 CD2 VDD VSS ctl_inv wn=0.42 wp=0.84 l=0.5
+XD3 CD2 CDB VDD VSS ctl_inv wn=0.42 wp=0.84 l=0.5
+XSET CLK CDB CEQ SETB VDD VSS ctl_nand3 wn=0.84 wp=0.42
+
+* ACTIVE LATCH
+XRST SAE RSTB VDD VSS ctl_inv wn=0.42 wp=0.84
+XSR1 SETB HOLD ACT VDD VSS ctl_nand2 wn=0.84 wp=0.84
+XSR2 ACT RSTB HOLD VDD VSS ctl_nand2 wn=0.84 wp=0.84
+XAB ACT ACTB VDD VSS ctl_inv wn=1.26 wp=2.52
+XAO ACTB ACTIVE VDD VSS ctl_inv wn=2.52 wp=5.04  ; sixteen delay-line NAND2 gates and the tap wire
+
+* PRECHARGE
+* Two extra stages hold precharge off until STROBE has closed the output latches.
+XP1 ACT PB1 VDD VSS ctl_inv wn=0.42 wp=0.84
+XP2 PB1 PB2 VDD VSS ctl_inv wn=0.42 wp=0.84
+XP3 PB2 PB3 VDD VSS ctl_inv wn=0.84 wp=1.68
+XP4 PB3 PRE_B VDD VSS ctl_inv wn=2.52 wp=5.04  ; 45 fF of precharge gates and wire
+
+* READ AND WRITE ENABLES
+XWI WEQ WEN VDD VSS ctl_inv wn=0.42 wp=0.84
+XRE ACTIVE WEN RDB VDD VSS ctl_nand2 wn=1.68 wp=1.68
+XREI RDB RDEN VDD VSS ctl_inv wn=2.52 wp=5.04  ; sixteen NAND3 inputs and 40 um
+XWE ACTIVE WEQ WRB VDD VSS ctl_nand2 wn=1.68 wp=1.68
+XWEI WRB WREN VDD VSS ctl_inv wn=2.52 wp=5.04
+
+* REPLICA WORDLINE
+* The same NAND2, NAND3 and inverter stages as a real read wordline, so RWL_R rises with it.
+XRR1 ACTIVE VDD RRB VDD VSS ctl_nand2 wn=0.84 wp=0.84
+XRR2 RRB RR VDD VSS ctl_inv wn=1.26 wp=2.52
+XRR3 RR VDD VDD RRW VDD VSS ctl_nand3 wn=1.26 wp=0.84
+XRR4 RRW RWL_R VDD VSS ctl_inv wn=1.26 wp=2.52
+
+* INPUT LATCH ENABLE
+XLE CLK ACTIVE LE VDD VSS ctl_nor2 wn=0.84 wp=1.68  ; open only while CLK and ACTIVE are both low
+XLEB LE LEB VDD VSS ctl_inv wn=0.84 wp=1.68
+
+* STROBE
+* RDEN is held while SAE is high, because RDEN itself falls with ACTIVE a few gates after
+* SAE rises and would cut STROBE short.
+XSAB SAE SAEB VDD VSS ctl_inv wn=0.42 wp=0.84
+XRHN RDEN SAEB RDH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRHP RDEN SAE RDH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRHI RDH RDHB VDD VSS ctl_inv wn=0.42 wp=0.84
+XRHF RDHB RDHF VDD VSS ctl_inv wn=0.42 wp=0.42
+XRFN RDHF SAE RDH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRFP RDHF SAEB RDH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRHO RDHB RDQ VDD VSS ctl_inv wn=0.42 wp=0.84
+XST SAE RDQ STB VDD VSS ctl_nand2 wn=1.26 wp=1.26
+XSTO STB STROBE VDD VSS ctl_inv wn=2.52 wp=5.04  ; eight slices and 60 um
+
+* WIRE LOADS
+CACT ACTIVE VSS 10f  ; 50 um along the delay line
+CPRE PRE_B VSS 12f  ; 60 um along the slices
+CRD RDEN VSS 8f
+CWR WREN VSS 10f
+CLE LE VSS 10f  ; eight data latches and the address latches
+CLEB LEB VSS 10f
+CSTR STROBE VSS 12f
+.ends ctrl
+
+.subckt ctl_inv A Y VDD VSS wn=0.42 wp=0.84 l=0.15
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends ctl_inv
+
+.subckt ctl_nand2 A B Y VDD VSS wn=0.84 wp=0.84
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XNA Y A X VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.15} pd={2*wn+0.58} ps={2*wn+0.3}
+XNB X B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.29} pd={2*wn+0.3} ps={2*wn+0.58}
+.ends ctl_nand2
+
+.subckt ctl_nand3 A B C Y VDD VSS wn=1.26 wp=0.84
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XNA Y A X1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.15} pd={2*wn+0.58} ps={2*wn+0.3}
+XNB X1 B X2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.15} pd={2*wn+0.3} ps={2*wn+0.3}
+XNC X2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.29} pd={2*wn+0.3} ps={2*wn+0.58}
+.ends ctl_nand3
+
+.subckt ctl_nor2 A B Y VDD VSS wn=0.84 wp=1.68
+XPA X A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.15} pd={2*wp+0.58} ps={2*wp+0.3}
+XPB Y B X VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.15} as={wp*0.29} pd={2*wp+0.3} ps={2*wp+0.58}
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends ctl_nor2

@@ -1,0 +1,154 @@
+.subckt decoder A0 A1 A2 A3 A4 WE CE LE LEB RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ CEQ VDD VSS
+
+* INPUT LATCHES
+XLA0 A0 LE LEB A0Q A0N VDD VSS dec_latch
+XLA1 A1 LE LEB A1Q A1N VDD VSS dec_latch
+XLA2 A2 LE LEB A2Q A2N VDD VSS dec_latch
+XLA3 A3 LE LEB A3Q A3N VDD VSS dec_latch
+XLA4 A4 LE LEB A4Q A4N VDD VSS dec_latch
+XLWE WE LE LEB WEQ WEN VDD VSS dec_latch
+XLCE CE LE LEB CEQ CEN VDD VSS dec_latch
+
+* PREDECODE
+XPL0 A1N A2N PLB0 VDD VSS dec_nand2 wn=0.84 wp=0.84
+XPLI0 PLB0 PL0 VDD VSS dec_inv wn=0.84 wp=1.68  ; eight NAND3 gates
+XPL1 A1Q A2N PLB1 VDD VSS dec_nand2 wn=0.84 wp=0.84
+XPLI1 PLB1 PL1 VDD VSS dec_inv wn=0.84 wp=1.68  ; eight NAND3 gates
+XPL2 A1N A2Q PLB2 VDD VSS dec_nand2 wn=0.84 wp=0.84
+XPLI2 PLB2 PL2 VDD VSS dec_inv wn=0.84 wp=1.68  ; eight NAND3 gates
+XPL3 A1Q A2Q PLB3 VDD VSS dec_nand2 wn=0.84 wp=0.84
+XPLI3 PLB3 PL3 VDD VSS dec_inv wn=0.84 wp=1.68  ; eight NAND3 gates
+XPH0 A3N A4N PHB0 VDD VSS dec_nand2 wn=0.84 wp=0.84
+XPHI0 PHB0 PH0 VDD VSS dec_inv wn=0.84 wp=1.68
+XPH1 A3Q A4N PHB1 VDD VSS dec_nand2 wn=0.84 wp=0.84
+XPHI1 PHB1 PH1 VDD VSS dec_inv wn=0.84 wp=1.68
+XPH2 A3N A4Q PHB2 VDD VSS dec_nand2 wn=0.84 wp=0.84
+XPHI2 PHB2 PH2 VDD VSS dec_inv wn=0.84 wp=1.68
+XPH3 A3Q A4Q PHB3 VDD VSS dec_nand2 wn=0.84 wp=0.84
+XPHI3 PHB3 PH3 VDD VSS dec_inv wn=0.84 wp=1.68
+
+* READ WORDLINE DRIVERS
+XRN0 PL0 PH0 RDEN RWB0 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRI0 RWB0 RWL0 VDD VSS dec_inv wn=1.26 wp=2.52  ; 40 fF of read gates and wire within 0.15 ns
+XRN1 PL1 PH0 RDEN RWB1 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRI1 RWB1 RWL1 VDD VSS dec_inv wn=1.26 wp=2.52
+XRN2 PL2 PH0 RDEN RWB2 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRI2 RWB2 RWL2 VDD VSS dec_inv wn=1.26 wp=2.52
+XRN3 PL3 PH0 RDEN RWB3 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRI3 RWB3 RWL3 VDD VSS dec_inv wn=1.26 wp=2.52
+XRN4 PL0 PH1 RDEN RWB4 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRI4 RWB4 RWL4 VDD VSS dec_inv wn=1.26 wp=2.52
+XRN5 PL1 PH1 RDEN RWB5 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRI5 RWB5 RWL5 VDD VSS dec_inv wn=1.26 wp=2.52
+XRN6 PL2 PH1 RDEN RWB6 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRI6 RWB6 RWL6 VDD VSS dec_inv wn=1.26 wp=2.52
+XRN7 PL3 PH1 RDEN RWB7 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRI7 RWB7 RWL7 VDD VSS dec_inv wn=1.26 wp=2.52
+XRN8 PL0 PH2 RDEN RWB8 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRI8 RWB8 RWL8 VDD VSS dec_inv wn=1.26 wp=2.52
+XRN9 PL1 PH2 RDEN RWB9 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRI9 RWB9 RWL9 VDD VSS dec_inv wn=1.26 wp=2.52
+XRN10 PL2 PH2 RDEN RWB10 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRI10 RWB10 RWL10 VDD VSS dec_inv wn=1.26 wp=2.52
+XRN11 PL3 PH2 RDEN RWB11 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRI11 RWB11 RWL11 VDD VSS dec_inv wn=1.26 wp=2.52
+XRN12 PL0 PH3 RDEN RWB12 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRI12 RWB12 RWL12 VDD VSS dec_inv wn=1.26 wp=2.52
+XRN13 PL1 PH3 RDEN RWB13 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRI13 RWB13 RWL13 VDD VSS dec_inv wn=1.26 wp=2.52
+XRN14 PL2 PH3 RDEN RWB14 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRI14 RWB14 RWL14 VDD VSS dec_inv wn=1.26 wp=2.52
+XRN15 PL3 PH3 RDEN RWB15 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRI15 RWB15 RWL15 VDD VSS dec_inv wn=1.26 wp=2.52
+
+* WRITE WORDLINE DRIVERS
+XWN0 PL0 PH0 WREN WWB0 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWI0 WWB0 WWL0 VDD VSS dec_inv wn=1.26 wp=2.52
+XWN1 PL1 PH0 WREN WWB1 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWI1 WWB1 WWL1 VDD VSS dec_inv wn=1.26 wp=2.52
+XWN2 PL2 PH0 WREN WWB2 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWI2 WWB2 WWL2 VDD VSS dec_inv wn=1.26 wp=2.52
+XWN3 PL3 PH0 WREN WWB3 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWI3 WWB3 WWL3 VDD VSS dec_inv wn=1.26 wp=2.52
+XWN4 PL0 PH1 WREN WWB4 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWI4 WWB4 WWL4 VDD VSS dec_inv wn=1.26 wp=2.52
+XWN5 PL1 PH1 WREN WWB5 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWI5 WWB5 WWL5 VDD VSS dec_inv wn=1.26 wp=2.52
+XWN6 PL2 PH1 WREN WWB6 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWI6 WWB6 WWL6 VDD VSS dec_inv wn=1.26 wp=2.52
+XWN7 PL3 PH1 WREN WWB7 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWI7 WWB7 WWL7 VDD VSS dec_inv wn=1.26 wp=2.52
+XWN8 PL0 PH2 WREN WWB8 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWI8 WWB8 WWL8 VDD VSS dec_inv wn=1.26 wp=2.52
+XWN9 PL1 PH2 WREN WWB9 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWI9 WWB9 WWL9 VDD VSS dec_inv wn=1.26 wp=2.52
+XWN10 PL2 PH2 WREN WWB10 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWI10 WWB10 WWL10 VDD VSS dec_inv wn=1.26 wp=2.52
+XWN11 PL3 PH2 WREN WWB11 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWI11 WWB11 WWL11 VDD VSS dec_inv wn=1.26 wp=2.52
+XWN12 PL0 PH3 WREN WWB12 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWI12 WWB12 WWL12 VDD VSS dec_inv wn=1.26 wp=2.52
+XWN13 PL1 PH3 WREN WWB13 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWI13 WWB13 WWL13 VDD VSS dec_inv wn=1.26 wp=2.52
+XWN14 PL2 PH3 WREN WWB14 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWI14 WWB14 WWL14 VDD VSS dec_inv wn=1.26 wp=2.52
+XWN15 PL3 PH3 WREN WWB15 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWI15 WWB15 WWL15 VDD VSS dec_inv wn=1.26 wp=2.52
+
+* COLUMN SELECTS
+XS0 A0Q SEL0 VDD VSS dec_inv wn=0.84 wp=1.68  ; eight mux gates and 60 um of wire
+XS1 SEL0 SEL1 VDD VSS dec_inv wn=0.84 wp=1.68
+XS2 A0Q SEL1B VDD VSS dec_inv wn=0.84 wp=1.68
+XS3 SEL1B SEL0B VDD VSS dec_inv wn=0.84 wp=1.68
+XW0 WREN A0N WSB0 VDD VSS dec_nand2 wn=1.26 wp=0.84
+XW1 WSB0 WSEL0 VDD VSS dec_inv wn=2.1 wp=4.2  ; sixteen bitline NAND2 gates
+XW2 WREN A0Q WSB1 VDD VSS dec_nand2 wn=1.26 wp=0.84
+XW3 WSB1 WSEL1 VDD VSS dec_inv wn=2.1 wp=4.2
+
+* WIRE LOADS
+CSEL0 SEL0 VSS 12f  ; 60 um along the slices
+CSEL0B SEL0B VSS 12f
+CSEL1 SEL1 VSS 12f
+CSEL1B SEL1B VSS 12f
+CWS0 WSEL0 VSS 12f
+CWS1 WSEL1 VSS 12f
+CPL0 PL0 VSS 8f  ; 40 um along the drivers
+CPH0 PH0 VSS 8f
+CPL1 PL1 VSS 8f  ; 40 um along the drivers
+CPH1 PH1 VSS 8f
+CPL2 PL2 VSS 8f  ; 40 um along the drivers
+CPH2 PH2 VSS 8f
+CPL3 PL3 VSS 8f  ; 40 um along the drivers
+CPH3 PH3 VSS 8f
+.ends decoder
+
+.subckt dec_latch D LE LEB Q QN VDD VSS
+XTN D LE X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP D LEB X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI X QN VDD VSS dec_inv wn=0.42 wp=0.84
+XF QN XF VDD VSS dec_inv wn=0.42 wp=0.42
+XFN XF LEB X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFP XF LE X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XO QN Q VDD VSS dec_inv wn=0.84 wp=1.68  ; four predecode gates
+.ends dec_latch
+
+.subckt dec_inv A Y VDD VSS wn=0.42 wp=0.84
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends dec_inv
+
+.subckt dec_nand2 A B Y VDD VSS wn=0.84 wp=0.84
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XNA Y A X VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.15} pd={2*wn+0.58} ps={2*wn+0.3}
+XNB X B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.29} pd={2*wn+0.3} ps={2*wn+0.58}
+.ends dec_nand2
+
+.subckt dec_nand3 A B C Y VDD VSS wn=1.26 wp=0.84
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XNA Y A X1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.15} pd={2*wn+0.58} ps={2*wn+0.3}
+XNB X1 B X2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.15} pd={2*wn+0.3} ps={2*wn+0.3}
+XNC X2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.29} pd={2*wn+0.3} ps={2*wn+0.58}
+.ends dec_nand3

@@ -1,0 +1,47 @@
+.subckt leotap CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
+
+* DECODER AND CONTROL
+XDEC A0 A1 A2 A3 A4 WE CE LE LEB RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ CEQ VDD VSS decoder
+XCTL CLK CEQ WEQ SAE ACTIVE PRE_B RDEN WREN STROBE LE LEB RWL_R VDD VSS ctrl
+
+* ARRAY
+* Bit b of word w sits in column 2b + w[0].
+XCOL0 RBL0 WBL0 WBLB0 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS column
+XCOL1 RBL1 WBL1 WBLB1 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS column
+XCOL2 RBL2 WBL2 WBLB2 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS column
+XCOL3 RBL3 WBL3 WBLB3 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS column
+XCOL4 RBL4 WBL4 WBLB4 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS column
+XCOL5 RBL5 WBL5 WBLB5 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS column
+XCOL6 RBL6 WBL6 WBLB6 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS column
+XCOL7 RBL7 WBL7 WBLB7 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS column
+XCOL8 RBL8 WBL8 WBLB8 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS column
+XCOL9 RBL9 WBL9 WBLB9 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS column
+XCOL10 RBL10 WBL10 WBLB10 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS column
+XCOL11 RBL11 WBL11 WBLB11 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS column
+XCOL12 RBL12 WBL12 WBLB12 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS column
+XCOL13 RBL13 WBL13 WBLB13 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS column
+XCOL14 RBL14 WBL14 WBLB14 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS column
+XCOL15 RBL15 WBL15 WBLB15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS column
+
+* TIMING CORE WITH BIT 0
+XCORE RWL_R PRE_B ACTIVE TRIM0 TRIM1 TRIM2 TRIM3 SAE RBL0 RBL1 SEL0 SEL0B SEL1 SEL1B STROBE Q0 VDD VSS core
+
+* COLUMN SLICES
+XCS1 RBL2 RBL3 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q1 VDD VSS colslice
+XCS2 RBL4 RBL5 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q2 VDD VSS colslice
+XCS3 RBL6 RBL7 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q3 VDD VSS colslice
+XCS4 RBL8 RBL9 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q4 VDD VSS colslice
+XCS5 RBL10 RBL11 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q5 VDD VSS colslice
+XCS6 RBL12 RBL13 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q6 VDD VSS colslice
+XCS7 RBL14 RBL15 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q7 VDD VSS colslice
+
+* WRITE DRIVERS
+XWD0 D0 LE LEB WSEL0 WSEL1 WBL0 WBLB0 WBL1 WBLB1 VDD VSS wdrv
+XWD1 D1 LE LEB WSEL0 WSEL1 WBL2 WBLB2 WBL3 WBLB3 VDD VSS wdrv
+XWD2 D2 LE LEB WSEL0 WSEL1 WBL4 WBLB4 WBL5 WBLB5 VDD VSS wdrv
+XWD3 D3 LE LEB WSEL0 WSEL1 WBL6 WBLB6 WBL7 WBLB7 VDD VSS wdrv
+XWD4 D4 LE LEB WSEL0 WSEL1 WBL8 WBLB8 WBL9 WBLB9 VDD VSS wdrv
+XWD5 D5 LE LEB WSEL0 WSEL1 WBL10 WBLB10 WBL11 WBLB11 VDD VSS wdrv
+XWD6 D6 LE LEB WSEL0 WSEL1 WBL12 WBLB12 WBL13 WBLB13 VDD VSS wdrv
+XWD7 D7 LE LEB WSEL0 WSEL1 WBL14 WBLB14 WBL15 WBLB15 VDD VSS wdrv
+.ends leotap

@@ -1,0 +1,34 @@
+.subckt wdrv D LE LEB WSEL0 WSEL1 WBL0 WBLB0 WBL1 WBLB1 VDD VSS
+
+* DATA LATCH, OPEN WHILE LE IS HIGH
+XL1N D LE DL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL1P D LEB DL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLIP DB DL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLIN DB DL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLFP DF DB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLFN DF DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL2N DF LEB DL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL2P DF LE DL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDTP DT DB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDTN DT DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* BITLINE DRIVERS
+* Each write bitline is a NAND2 of the column's write select and the data of the other
+* polarity, so it sinks only on a selected column and its pull-ups hold the rest high.
+XW0 WSEL0 DB WBL0 VDD VSS wdrv_nand
+XW1 WSEL0 DT WBLB0 VDD VSS wdrv_nand
+XW2 WSEL1 DB WBL1 VDD VSS wdrv_nand
+XW3 WSEL1 DT WBLB1 VDD VSS wdrv_nand
+
+* WIRE LOADS
+CD DL VSS 0.5f
+CDB DB VSS 2f  ; 10 um to the four drivers
+CDT DT VSS 2f
+.ends wdrv
+
+.subckt wdrv_nand A B Y VDD VSS
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  ; holds the bitline high against a half-selected 0
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNA Y A NX VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.3780 pd=5.62 ps=2.82  ; pulls 10 fF and the cell below 0.2 V within 0.3 ns
+XNB NX B VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.3780 as=0.7308 pd=2.82 ps=5.62
+.ends wdrv_nand

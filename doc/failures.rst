@@ -1,0 +1,44 @@
+Design failures
+===============
+
+Each entry is a failure met while bringing the macro up at tt, with its cause and the fix
+that went in. Figures come from schematic runs at tt unless stated.
+
+Precharge on during the access
+------------------------------
+
+The first whole-macro run never cleared ACTIVE. PRE_B was taken from ACTB through four
+inverters, so it was low while ACTIVE was high and the precharge fought every read. The
+replica bitline sat at 0.9 V, the replica detector never fired and SAE never rose. PRE_B
+is now taken from the latch output ACT through the same four stages, so it follows ACTIVE.
+
+Taps too slow for the cycle
+---------------------------
+
+With 0.35 um channels in every tap the step was about 240 ps at tt, so tap 15 came 3.9 ns
+after tap 0 and the code-15 read could not finish in the 5 ns cycle. The taps now use
+minimum channels, which gives about 90 ps per tap in the array.
+
+Code 0 passed at tt
+-------------------
+
+The first column run passed at code 0, so the trim had nothing to find. Behind tap 15 the
+pass-gate tap mux and the SAE driver added 0.58 ns before STROBE, which is more than the
+replica saved over a real bitline. The mux is now a NAND3, NAND4, NOR2 and NAND2 tree with
+the code predecoded, which cut the offset to about 0.42 ns, and the replica column has
+eight active cells instead of four. Code 0 and 1 now fail and the first passing code is 4.
+
+Held read at 19 mV
+------------------
+
+The first column run with a held read printed a high margin of 19 mV. SEL1B was the
+inverse of A0N instead of A0Q, so the PMOS of the unselected mux gate was on and the sense
+node followed the other column's discharging bitline. SEL1B now comes from A0Q and SEL0B
+from SEL1B. The held read then gave 886 mV.
+
+Simulation cost
+---------------
+
+The first debug deck ran at 72 s of CPU per 5 ns cycle. A 20 ps transient step also set
+the largest step ngspice would take, so the solver crawled through idle time. The decks
+now give a 100 ps step and use KLU, which brought the same deck to about 12 s a cycle.

@@ -1,0 +1,217 @@
+"""Column bench: one mismatch sample of the bit-0 column pair, trimmed as production would."""
+
+import os
+import sys
+from pathlib import Path
+
+from . import measure, spice, trim
+from .raw import read_raw
+
+PERIOD = 5e-9
+START = 10e-9
+TRIM_VDD = 1.8
+TRIM_TEMP = 27
+CODE_TRIM = 15
+ROWS = 16
+RAMP = 40e-9  # trip-point ramp, slow against the sense inverter
+
+SENSE = "xcore.xcs.sense"
+SOUT = "xcore.xcs.sout"
+TAPS = [f"v(xcore.xdly.t{k})" for k in range(16)]
+
+
+def cell(column, row):
+    return f"xcol{column}.xc{row}"
+
+
+def word(row, column=0):
+    return 2 * row + column
+
+
+def circuit():
+    """Bit 0 of the macro, with the rest of the macro's load as real gates tied off."""
+    rwl = " ".join(f"RWL{r}" for r in range(ROWS))
+    wwl = " ".join(f"WWL{r}" for r in range(ROWS))
+    lines = [
+        f"XDEC A0 A1 A2 A3 A4 WE CE LE LEB RDEN WREN {rwl} {wwl} SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ CEQ VDD VSS decoder",
+        "XCTL CLK CEQ WEQ SAE ACTIVE PRE_B RDEN WREN STROBE LE LEB RWL_R VDD VSS ctrl",
+        f"XCOL0 RBL0 WBL0 WBLB0 {rwl} {wwl} VDD VSS column",
+        f"XCOL1 RBL1 WBL1 WBLB1 {rwl} {wwl} VDD VSS column",
+        "XCORE RWL_R PRE_B ACTIVE TRIM0 TRIM1 TRIM2 TRIM3 SAE RBL0 RBL1 SEL0 SEL0B SEL1 SEL1B STROBE Q0 VDD VSS core",
+        "XWD0 D0 LE LEB WSEL0 WSEL1 WBL0 WBLB0 WBL1 WBLB1 VDD VSS wdrv",
+        "CQ0 Q0 VSS 10f",
+        "XLQ Q0 VSS VSS VDD VDD QL0 sky130_fd_sc_hd__inv_2",
+    ]
+    nfet = "sky130_fd_pr__nfet_01v8"
+    pfet = "sky130_fd_pr__pfet_01v8"
+    # fourteen missing columns on every wordline
+    for r in range(ROWS):
+        lines.append(f"XLR{r} VSS RWL{r} VSS VSS {nfet} w=0.42 l=0.5 mult=14 m=14")
+        lines.append(f"CLR{r} RWL{r} VSS 9.8f")
+        lines.append(f"XLW{r} VSS WWL{r} VSS VSS {nfet} w=0.42 l=0.15 mult=28 m=28")
+        lines.append(f"CLW{r} WWL{r} VSS 9.8f")
+    # seven missing slices and write drivers
+    lines += [
+        f"XLS0 VSS SEL0 VSS VSS {nfet} w=0.84 l=0.15 mult=7 m=7",
+        f"XLS1 VSS SEL1 VSS VSS {nfet} w=0.84 l=0.15 mult=7 m=7",
+        f"XLS0B VDD SEL0B VDD VDD {pfet} w=1.26 l=0.15 mult=7 m=7",
+        f"XLS1B VDD SEL1B VDD VDD {pfet} w=1.26 l=0.15 mult=7 m=7",
+        f"XLP0 VDD PRE_B VDD VDD {pfet} w=0.84 l=0.15 mult=14 m=14",
+        f"XLP1 VDD PRE_B VDD VDD {pfet} w=0.42 l=0.15 mult=7 m=7",
+        f"XLT0 VDD STROBE VDD VDD {pfet} w=0.84 l=0.15 mult=7 m=7",
+        f"XLT1 VSS STROBE VSS VSS {nfet} w=0.42 l=0.15 mult=7 m=7",
+        f"XLW0P VDD WSEL0 VDD VDD {pfet} w=1.26 l=0.15 mult=14 m=14",
+        f"XLW0N VSS WSEL0 VSS VSS {nfet} w=2.52 l=0.15 mult=14 m=14",
+        f"XLW1P VDD WSEL1 VDD VDD {pfet} w=1.26 l=0.15 mult=14 m=14",
+        f"XLW1N VSS WSEL1 VSS VSS {nfet} w=2.52 l=0.15 mult=14 m=14",
+        f"XLLEN VSS LE VSS VSS {nfet} w=0.42 l=0.15 mult=7 m=7",
+        f"XLLEP VDD LE VDD VDD {pfet} w=0.42 l=0.15 mult=7 m=7",
+        f"XLLBN VSS LEB VSS VSS {nfet} w=0.42 l=0.15 mult=7 m=7",
+        f"XLLBP VDD LEB VDD VDD {pfet} w=0.42 l=0.15 mult=7 m=7",
+        "CLSEL0 SEL0 VSS 10f",
+        "CLSEL1 SEL1 VSS 10f",
+    ]
+    # Sense trip point. The forcing resistor is open for the access transient and
+    # closed for a second, slow ramp; a dc sweep needed gmin stepping at every point.
+    lines += [f"RFORCE {SENSE} FORCE 1e12", f"VFORCE FORCE 0 PWL(0 0 {RAMP} {{vdd}})"]
+    return lines
+
+
+def presets(values, vdd):
+    lines = []
+    for (column, row), bit in sorted(values.items()):
+        name = cell(column, row)
+        lines.append(f".ic v({name}.q)={vdd * bit:.3f} v({name}.qb)={vdd * (1 - bit):.3f}")
+    return lines
+
+
+def build(workdir, name, ops, vdd, code, stored, saves, temp=None, sweep=False):
+    stimulus = spice.Stimulus(vdd)
+    edges = spice.schedule(stimulus, ops, PERIOD, START, code, data_bits=1)
+    body = [f"VDD VDD 0 {vdd}", f"VIO VDDIO 0 {vdd}", "VSS VSS 0 0"]
+    body += stimulus.sources() + circuit() + presets(stored, vdd)
+    stop = START + (len(ops) + 0.2) * PERIOD
+    raw = workdir / f"{name}.raw"
+    text = spice.deck(f"leotap column {name}", body, saves, stop, raw.name, temp=temp, top=False)
+    if sweep:
+        text = text.replace(".endc", "\n".join([
+            "alter rforce = 1",
+            f"tran 0.1n {RAMP}",
+            f"write {name}_trip.raw v({SENSE}) v({SOUT})",
+            ".endc"]))
+    path = workdir / f"{name}.sp"
+    path.write_text(text)
+    spice.run(path, workdir / f"{name}.log")
+    data = read_raw(raw)
+    trip = None
+    if sweep:
+        curve = read_raw(workdir / f"{name}_trip.raw")
+        trip = measure.trip_point(curve[f"v({SENSE})"], curve[f"v({SOUT})"])
+    return edges, data, trip
+
+
+def idle():
+    return spice.Op(write=False, address=0, enable=False)
+
+
+# TRIM PHASE
+
+def trim_phase(workdir):
+    stored = {(0, r): 1 for r in range(ROWS)}
+    stored[(0, ROWS - 1)] = 0
+    stored.update({(1, r): 1 for r in range(ROWS)})
+    ops = [idle(), idle(), spice.Op(False, word(0)), spice.Op(False, word(ROWS - 1))]
+    saves = ["v(strobe)", f"v({SOUT})"] + TAPS
+    edges, data, _ = build(workdir, "trim", ops, TRIM_VDD, CODE_TRIM, stored, saves, temp=TRIM_TEMP)
+    t = data["time"]
+    half = TRIM_VDD / 2
+
+    offsets = []
+    for edge in edges[2:]:
+        tap = measure.first_crossing(t, data[TAPS[-1]], half, "rise", edge, edge + PERIOD)
+        strobe = measure.first_crossing(t, data["v(strobe)"], half, "rise", edge, edge + PERIOD)
+        offsets.append(strobe - tap)
+    offset = max(offsets)
+
+    taps = [data[n] for n in TAPS]
+    sense = [data[f"v({SOUT})"]]
+    # The stored 1 stands for the checkerboard and the stored 0 for its complement.
+    ones = measure.tap_map(t, taps, sense, [(edges[2], edges[2] + PERIOD)], [1], offset, TRIM_VDD)
+    zeros = measure.tap_map(t, taps, sense, [(edges[3], edges[3] + PERIOD)], [0], offset, TRIM_VDD)
+    map_path = workdir / "map.csv"
+    trim.write_map(map_path, ones, zeros)
+    return trim.trim_code(trim.read_map(map_path))
+
+
+# CORNER PHASE
+
+def corner_phase(workdir, vdd, code):
+    # Rows 13 and 14 flip 0 to 1 beside a half-selected 0 and 1, row 15 flips 1 to 0.
+    # The held read of row 15 then has its fifteen neighbours storing 1, which leaks most.
+    stored = {(0, r): 1 for r in range(ROWS)}
+    stored[(0, 13)] = 0
+    stored[(0, 14)] = 0
+    stored.update({(1, r): 1 for r in range(ROWS)})
+    stored[(1, 13)] = 0
+    writes = [(13, 1), (14, 1), (15, 0)]
+    ops = [idle(), idle()]
+    ops += [spice.Op(True, word(row), bit) for row, bit in writes]
+    ops += [spice.Op(False, word(0)), spice.Op(False, word(ROWS - 1))]
+
+    saves = ["v(clk)", "v(strobe)", "v(rbl0)", f"v({SENSE})", f"v({SOUT})"]
+    for row, _ in writes:
+        saves += [f"v(wwl{row})", f"v({cell(0, row)}.q)", f"v({cell(0, row)}.qb)",
+                  f"v({cell(1, row)}.q)", f"v({cell(1, row)}.qb)"]
+    edges, data, trip = build(workdir, "corner", ops, vdd, code, stored, saves, sweep=True)
+    t = data["time"]
+    half = vdd / 2
+
+    flip = 0.0
+    wwl_fall = 0.0
+    separation = None
+    for index, (row, _) in enumerate(writes):
+        edge = edges[2 + index]
+        wl = data[f"v(wwl{row})"]
+        flip = max(flip, measure.flip_time(t, wl, data[f"v({cell(0, row)}.q)"],
+                                           data[f"v({cell(0, row)}.qb)"], vdd, edge))
+        fall = measure.first_crossing(t, wl, half, "fall", edge, edge + PERIOD)
+        wwl_fall = max(wwl_fall, fall - edge)
+        gap = measure.min_separation(t, data[f"v({cell(1, row)}.q)"], data[f"v({cell(1, row)}.qb)"],
+                                     edge, edge + PERIOD)
+        separation = gap if separation is None else min(separation, gap)
+
+    margins = []
+    for index, low in ((5, True), (6, False)):
+        edge = edges[index]
+        strobe = measure.first_crossing(t, data["v(strobe)"], half, "rise", edge, edge + PERIOD)
+        nodes = [measure.value_at(t, data[n], strobe) for n in ("v(rbl0)", f"v({SENSE})")]
+        margins.append(min(trip - v if low else v - trip for v in nodes))
+        if low:
+            # The latch input falls back once precharge restores the sense node.
+            restored = measure.first_crossing(t, data[f"v({SOUT})"], half, "fall", strobe, edge + PERIOD)
+            hold = restored - strobe
+    return margins[0], margins[1], flip, wwl_fall, separation, trip, hold
+
+
+def main(argv=None):
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        code = trim_phase(workdir)
+        print(f"first_code = {code - trim.GUARD}")
+        low, high, flip, wwl_fall, separation, trip, hold = corner_phase(workdir, vdd, code)
+    except (spice.SimulationError, measure.MeasureError, trim.TrimError) as error:
+        print(f"column bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"trip_v = {trip:.4f}")
+    print(f"low_margin_mv = {low * 1e3:.1f}")
+    print(f"high_margin_mv = {high * 1e3:.1f}")
+    print(f"flip_ns = {flip * 1e9:.4f}")
+    print(f"wwl_fall_ns = {wwl_fall * 1e9:.4f}")
+    print(f"halfsel_mv = {separation * 1e3:.1f}")
+    print(f"hold_ps = {hold * 1e12:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

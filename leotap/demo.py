@@ -1,0 +1,52 @@
+"""A short write and read of the macro at the bench's corner, for a first look."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+from . import macro, measure, spice
+
+WORDS = [(0, 0x3C), (1, 0xA5), (6, 0x5A), (31, 0xC3)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m leotap.demo")
+    parser.add_argument("--code", type=int, default=6, help="tap code (the trimmed code at tt)")
+    args = parser.parse_args(argv)
+
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    ops = [macro.idle(), macro.idle()]
+    ops += [spice.Op(True, address, data) for address, data in WORDS]
+    first = len(ops)
+    ops += [spice.Op(False, address) for address, _ in WORDS]
+    saves = ["v(clk)", "v(vdd)", "i(vdd)"] + macro.QS
+    try:
+        edges, data = macro.build(workdir, "demo", ops, vdd, args.code, saves)
+        t = data["time"]
+        qs = [data[n] for n in macro.QS]
+        starts = edges[first:]
+        print(f"{'address':>8} {'wrote':>6} {'read':>6}")
+        for (address, written), edge in zip(WORDS, starts):
+            value = 0
+            for bit, q in enumerate(qs):
+                value |= int(measure.value_at(t, q, edge + macro.PERIOD) > vdd / 2) << bit
+            print(f"{address:>8} {written:>#6x} {value:>#6x}")
+        errors = measure.count_errors(t, qs, [e + macro.PERIOD for e in starts], [d for _, d in WORDS], vdd)
+        access = measure.cycle_access(t, data["v(clk)"], qs, vdd, starts, macro.PERIOD)
+        energy = [measure.supply_energy(t, data["v(vdd)"], data["i(vdd)"], e, e + macro.PERIOD)
+                  for e in starts]
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"demo failed: {error}", file=sys.stderr)
+        return 1
+    print(f"errors = {errors}")
+    print(f"access_ns = {access * 1e9:.4f}")
+    print(f"read_energy_pj = {float(numpy.mean(energy)) * 1e12:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
