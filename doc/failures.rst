@@ -26,7 +26,8 @@ The first column run passed at code 0, so the trim had nothing to find. Behind t
 pass-gate tap mux and the SAE driver added 0.58 ns before STROBE, which is more than the
 replica saved over a real bitline. The mux is now a NAND3, NAND4, NOR2 and NAND2 tree with
 the code predecoded, which cut the offset to about 0.42 ns, and the replica column has
-eight active cells instead of four. Code 0 and 1 now fail and the first passing code is 4.
+eight active cells instead of four. In the column bench at tt, codes 0 to 3 now fail and
+the first passing code is 4.
 
 Held read at 19 mV
 ------------------
@@ -42,3 +43,12 @@ Simulation cost
 The first debug deck ran at 72 s of CPU per 5 ns cycle. A 20 ps transient step also set
 the largest step ngspice would take, so the solver crawled through idle time. The decks
 now give a 100 ps step and use KLU, which brought the same deck to about 12 s a cycle.
+
+HSPICE mode changed the kit
+---------------------------
+
+``set ngbehavior=hs`` expanded the kit's device subcircuits in about a third of the time
+and gave the same tt reads to the last digit. At ss_cold, with the high resistance and
+capacitance files, the bitcell read current moved from 40.2 to 40.5 uA at 1.8 V and 27 C,
+so some kit parameter was being evaluated differently. We dropped the mode and pay the
+slower expansion. The first corner runs, which only located the failing rows, used it.

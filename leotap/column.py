@@ -210,6 +210,7 @@ def main(argv=None):
     print(f"wwl_fall_ns = {wwl_fall * 1e9:.4f}")
     print(f"halfsel_mv = {separation * 1e3:.1f}")
     print(f"hold_ps = {hold * 1e12:.1f}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
     return 0
 
 

@@ -14,7 +14,7 @@ WORDS = [(0, 0x3C), (1, 0xA5), (6, 0x5A), (31, 0xC3)]
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m leotap.demo")
-    parser.add_argument("--code", type=int, default=6, help="tap code (the trimmed code at tt)")
+    parser.add_argument("--code", type=int, default=5, help="tap code (the macro bench trims to 5 at tt)")
     args = parser.parse_args(argv)
 
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -45,6 +45,7 @@ def main(argv=None):
     print(f"errors = {errors}")
     print(f"access_ns = {access * 1e9:.4f}")
     print(f"read_energy_pj = {float(numpy.mean(energy)) * 1e12:.4f}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
     return 0
 
 

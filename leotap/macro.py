@@ -173,6 +173,7 @@ def main(argv=None):
     print(f"errors = {errors}")
     print(f"access_ns = {access * 1e9:.4f}")
     print(f"read_energy_pj = {energy * 1e12:.4f}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
     return 0
 
 

@@ -1,6 +1,7 @@
 """Bench decks for ngspice: kit-buffered stimulus, the macro's loads, and a checked run."""
 
 import os
+import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +12,12 @@ EDGE = 100e-12  # input edge into the kit buffers
 
 class SimulationError(RuntimeError):
     pass
+
+
+def cpu_minutes():
+    """CPU time of the simulations that this process has run so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def kit_cells():
@@ -131,9 +138,8 @@ def deck(title, body, saves, stop, raw, temp=None, step=100e-12, includes=(), to
 
 def run(path, log):
     """Run one deck in batch mode; any ngspice error is a failed simulation."""
-    # HSPICE behaviour expands the kit's binned device subcircuits about three times
-    # faster, with the same waveforms to the last digit on the macro's reads at tt.
-    Path(path).parent.joinpath(".spiceinit").write_text("set ngbehavior=hs\nset num_threads=1\n")
+    # A local init file keeps a user's own from changing the run.
+    Path(path).parent.joinpath(".spiceinit").write_text("set num_threads=1\n")
     with open(log, "w") as out:
         code = subprocess.call(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT,
                                cwd=str(Path(path).parent))

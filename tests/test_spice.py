@@ -1,0 +1,59 @@
+import pytest
+
+from leotap import spice
+
+
+def points(text):
+    body = text[text.index("(") + 1:text.rindex(")")].split()
+    values = [float(x) for x in body]
+    return [(round(t * 1e12), round(v, 6)) for t, v in zip(values[::2], values[1::2])]
+
+
+def test_pwl_edges_are_placed_at_the_event():
+    stimulus = spice.Stimulus(1.8)
+    stimulus.level("A", 0.0, 0)
+    stimulus.level("A", 5e-9, 1)
+    stimulus.level("A", 7e-9, 1)
+    stimulus.level("A", 9e-9, 0)
+    assert points(stimulus.pwl("A")) == [(0, 0), (5000, 0), (5100, 1.8), (9000, 1.8), (9100, 0)]
+
+
+def test_schedule_sets_inputs_half_a_period_ahead():
+    stimulus = spice.Stimulus(1.0)
+    ops = [spice.Op(True, 0b10110, 0xA5), spice.Op(False, 0b00001)]
+    edges = spice.schedule(stimulus, ops, 5e-9, 10e-9, trim=9)
+    assert edges == pytest.approx([10e-9, 15e-9])
+
+    clock = points(stimulus.pwl("CLK"))
+    assert clock[1:3] == [(10000, 0), (10100, 1)]
+    assert clock[3:5] == [(12500, 1), (12600, 0)]
+
+    # The first op's levels hold from time 0; the second op's change 2.5 ns before its edge
+    assert points(stimulus.pwl("A1")) == [(0, 1), (12500, 1), (12600, 0)]
+    assert points(stimulus.pwl("A0")) == [(0, 0), (12500, 0), (12600, 1)]
+    assert points(stimulus.pwl("WE")) == [(0, 1), (12500, 1), (12600, 0)]
+    assert points(stimulus.pwl("D0")) == [(0, 1), (12500, 1), (12600, 0)]
+    assert points(stimulus.pwl("D1")) == [(0, 0)]
+    assert [points(stimulus.pwl(f"TRIM{b}"))[0][1] for b in range(4)] == [1, 0, 0, 1]
+
+
+def test_sources_drive_through_kit_buffers():
+    stimulus = spice.Stimulus(1.8)
+    stimulus.level("CLK", 0.0, 0)
+    lines = stimulus.sources()
+    assert lines[0].startswith("VS_CLK S_CLK 0 PWL(")
+    assert lines[1] == "XB_CLK S_CLK VSS VSS VDDIO VDDIO CLK sky130_fd_sc_hd__buf_2"
+
+
+def test_deck_needs_signoff_files(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.deck("t", [], ["v(a)"], 1e-9, "out.raw")
+
+
+def test_failed_run_raises(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("* bad deck\nX1 a b nosuchcell\n.end\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path / "bad.log")

@@ -34,7 +34,36 @@ the cells across process, supply and temperature.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: the cells of cells/ on the kit's transistor
+models with junction areas and estimated wire loads, no layout extracted. The macro and
+ripple figures come from the runs `signoff sim signoff/leotap.toml macro --corner C` and
+`... ripple --corner tt` of 2026-12-20, the column figures from `... column --corner C`
+with 8 mismatch samples (20 at ss_cold), worst sample shown. Those runs expanded the kit
+with ngspice's HSPICE mode, which was dropped afterwards (see doc/failures.rst), so CI's
+own run is the record of sign-off.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| Pattern errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Ripple pattern errors, 1.75 V ± 50 mV (bits) | 0, stretch | 0 | | | | |
+| Read access, CLK to Q (ns) | 3.5 at ss_cold (2.5 stretch) | 1.97 | 2.94 | 1.40 | 2.41 | 1.83 |
+| First passing code at 1.8 V, 27 C | 1 to 13 | 3 | 3 | 2 | 3 | 4 |
+| Read energy per access (pJ) | 6 at tt | 3.75 | 2.92 | 4.92 | 2.89 | 4.91 |
+| Discharging bitline below trip (mV) | at least 200 | 575 | 651 | 404 | 611 | 465 |
+| Held bitline above trip (mV) | at least 200 | 841 | 760 | 854 | 853 | 788 |
+| Write flip after WWL (ns) | 1.2 at ss_cold | 0.19 | 0.30 | 0.15 | 0.22 | 0.19 |
+| Half-selected cell separation (mV) | at least 500 | 1546 | 1407 | 1668 | 1401 | 1691 |
+| Latch hold against precharge (ps) | 100 at ff_hot, fs_hot | 499 | 725 | 368 | 628 | 439 |
+| Model access error (%) | 10 | not built | | | | |
+
+The last four columns of the access and energy rows are read at each corner's supply and
+temperature with the code trimmed at 1.8 V and 27 C on that corner's process. The access
+row binds the extracted core at ss_cold, and the core is not drawn yet, so it is met here
+only on the schematic. The 2.5 ns stretch row is missed by 0.44 ns at ss_cold.
+
+The code-15 pass of the trim phase at 1.8 V and 27 C returned every bit at every process,
+finished its cycle (SAE low and the sense node restored) 3.44 ns after CLK at tt and
+4.06 ns at the ss process, and raised STROBE at least 183 ps before precharge began.
 
 ## Pins
 
@@ -102,7 +131,18 @@ point from a dc sweep, and the worse node is printed.
 
 ## Run time
 
-RUN_TIME_TABLE
+CPU time was measured on the 8-core machine of these runs, with seven to nine
+simulations sharing it. Each bench prints its own simulations' CPU time as cpu_min.
+
+| Bench | Plan's budget | Measured |
+|---|---|---|
+| macro, one corner | 45 CPU-minutes | about 61 minutes of wall time at tt with eight runs on eight cores (trim and pattern phases, 320 cycles, about 11 s a cycle after a 2 to 5 minute expansion per phase) |
+| ripple | 45 CPU-minutes | the same as one macro corner |
+| column, one sample | 3 CPU-minutes | 2.2 to 3.2 CPU-minutes |
+| whole CI run | 75 minutes on 8 cores | not measured when this table was written; CI prints the time of each run |
+
+The whole-macro runs hold about 3 GB each, so CI runs `signoff run` on at most seven cores
+to keep six of them and a column run inside the machine's 24 GB.
 
 ## Files
 
