@@ -16,7 +16,8 @@ test: lint
 	$(PYTHON) -m pytest -q tests
 
 demo:
-	signoff sim $(CONFIG) demo --corner tt
+	signoff sim $(CONFIG) demo --corner tt --out build/demo
+	@cat build/demo/spec/demo/tt/command.log
 
 signoff:
 	signoff run $(CONFIG)

@@ -141,8 +141,9 @@ simulations sharing it. Each bench prints its own simulations' CPU time as cpu_m
 | column, one sample | 3 CPU-minutes | 2.2 to 3.2 CPU-minutes |
 | whole CI run | 75 minutes on 8 cores | not measured when this table was written; CI prints the time of each run |
 
-The whole-macro runs hold about 3 GB each, so CI runs `signoff run` on at most seven cores
-to keep six of them and a column run inside the machine's 24 GB.
+A whole-macro run holds 3.7 GB, so CI runs `signoff run` on at most six cores to keep the
+six whole-macro runs (five corners and the ripple run) inside the machine's 24 GB. The
+column runs start as those finish.
 
 ## Files
 
