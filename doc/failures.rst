@@ -49,6 +49,9 @@ HSPICE mode changed the kit
 
 ``set ngbehavior=hs`` expanded the kit's device subcircuits in about a third of the time
 and gave the same tt reads to the last digit. At ss_cold, with the high resistance and
-capacitance files, the bitcell read current moved from 40.2 to 40.5 uA at 1.8 V and 27 C,
-so some kit parameter was being evaluated differently. We dropped the mode and pay the
-slower expansion. The first corner runs, which only located the failing rows, used it.
+capacitance files, the bitcell read current moved from 40.2 to 40.5 uA at 1.8 V and 27 C.
+The read device's model card differed too, with vth0 of 0.60 V against 0.68 V and a
+negative vsat, and ngspice reported that it applied the kit's scale option to model
+parameters in that mode. The mode does not read the kit as the default does, so we dropped
+it and pay the slower expansion. The first corner runs, which only located the failing rows,
+used it, so none of their figures is quoted as a result.

@@ -35,35 +35,33 @@ the cells across process, supply and temperature.
 ## Results
 
 Every figure below comes from the schematic: the cells of cells/ on the kit's transistor
-models with junction areas and estimated wire loads, no layout extracted. The macro and
-ripple figures come from the runs `signoff sim signoff/leotap.toml macro --corner C` and
-`... ripple --corner tt` of 2026-12-20, the column figures from `... column --corner C`
-with 8 mismatch samples (20 at ss_cold), worst sample shown. Those runs expanded the kit
-with ngspice's HSPICE mode, which was dropped afterwards (see doc/failures.rst), so CI's
-own run is the record of sign-off.
+models with junction areas and estimated wire loads, no layout extracted. All come from
+one `bash .ci/run` on a clean clone of this landing (2026-12-20, 86 minutes), which ended
+`SIGNOFF OPEN` with only the model row open. Column figures are the worst of 8 mismatch
+samples (20 at ss_cold).
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | Pattern errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Ripple pattern errors, 1.75 V ± 50 mV (bits) | 0, stretch | 0 | | | | |
-| Read access, CLK to Q (ns) | 3.5 at ss_cold (2.5 stretch) | 1.97 | 2.94 | 1.40 | 2.41 | 1.83 |
+| Read access, CLK to Q (ns) | 3.5 at ss_cold (2.5 stretch) | 1.97 | 2.94 | 1.39 | 2.41 | 1.83 |
 | First passing code at 1.8 V, 27 C | 1 to 13 | 3 | 3 | 2 | 3 | 4 |
-| Read energy per access (pJ) | 6 at tt | 3.75 | 2.92 | 4.92 | 2.89 | 4.91 |
-| Discharging bitline below trip (mV) | at least 200 | 575 | 651 | 404 | 611 | 465 |
-| Held bitline above trip (mV) | at least 200 | 841 | 760 | 854 | 853 | 788 |
-| Write flip after WWL (ns) | 1.2 at ss_cold | 0.19 | 0.30 | 0.15 | 0.22 | 0.19 |
-| Half-selected cell separation (mV) | at least 500 | 1546 | 1407 | 1668 | 1401 | 1691 |
-| Latch hold against precharge (ps) | 100 at ff_hot, fs_hot | 499 | 725 | 368 | 628 | 439 |
+| Read energy per access (pJ) | 6 at tt | 3.75 | 2.92 | 4.94 | 2.89 | 4.91 |
+| Discharging bitline below trip (mV) | at least 200 | 575 | 699 | 404 | 611 | 465 |
+| Held bitline above trip (mV) | at least 200 | 841 | 745 | 854 | 853 | 788 |
+| Write flip after WWL (ns) | 1.2 at ss_cold | 0.19 | 0.29 | 0.15 | 0.22 | 0.19 |
+| Half-selected cell separation (mV) | at least 500 | 1546 | 1428 | 1668 | 1401 | 1691 |
+| Latch hold against precharge (ps) | 100 at ff_hot, fs_hot | 499 | 721 | 368 | 628 | 439 |
 | Model access error (%) | 10 | not built | | | | |
 
-The last four columns of the access and energy rows are read at each corner's supply and
-temperature with the code trimmed at 1.8 V and 27 C on that corner's process. The access
-row binds the extracted core at ss_cold, and the core is not drawn yet, so it is met here
-only on the schematic. The 2.5 ns stretch row is missed by 0.44 ns at ss_cold.
+Access and energy are read at each corner's supply and temperature with the code trimmed
+at 1.8 V and 27 C on that corner's process. The access row binds the extracted core at
+ss_cold, and the core is not drawn yet, so it is met here only on the schematic. The
+2.5 ns stretch row is missed by 0.44 ns at ss_cold. With ripple the tt access was 2.12 ns.
 
-The code-15 pass of the trim phase at 1.8 V and 27 C returned every bit at every process,
-finished its cycle (SAE low and the sense node restored) 3.44 ns after CLK at tt and
-4.06 ns at the ss process, and raised STROBE at least 183 ps before precharge began.
+The code-15 pass of the trim phase at 1.8 V and 27 C returned every bit at every process.
+Its cycle (SAE low and the sense node restored) ended 3.44 ns after the CLK edge at tt and
+4.05 ns at the ss process, and STROBE rose at least 183 ps before precharge began.
 
 ## Pins
 
@@ -131,19 +129,20 @@ point from a dc sweep, and the worse node is printed.
 
 ## Run time
 
-CPU time was measured on the 8-core machine of these runs, with seven to nine
-simulations sharing it. Each bench prints its own simulations' CPU time as cpu_min.
+CPU time comes from the same CI run on this 8-core machine. Each bench prints the CPU
+time of its own simulations as cpu_min.
 
 | Bench | Plan's budget | Measured |
 |---|---|---|
-| macro, one corner | 45 CPU-minutes | about 61 minutes of wall time at tt with eight runs on eight cores (trim and pattern phases, 320 cycles, about 11 s a cycle after a 2 to 5 minute expansion per phase) |
-| ripple | 45 CPU-minutes | the same as one macro corner |
-| column, one sample | 3 CPU-minutes | 2.2 to 3.2 CPU-minutes |
-| whole CI run | 75 minutes on 8 cores | not measured when this table was written; CI prints the time of each run |
+| macro, one corner | 45 CPU-minutes | 57 to 60 CPU-minutes (two expansions of about 5 minutes, 320 cycles at about 10 s) |
+| ripple | 45 CPU-minutes | 59 CPU-minutes |
+| column, one sample | 3 CPU-minutes | 2.7 to 3.2 CPU-minutes |
+| whole CI run | about 450 CPU-minutes, 75 minutes on 8 cores | 505 CPU-minutes, 86 minutes |
 
 A whole-macro run holds 3.7 GB, so CI runs `signoff run` on at most six cores to keep the
 six whole-macro runs (five corners and the ripple run) inside the machine's 24 GB. The
-column runs start as those finish.
+column runs start as those finish. The model and startup benches are not built yet and
+will add to these figures.
 
 ## Files
 
