@@ -23,7 +23,7 @@ that would run it is not built yet and stands in ``signoff/pending``.
      - serious
      - The guard is budgeted in millivolts. A tap is about a fifth of the bitline's time to
        trip (about 90 ps at tt), the replica column has eight active cells, and the macro
-       bench finds the first passing code at 3 at tt.
+       bench of the first CI run found the first passing code at 3 at tt (schematic).
      - Column bench rows sense_low and sense_high at every corner with 8 mismatch samples
        (runs now). The model bench's tap step and drift figures (planned).
    * - 2

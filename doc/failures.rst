@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while bringing the macro up at tt, with its cause and the fix
-that went in. Figures come from schematic runs at tt unless stated.
+that went in. The figures come from the debugging decks and single column-bench runs that
+were run by hand on the schematic during bring-up, at tt unless stated, not from CI.
 
 Precharge on during the access
 ------------------------------
