@@ -22,7 +22,8 @@ that would run it is not built yet and stands in ``signoff/pending``.
        two-code guard at ss_cold, before any drift, so the 200 mV sense rows fail.
      - serious
      - The guard is budgeted in millivolts. A tap is about a fifth of the bitline's time to
-       trip (about 90 ps at tt), the replica column has eight active cells, and the macro
+       trip (about 90 ps at tt in a bring-up deck of the delay line on the schematic), the
+       replica column has eight active cells, and the macro
        bench of the first CI run found the first passing code at 3 at tt (schematic).
      - Column bench rows sense_low and sense_high at every corner with 8 mismatch samples
        (runs now). The model bench's tap step and drift figures (planned).
