@@ -138,8 +138,6 @@ def deck(title, body, saves, stop, raw, temp=None, step=100e-12, includes=(), to
 
 def run(path, log):
     """Run one deck in batch mode; any ngspice error is a failed simulation."""
-    # A local init file keeps a user's own from changing the run.
-    Path(path).parent.joinpath(".spiceinit").write_text("set num_threads=1\n")
     with open(log, "w") as out:
         code = subprocess.call(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT,
                                cwd=str(Path(path).parent))
