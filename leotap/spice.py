@@ -114,7 +114,7 @@ def q_loads(bits=8, vio="VDDIO"):
 
 def deck(title, body, saves, stop, raw, temp=None, step=100e-12, includes=(), top=True):
     header, netlist = signoff_files()
-    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    lines = [f"* {title}", f".include {__import__('leotap.models').models.header(body, includes)}", f".include {netlist}"]
     if top:
         lines.append(f".include {ROOT / 'cells' / 'leotap.sp'}")
     lines += [f".include {path}" for path in includes]
