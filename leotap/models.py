@@ -17,6 +17,7 @@ SCALE = 1e-6  # the kit's .option scale: instance sizes are in microns, bin limi
 # or a relative tolerance), so a bin is kept when a size lies within this much of it. Every
 # bin that any of those rules could select is then still in the file, in the kit's order.
 EDGE = 2e-9  # metres
+DEFAULTS = (("w", 1.0), ("l", 1.0), ("nf", 1.0))  # as the kit's device subcircuits declare them
 
 NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|mil|[afpnumkgt])?[a-z_]*")
 SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
@@ -142,10 +143,11 @@ class Scope:
         if name in self.done:
             return self.done[name]
         if name in self.values:
-            if isinstance(self.values[name], float):
-                return self.values[name]
-            if name in self.busy:
+            value = self.values[name]
+            if value is None or name in self.busy:
                 raise Unresolved(name)
+            if isinstance(value, float):
+                return value
             self.busy.add(name)
             try:
                 value = evaluate(self.values[name], self)
@@ -164,10 +166,9 @@ def evaluate(text, scope):
         raise Unresolved(text)
     text = NUMBER.sub(lambda match: repr(number(match)), text.lower()).replace("^", "**")
     try:
-        tree = ast.parse(text, mode="eval")
-    except SyntaxError:
+        return reduce(ast.parse(text, mode="eval").body, scope)
+    except (SyntaxError, ArithmeticError, ValueError, TypeError):
         raise Unresolved(text)
-    return reduce(tree.body, scope)
 
 
 def number(match):
@@ -216,7 +217,7 @@ def device_sizes(netlist, families):
             return
         try:
             size = tuple(evaluate(overrides[key], scope) if key in overrides else default
-                         for key, default in (("w", 1.0), ("l", 1.0), ("nf", 1.0)))
+                         for key, default in DEFAULTS)
         except Unresolved as error:
             print(f"models: {'.'.join(path)} {family} size not evaluated ({error}); "
                   f"every bin of {family} kept", file=sys.stderr)
@@ -225,18 +226,20 @@ def device_sizes(netlist, families):
         sizes.setdefault(family, set()).add(size)
 
     def descend(cell, overrides, scope, path):
-        values = {key: evaluate(value, scope) for key, value in overrides.items()
-                  if resolvable(value, scope)}
-        unresolved = sorted(set(overrides) - set(values))
-        key = (cell, tuple(sorted(values.items())), tuple(unresolved))
+        # An override that can't be evaluated stays as None, so a size that uses it keeps every bin.
+        values = {}
+        for key, value in overrides.items():
+            try:
+                values[key] = evaluate(value, scope)
+            except Unresolved:
+                values[key] = None
+        key = (cell, tuple(sorted(values.items(), key=lambda item: item[0])))
         if key in walked:
             return
         walked.add(key)
         for defaults, body in netlist.subckts[cell]:
             local = dict(defaults)
             local.update(values)
-            for name in unresolved:
-                local[name] = "{" + name + "_unresolved}"
             for parts in body:
                 if parts[0] == ".param":
                     local.update(split_parameters(parts[1:])[1])
@@ -245,14 +248,6 @@ def device_sizes(netlist, families):
 
     visit(netlist.top, top, [])
     return sizes
-
-
-def resolvable(value, scope):
-    try:
-        evaluate(value, scope)
-    except Unresolved:
-        return False
-    return True
 
 
 # MODEL FILE CUT
@@ -276,8 +271,8 @@ def selects(limits, size):
     return any(limits["wmin"] - EDGE <= w <= limits["wmax"] + EDGE for w in widths)
 
 
-def binned_families(text):
-    """Names of the subcircuits in a model file that hold binned model cards."""
+def model_families(text):
+    """Names of the subcircuits in a model file that hold model cards."""
     names = set()
     family = None
     for line in text.splitlines():
@@ -295,11 +290,12 @@ def binned_families(text):
 
 
 def cut(text, sizes):
-    """The model file with the binned cards of each sized family cut to those selected."""
+    """The model file with the cards of each sized family cut to the bins its sizes select."""
     lines = text.splitlines(keepends=True)
     out = []
     family = None
-    chosen = {}
+    served = {}  # family: sizes that a kept bin holds
+    unbinned = set()
     index = 0
     while index < len(lines):
         line = lines[index]
@@ -307,30 +303,34 @@ def cut(text, sizes):
         keyword = word[0].lower() if word else ""
         if keyword == ".subckt" and len(word) > 1:
             family = word[1].lower()
-            if sizes.get(family):
-                chosen.setdefault(family, set())
         elif keyword == ".ends":
             family = None
-        elif keyword == ".model" and family is not None and sizes.get(family):
+        elif keyword == ".model" and sizes.get(family):
             end = index + 1
             while end < len(lines) and (not lines[end].strip() or lines[end].lstrip()[:1] in "+*"):
                 end += 1
             card = "".join(lines[index:end])
             limits = card_limits(card)
-            picked = [size for size in sizes[family] if limits and selects(limits, size)]
-            if limits is None or picked:
+            if limits is None:
+                unbinned.add(family)
                 out.append(card)
-                chosen[family].update(picked)
+            else:
+                picked = {size for size in sizes[family] if selects(limits, size)}
+                if picked:
+                    out.append(card)
+                    served.setdefault(family, set()).update(picked)
             index = end
             continue
         out.append(line)
         index += 1
 
-    for family, picked in chosen.items():
-        missing = sorted(set(sizes[family]) - picked)
-        if missing:
-            w, l, nf = missing[0]
-            raise spice.SimulationError(f"no bin of {family} holds w={w:g} l={l:g} nf={nf:g}")
+    # A size that no bin holds would fail in ngspice too, but less plainly.
+    for family in model_families(text):
+        if sizes.get(family) and family not in unbinned:
+            missing = sorted(sizes[family] - served.get(family, set()))
+            if missing:
+                w, l, nf = missing[0]
+                raise spice.SimulationError(f"no bin of {family} holds w={w:g} l={l:g} nf={nf:g}")
     return "".join(out)
 
 
@@ -348,33 +348,33 @@ def write_once(path, text):
     return path
 
 
+def included(source):
+    """Each line of a header, with the text of the file it includes (None for other lines)."""
+    entries = []
+    source = Path(source)
+    for line in source.read_text().splitlines(keepends=True):
+        word = line.split()
+        text = None
+        if len(word) >= 2 and word[0].lower() == ".include":
+            path = source.parent / word[1].strip("\"'")
+            text = path.read_text(errors="replace") if path.is_file() else None
+        entries.append((line, text))
+    return entries
+
+
 def cut_header(source, sizes, folder):
     """Write the header with each model file that defines a sized family replaced by its cut."""
-    lines = Path(source).read_text().splitlines(keepends=True)
+    sized = {family for family, held in sizes.items() if held}
     out = []
-    for line in lines:
-        word = line.split()
-        if len(word) >= 2 and word[0].lower() == ".include":
-            path = Path(word[1].strip("\"'"))
-            text = path.read_text(errors="replace") if path.is_file() else ""
-            if binned_families(text) & {family for family, held in sizes.items() if held}:
-                cut_text = cut(text, sizes)
-                target = write_once(folder / f"{path.stem}_cut_{digest(cut_text)}.spice", cut_text)
-                line = f".include {target}\n"
+    for line, text in included(source):
+        if text is not None and model_families(text) & sized:
+            stem = Path(line.split()[1].strip("\"'")).stem
+            cut_text = cut(text, sizes)
+            target = write_once(Path(folder) / f"{stem}_cut_{digest(cut_text)}.spice", cut_text)
+            line = f".include {target}\n"
         out.append(line)
     text = "".join(out)
-    return write_once(folder / f"header_cut_{digest(text)}.spice", text)
-
-
-def families_in(source):
-    names = set()
-    for line in Path(source).read_text().splitlines():
-        word = line.split()
-        if len(word) >= 2 and word[0].lower() == ".include":
-            path = Path(word[1].strip("\"'"))
-            if path.is_file():
-                names |= binned_families(path.read_text(errors="replace"))
-    return names
+    return write_once(Path(folder) / f"header_cut_{digest(text)}.spice", text)
 
 
 def header(body, includes=()):
@@ -386,5 +386,8 @@ def header(body, includes=()):
     for path in [netlist_path, spice.ROOT / "cells" / "leotap.sp", *includes, spice.kit_cells()]:
         netlist.read_file(path)
     netlist.read_text("\n".join(body))
-    sizes = device_sizes(netlist, families_in(source))
-    return cut_header(source, sizes, folder)
+    families = set()
+    for _, text in included(source):
+        if text is not None:
+            families |= model_families(text)
+    return cut_header(source, device_sizes(netlist, families), folder)

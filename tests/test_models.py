@@ -243,9 +243,14 @@ def test_a_size_outside_every_bin_fails():
         models.cut(kit_models(), {NFET: {(0.1, 0.15, 1.0)}})
 
 
-def test_an_unevaluated_size_keeps_every_bin():
+@pytest.mark.parametrize("text", [
+    f".subckt odd a b\nXN a b 0 0 {NFET} w={{wx}} l=0.15\n.ends\nX1 a b odd\n",
+    f".subckt odd a b wn=0.42\nXN a b 0 0 {NFET} w={{wn}} l=0.15\n.ends\nX1 a b odd wn={{wx*2}}\n",
+    f".subckt odd a b wn=0.42\nXN a b 0 0 {NFET} w={{wn > 1 ? 1 : 2}} l=0.15\n.ends\nX1 a b odd\n",
+])
+def test_an_unevaluated_size_keeps_every_bin(text):
     netlist = models.Netlist()
-    netlist.read_text(f".subckt odd a b\nXN a b 0 0 {NFET} w={{wx}} l=0.15\n.ends\nX1 a b odd\n")
+    netlist.read_text(text)
     sizes = models.device_sizes(netlist, FAMILIES)
     assert sizes == {NFET: None}
     text = kit_models()
