@@ -1,4 +1,4 @@
-.subckt ctrl CLK CEQ WEQ SAE ACTIVE PRE_B RDEN WREN STROBE LE LEB RWL_R VDD VSS
+.subckt ctrl CLK CEQ WEQ SAE ACTIVE PRE_B RDEN WREN RDQ LE LEB RWL_R VDD VSS
 
 * CLOCK EDGE PULSE
 * The pulse is three long-channel inverters wide, which sets ACTIVE at ss_cold and still
@@ -30,17 +30,25 @@ XWE ACTIVE WEQ WRB VDD VSS ctl_nand2 wn=1.68 wp=1.68
 XWEI WRB WREN VDD VSS ctl_inv wn=2.52 wp=5.04
 
 * REPLICA WORDLINE
-* The same NAND2, NAND3 and inverter stages as a real read wordline, so RWL_R rises with it.
-XRR1 ACTIVE VDD RRB VDD VSS ctl_nand2 wn=0.84 wp=0.84
-XRR2 RRB RR VDD VSS ctl_inv wn=1.26 wp=2.52
-XRR3 RR VDD VDD RRW VDD VSS ctl_nand3 wn=1.26 wp=0.84
+* A copy of the read wordline path, gate for gate: the read enable NAND2 and inverter with
+* RDEN's load, the row NAND3 with the enable at the same stack position, and the row driver.
+XRR1 ACTIVE VDD RRB VDD VSS ctl_nand2 wn=1.68 wp=1.68
+XRR2 RRB RR VDD VSS ctl_inv wn=2.52 wp=5.04
+XRLN VSS RR VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=16 m=16  ; the sixteen row NAND3 inputs on RDEN
+XRLP VDD RR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=16 m=16
+XRR3 VDD VDD RR RRW VDD VSS ctl_nand3 wn=1.26 wp=0.84
 XRR4 RRW RWL_R VDD VSS ctl_inv wn=1.26 wp=2.52
 
 * INPUT LATCH ENABLE
-XLE CLK ACTIVE LE VDD VSS ctl_nor2 wn=0.84 wp=1.68  ; open only while CLK and ACTIVE are both low
+* The latches reopen only once the replica wordline, and so every real one, is off. Two
+* inverters behind RWL_R add the time for a wordline to fall from VDD/2 to below 0.4 V.
+* RWL_R rises while CLK is still high and falls after ACTIVE, so it stands for ACTIVE too.
+XWD1 RWL_R WLB VDD VSS ctl_inv wn=0.42 wp=0.84
+XWD2 WLB WLD VDD VSS ctl_inv wn=0.42 wp=0.84
+XLE CLK WLD LE VDD VSS ctl_nor2 wn=0.84 wp=1.68  ; open only while CLK and the wordlines are low
 XLEB LE LEB VDD VSS ctl_inv wn=0.84 wp=1.68
 
-* STROBE
+* READ HOLD FOR STROBE
 * RDEN is held while SAE is high, because RDEN itself falls with ACTIVE a few gates after
 * SAE rises and would cut STROBE short.
 XSAB SAE SAEB VDD VSS ctl_inv wn=0.42 wp=0.84
@@ -50,18 +58,18 @@ XRHI RDH RDHB VDD VSS ctl_inv wn=0.42 wp=0.84
 XRHF RDHB RDHF VDD VSS ctl_inv wn=0.42 wp=0.42
 XRFN RDHF SAE RDH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRFP RDHF SAEB RDH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRHO RDHB RDQ VDD VSS ctl_inv wn=0.42 wp=0.84
-XST SAE RDQ STB VDD VSS ctl_nand2 wn=1.26 wp=1.26
-XSTO STB STROBE VDD VSS ctl_inv wn=2.52 wp=5.04  ; eight slices and 60 um
+XRHO RDHB RDQ VDD VSS ctl_inv wn=0.42 wp=0.84  ; gates the last tap into STROBE in the delay line
 
 * WIRE LOADS
 CACT ACTIVE VSS 10f  ; 50 um along the delay line
 CPRE PRE_B VSS 12f  ; 60 um along the slices
 CRD RDEN VSS 8f
+CRR RR VSS 8f  ; as RDEN
+CRWLR RWL_R VSS 11.2f  ; a wordline's wire across sixteen columns
 CWR WREN VSS 10f
 CLE LE VSS 10f  ; eight data latches and the address latches
 CLEB LEB VSS 10f
-CSTR STROBE VSS 12f
+CRDQ RDQ VSS 8f  ; 40 um to the delay line
 .ends ctrl
 
 .subckt ctl_inv A Y VDD VSS wn=0.42 wp=0.84 l=0.15
@@ -91,3 +99,4 @@ XPB Y B X VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.15} as={wp*0.29} pd
 XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends ctl_nor2
+

@@ -2,7 +2,7 @@
 
 * DECODER AND CONTROL
 XDEC A0 A1 A2 A3 A4 WE CE LE LEB RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ CEQ VDD VSS decoder
-XCTL CLK CEQ WEQ SAE ACTIVE PRE_B RDEN WREN STROBE LE LEB RWL_R VDD VSS ctrl
+XCTL CLK CEQ WEQ SAE ACTIVE PRE_B RDEN WREN RDQ LE LEB RWL_R VDD VSS ctrl
 
 * ARRAY
 * Bit b of word w sits in column 2b + w[0].
@@ -24,7 +24,10 @@ XCOL14 RBL14 WBL14 WBLB14 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL1
 XCOL15 RBL15 WBL15 WBLB15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS column
 
 * TIMING CORE WITH BIT 0
-XCORE RWL_R PRE_B ACTIVE TRIM0 TRIM1 TRIM2 TRIM3 SAE RBL0 RBL1 SEL0 SEL0B SEL1 SEL1B STROBE Q0 VDD VSS core
+XCORE RWL_R RBL_R PRE_B ACTIVE RDQ TRIM0 TRIM1 TRIM2 TRIM3 SAE RBL0 RBL1 SEL0 SEL0B SEL1 SEL1B STROBE Q0 VDD VSS core
+CRBLR RBL_R VSS 8.3f  ; the replica column's bitline, as a column
+CSAE SAE VSS 8f  ; to ctrl, 40 um
+CSTR STROBE VSS 28f  ; 60 um along the slices and 10 um across each
 
 * COLUMN SLICES
 XCS1 RBL2 RBL3 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q1 VDD VSS colslice

@@ -1,5 +1,5 @@
 .include bitcell.sp
-.subckt replica RWL_R PRE_B RDONE VDD VSS
+.subckt replica RWL_R RBL_R PRE_B START VDD VSS
 
 * REPLICA CELLS
 * Array cells with the write port tied so that each always stores 1 and discharges RBL_R.
@@ -14,23 +14,28 @@ XR6 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
 XR7 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
 
 * DUMMY CELLS
-* Array cells storing 0 with the read wordline off, for the load and leakage of a real column.
-XD8 VSS VDD RBL_R VDD VSS VDD VSS bitcell
-XD9 VSS VDD RBL_R VDD VSS VDD VSS bitcell
-XD10 VSS VDD RBL_R VDD VSS VDD VSS bitcell
-XD11 VSS VDD RBL_R VDD VSS VDD VSS bitcell
-XD12 VSS VDD RBL_R VDD VSS VDD VSS bitcell
-XD13 VSS VDD RBL_R VDD VSS VDD VSS bitcell
-XD14 VSS VDD RBL_R VDD VSS VDD VSS bitcell
-XD15 VSS VDD RBL_R VDD VSS VDD VSS bitcell
+* Array cells storing 0. Their read gates sit on RWL_R too, so the replica wordline
+* carries the sixteen read gates of a real wordline.
+XR8 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
+XR9 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
+XR10 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
+XR11 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
+XR12 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
+XR13 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
+XR14 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
+XR15 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
 
-* PRECHARGE AND KEEPER
+* PRECHARGE AND KEEPERS
+* RBLD stands for the unselected bitline of a pair, so the sense copy sees a whole slice.
 XPC RBL_R PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; as the column precharge
-XKP RBL_R RDONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as the column keeper
-XPCD RBLD PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; the other bitline of the pair
+XKS KX RSOUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0630 pd=1.42 ps=0.72  ; as the slice keeper
+XKL RBL_R VSS KX VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
+XPCD RBLD PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKSD KXD RSOUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
+XKLD RBLD VSS KXD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
 
 * MUX GATE COPY
-* One gate held on and one held off, so the replica sense node sees the mux of a slice.
+* One gate held on and one held off, as in a slice.
 XMN0 RBL_R VDD RSENSE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP0 RBL_R VSS RSENSE VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMN1 RBLD VSS RSENSE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -38,12 +43,22 @@ XMP1 RBLD VDD RSENSE VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.36
 XPCS RSENSE PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SENSE INVERTER COPY
-XSP RDONE RSENSE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XSN RDONE RSENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP RSOUT RSENSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSN RSOUT RSENSE VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
-* WIRE LOADS
-CRBL RBL_R VSS 8.3f  ; as a column
-CRBLD RBLD VSS 8.3f
-CRS RSENSE VSS 1.5f
-CRWL RWL_R VSS 12f  ; a full wordline's wire, as the array sees
+* LATCH MASTER COPY
+* The input gate is held open and the feedback gate shut, as in a slice before STROBE, so
+* RSOUT and RM carry the loads of SOUT and M, and the edge leaves through the master inverter.
+XM1N RSOUT VDD RM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1P RSOUT VSS RM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP RMB RM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIN RMB RM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFP RMF RMB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFN RMF RMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2N RMF VSS RM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2P RMF VDD RM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ENTRY BUFFER
+XEP START RMB VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  ; sixteen entry gates along the delay line
+XEN START RMB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends replica

@@ -34,11 +34,14 @@ def circuit():
     wwl = " ".join(f"WWL{r}" for r in range(ROWS))
     lines = [
         f"XDEC A0 A1 A2 A3 A4 WE CE LE LEB RDEN WREN {rwl} {wwl} SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ CEQ VDD VSS decoder",
-        "XCTL CLK CEQ WEQ SAE ACTIVE PRE_B RDEN WREN STROBE LE LEB RWL_R VDD VSS ctrl",
+        "XCTL CLK CEQ WEQ SAE ACTIVE PRE_B RDEN WREN RDQ LE LEB RWL_R VDD VSS ctrl",
         f"XCOL0 RBL0 WBL0 WBLB0 {rwl} {wwl} VDD VSS column",
         f"XCOL1 RBL1 WBL1 WBLB1 {rwl} {wwl} VDD VSS column",
-        "XCORE RWL_R PRE_B ACTIVE TRIM0 TRIM1 TRIM2 TRIM3 SAE RBL0 RBL1 SEL0 SEL0B SEL1 SEL1B STROBE Q0 VDD VSS core",
+        "XCORE RWL_R RBL_R PRE_B ACTIVE RDQ TRIM0 TRIM1 TRIM2 TRIM3 SAE RBL0 RBL1 SEL0 SEL0B SEL1 SEL1B STROBE Q0 VDD VSS core",
         "XWD0 D0 LE LEB WSEL0 WSEL1 WBL0 WBLB0 WBL1 WBLB1 VDD VSS wdrv",
+        "CRBLR RBL_R VSS 8.3f",
+        "CSAE SAE VSS 8f",
+        "CSTR STROBE VSS 28f",
         "CQ0 Q0 VSS 10f",
         "XLQ Q0 VSS VSS VDD VDD QL0 sky130_fd_sc_hd__inv_2",
     ]
@@ -60,6 +63,8 @@ def circuit():
         f"XLP1 VDD PRE_B VDD VDD {pfet} w=0.42 l=0.15 mult=7 m=7",
         f"XLT0 VDD STROBE VDD VDD {pfet} w=0.84 l=0.15 mult=7 m=7",
         f"XLT1 VSS STROBE VSS VSS {nfet} w=0.42 l=0.15 mult=7 m=7",
+        f"XLT2 VDD STROBE VDD VDD {pfet} w=0.84 l=0.15 mult=7 m=7",
+        f"XLT3 VSS STROBE VSS VSS {nfet} w=0.84 l=0.15 mult=7 m=7",
         f"XLW0P VDD WSEL0 VDD VDD {pfet} w=1.26 l=0.15 mult=14 m=14",
         f"XLW0N VSS WSEL0 VSS VSS {nfet} w=2.52 l=0.15 mult=14 m=14",
         f"XLW1P VDD WSEL1 VDD VDD {pfet} w=1.26 l=0.15 mult=14 m=14",

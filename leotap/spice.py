@@ -6,6 +6,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import models
+
 ROOT = Path(__file__).resolve().parent.parent
 EDGE = 100e-12  # input edge into the kit buffers
 
@@ -113,8 +115,8 @@ def q_loads(bits=8, vio="VDDIO"):
 
 
 def deck(title, body, saves, stop, raw, temp=None, step=100e-12, includes=(), top=True):
-    header, netlist = signoff_files()
-    lines = [f"* {title}", f".include {__import__('leotap.models').models.header(body, includes)}", f".include {netlist}"]
+    _, netlist = signoff_files()
+    lines = [f"* {title}", f".include {models.header(body, includes)}", f".include {netlist}"]
     if top:
         lines.append(f".include {ROOT / 'cells' / 'leotap.sp'}")
     lines += [f".include {path}" for path in includes]
