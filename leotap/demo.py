@@ -23,7 +23,8 @@ def main(argv=None):
     ops += [spice.Op(True, address, data) for address, data in WORDS]
     first = len(ops)
     ops += [spice.Op(False, address) for address, _ in WORDS]
-    saves = ["v(clk)", "v(vdd)", "i(vdd)"] + macro.QS
+    rows = sorted({address >> 1 for address, _ in WORDS})
+    saves = ["v(clk)", "v(vdd)", "i(vdd)", "v(xdut.sae)"] + [f"v(xdut.rwl{row})" for row in rows] + macro.QS
     try:
         edges, data = macro.build(workdir, "demo", ops, vdd, args.code, saves)
         t = data["time"]
@@ -39,12 +40,26 @@ def main(argv=None):
         access = measure.cycle_access(t, data["v(clk)"], qs, vdd, starts, macro.PERIOD)
         energy = [measure.supply_energy(t, data["v(vdd)"], data["i(vdd)"], e, e + macro.PERIOD)
                   for e in starts]
+
+        # Breakdown of the slowest read
+        slowest = None
+        for (address, _), edge in zip(WORDS, starts):
+            total = measure.cycle_access(t, data["v(clk)"], qs, vdd, [edge], macro.PERIOD)
+            if slowest is None or total > slowest[0]:
+                slowest = (total, address >> 1, edge)
+        slow, row, edge = slowest
+        clk = measure.first_crossing(t, data["v(clk)"], vdd / 2, "rise", edge - macro.PERIOD / 2, edge + macro.PERIOD / 2)
+        rwl = measure.first_crossing(t, data[f"v(xdut.rwl{row})"], vdd / 2, "rise", clk, clk + macro.PERIOD)
+        sae = measure.first_crossing(t, data["v(xdut.sae)"], vdd / 2, "rise", rwl, clk + macro.PERIOD)
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"demo failed: {error}", file=sys.stderr)
         return 1
     print(f"errors = {errors}")
     print(f"access_ns = {access * 1e9:.4f}")
     print(f"read_energy_pj = {float(numpy.mean(energy)) * 1e12:.4f}")
+    print(f"clk_to_rwl_ns = {(rwl - clk) * 1e9:.4f}")
+    print(f"rwl_to_sae_ns = {(sae - rwl) * 1e9:.4f}")
+    print(f"sae_to_q_ns = {(clk + slow - sae) * 1e9:.4f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
     return 0
 
