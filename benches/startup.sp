@@ -77,6 +77,8 @@ let vsup = mean(v(vdd))
 let half = vsup / 2
 
 * ACTIVE CLEARS
+* An ACTIVE that never clears reads as the whole simulated span, which fails the row.
+let t_clear = 10.5e-9
 meas tran t_clear when v(xdut.active)=half fall=1
 let active_clear_ns = t_clear * 1e9
 echo "active_clear_ns = $&active_clear_ns"

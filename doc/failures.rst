@@ -45,14 +45,49 @@ The first debug deck ran at 72 s of CPU per 5 ns cycle. A 20 ps transient step a
 the largest step ngspice would take, so the solver crawled through idle time. The decks
 now give a 100 ps step and use KLU, which brought the same deck to about 12 s a cycle.
 
-HSPICE mode changed the kit
----------------------------
+The kit's compatibility mode
+----------------------------
 
-``set ngbehavior=hs`` expanded the kit's device subcircuits in about a third of the time
-and gave the same tt reads to the last digit. At ss_cold, with the high resistance and
-capacitance files, the bitcell read current moved from 40.2 to 40.5 uA at 1.8 V and 27 C.
-The read device's model card differed too, with vth0 of 0.60 V against 0.68 V and a
-negative vsat, and ngspice reported that it applied the kit's scale option to model
-parameters in that mode. The mode does not read the kit as the default does, so we dropped
-it and pay the slower expansion. The first corner runs, which only located the failing rows,
-used it, so none of their figures is quoted as a result.
+We once tried ``set ngbehavior=hs`` and compared it with ngspice's default reading. At
+ss_cold the bitcell read current moved from 40.2 to 40.5 uA at 1.8 V and 27 C, and the read
+device's card showed vth0 of 0.60 V against 0.68 V, so we dropped the mode. That comparison
+was the wrong way round. The kit's own ngspice init file sets ``ngbehavior=hsa``, the BSIM
+compatibility mode in which ``nf`` and ``w`` are read as the kit means them, and signoff's
+init file sets the same. The benches then wrote an init file of their own into each run
+folder, which replaced signoff's and dropped the mode (finding 18). They no longer do, so
+every run reads the kit as the kit intends, and every figure from then on was recorded that
+way.
+
+The same change cut the cost. The demo deck (ten cycles of the whole macro) took 371
+CPU-seconds and 3.67 GB at tt with the benches' own init file, and 113 CPU-seconds and
+2.96 GB with signoff's, with the same access (1.9573 ns) and read energy (3.5683 pJ) to the
+last digit. At ss_cold access moved from 2.9129 to 2.9121 ns and energy from 2.7309 to
+2.7326 pJ. A model file cut to the size bins that the deck's devices select, written into the
+run folder at run time, then brought the same deck to 58 to 72 CPU-seconds and 0.53 GB with
+every waveform identical (runs before_tt, after_tt and demo_tt on the schematic before the
+sense-path changes).
+
+Code 0 passed with an exact replica wordline
+--------------------------------------------
+
+Once the replica wordline was an exact copy of a read wordline's path (RWL_R rose within
+10 ps of RWL0 at tt, where it used to lead by 133 ps) and the replica sense copy carried the
+real sense output's load and latch input, the column bench at tt passed at code 0 (run
+col2_tt, nominal sample). From the replica's latch master copy to the close of the output
+latch at code 0 took 0.63 ns at tt, while the real bitline's decision came only 0.52 ns
+after the replica's. We gated STROBE from the last tap inside the delay line, which took the
+SAE buffer out of the read path, let all sixteen replica cells discharge RBL_R, moved the
+sense trip to about 0.45 VDD so a real bitline falls further than the replica's before it
+trips, and widened the output NAND2 of each stage. The first passing codes became 3, 3 and 2
+on the tt, ss and ff processes (runs e_tt, e_ss_cold and e_ff_hot, nominal sample).
+
+The address latch missed the next edge
+--------------------------------------
+
+With the input latches enabled by a NOR3 of CLK, ACTIVE and the delayed replica wordline,
+a code-15 read on the ss process at 1.8 V and 27 C cleared ACTIVE 4.35 ns after CLK and
+RWL_R fell at 4.79 ns. The three-high PMOS stack raised LE only 5.14 ns after the edge, past
+the next one, so the next read used the old address and raised row 0 instead of row 15 (run
+k16ss). LE is now a NOR2 of CLK and the delayed RWL_R, which rises while CLK is still high
+and falls after ACTIVE, so it covers ACTIVE too. With the wider stage NAND2 the same read
+cleared ACTIVE at 3.57 ns and row 15 rose on the next edge (run e_ss_cold).

@@ -102,6 +102,7 @@ def build(workdir, name, ops, vdd, code, stored, saves, temp=None, sweep=False):
         text = text.replace(".endc", "\n".join([
             "alter rforce = 1",
             f"tran 0.1n {RAMP}",
+            "rusage trantime",
             f"write {name}_trip.raw v({SENSE}) v({SOUT})",
             ".endc"]))
     path = workdir / f"{name}.sp"

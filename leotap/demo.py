@@ -60,6 +60,7 @@ def main(argv=None):
     print(f"clk_to_rwl_ns = {(rwl - clk) * 1e9:.4f}")
     print(f"rwl_to_sae_ns = {(sae - rwl) * 1e9:.4f}")
     print(f"sae_to_q_ns = {(clk + slow - sae) * 1e9:.4f}")
+    print(f"sec_per_cycle = {spice.seconds_per_cycle(macro.PERIOD):.2f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
     return 0
 

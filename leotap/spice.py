@@ -1,6 +1,7 @@
 """Bench decks for ngspice: kit-buffered stimulus, the macro's loads, and a checked run."""
 
 import os
+import re
 import resource
 import subprocess
 from dataclasses import dataclass
@@ -14,6 +15,16 @@ EDGE = 100e-12  # input edge into the kit buffers
 
 class SimulationError(RuntimeError):
     pass
+
+
+TRANSIENT = {"seconds": 0.0, "simulated": 0.0}  # totals over this process's runs
+
+
+def seconds_per_cycle(period):
+    """Transient analysis CPU time per simulated clock period, over every run so far."""
+    if TRANSIENT["simulated"] <= 0:
+        raise SimulationError("no transient run has reported its analysis time")
+    return TRANSIENT["seconds"] / (TRANSIENT["simulated"] / period)
 
 
 def cpu_minutes():
@@ -131,6 +142,7 @@ def deck(title, body, saves, stop, raw, temp=None, step=100e-12, includes=(), to
         "set filetype=binary",
         "save " + " ".join(saves),
         f"tran {step:.3e} {stop:.4e}",
+        "rusage trantime",
         f"write {raw} " + " ".join(saves),
         ".endc",
         ".end",
@@ -149,3 +161,21 @@ def run(path, log):
            or "timestep too small" in line.lower()]
     if code != 0 or bad:
         raise SimulationError(f"ngspice failed on {path} (exit {code}): {bad[:3]}")
+
+    seconds, simulated = transient_totals(text, Path(path).read_text())
+    TRANSIENT["seconds"] += seconds
+    TRANSIENT["simulated"] += simulated
+
+
+def transient_totals(log, deck_text):
+    """Analysis CPU seconds and simulated seconds of every tran in a deck, from its log."""
+    analysis = re.findall(r"^Transient analysis time = (\S+)", log, re.M)
+    stops = re.findall(r"^tran \S+ (\S+)", deck_text, re.M)
+    if not stops or len(analysis) != len(stops):
+        raise SimulationError(f"{len(analysis)} transient times logged for {len(stops)} transient runs")
+    try:
+        seconds = sum(float(value) for value in analysis)
+        simulated = sum(float(value.lower().replace("n", "e-9")) for value in stops)
+    except ValueError as error:
+        raise SimulationError(f"unreadable transient time: {error}") from error
+    return seconds, simulated

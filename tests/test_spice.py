@@ -57,3 +57,37 @@ def test_failed_run_raises(tmp_path):
     deck.write_text("* bad deck\nX1 a b nosuchcell\n.end\n")
     with pytest.raises(spice.SimulationError):
         spice.run(deck, tmp_path / "bad.log")
+
+
+# TRANSIENT TIME
+
+DECK = "tran 1.000e-10 2.0000e-08\nrusage trantime\nalter r1 = 1\ntran 0.1n 40n\n"
+LOG = "Transient analysis time = 12.5\nnoise\nTransient analysis time = 2.5\n"
+
+
+def test_transient_totals_add_every_run():
+    seconds, simulated = spice.transient_totals(LOG, DECK)
+    assert seconds == pytest.approx(15.0)
+    assert simulated == pytest.approx(60e-9)
+
+
+def test_seconds_per_cycle_divides_by_periods(monkeypatch):
+    monkeypatch.setitem(spice.TRANSIENT, "seconds", 30.0)
+    monkeypatch.setitem(spice.TRANSIENT, "simulated", 50e-9)
+    assert spice.seconds_per_cycle(5e-9) == pytest.approx(3.0)
+
+
+def test_transient_totals_missing_time_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.transient_totals("Transient analysis time = 12.5\n", DECK)
+
+
+def test_transient_totals_garbled_time_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.transient_totals("Transient analysis time = fast\nTransient analysis time = 1\n", DECK)
+
+
+def test_seconds_per_cycle_without_runs_fails(monkeypatch):
+    monkeypatch.setitem(spice.TRANSIENT, "simulated", 0.0)
+    with pytest.raises(spice.SimulationError):
+        spice.seconds_per_cycle(5e-9)
