@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/leotap.toml
 CORNERS := ss_cold ff_hot sf_cold fs_hot
 
-.PHONY: all setup lint test demo signoff ripple-corners clean
+.PHONY: all setup lint test demo signoff ripple-corners layout layout-plot clean
 
 all: lint
 
@@ -27,6 +27,16 @@ ripple-corners:
 	for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) ripple --corner $$corner --out build/ripple_$$corner || exit 1; \
 	done
+
+# The core's layout is built from its script, never committed. Magic carries on past an
+# error in a script, so the build is judged by the GDS it leaves.
+layout:
+	rm -f build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl </dev/null
+	test -s build/layout/core.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
 
 clean:
 	rm -rf build
