@@ -760,25 +760,36 @@ for {set line 0} {$line < 8} {incr line} {
 }
 
 # CORE
-# The delay line is at the bottom, the bit-0 slice above it and the replica on top.
-# VSS comes in on a metal 1 strap and VDD on a metal 3 strap, both left of the rows.
+# The delay line is at the bottom, and the bit-0 slice and the replica sit side by side
+# above it. VSS comes in on a metal 1 strap and VDD on a metal 3 strap, both left of the
+# rows. The replica is slid right until START can drop to the delay line clear of the
+# stages' code drops.
 load core
 set ycs [expr {$ydl + $rh + 1.2}]
-set yrep [expr {$ycs + $rh + 1.2}]
+set yrep $ycs
+set xstart [expr {$rr_entry + [at entry left:0]}]
+for {set xr [expr {$csw + 2.0}]} {1} {set xr [expr {$xr + 0.05}]} {
+    set clear 1
+    foreach d $drops {
+        if {abs([lindex $d 0] - $xr - $xstart) < 0.8} { set clear 0 }
+    }
+    if {$clear} { break }
+}
 put delayline 0 0
 put colslice 0 $ycs
-put replica 0 $yrep
+put replica $xr $yrep
+rect m1 $csw $ycs $xr [expr {$ycs + $rail}]
+rect m1 $csw [expr {$ycs + $rh - $rail}] $xr [expr {$ycs + $rh}]
 
 set rails {}
 rails $xd 0 [expr {$dlw + $dhw}] $rh
 rails 0 $ydl $dw $rh
-rails 0 $ycs $csw $rh
-rails 0 $yrep $rw $rh
+rails 0 $ycs [expr {$xr + $rw}] $rh
 for {set j 0} {$j <= 16} {incr j} {
     set y [expr {$yrep + $ycol + $j * $bh}]
     set y1 [expr {$j == 0 ? $y : $y - $rail}]
     set y2 [expr {$j == 16 ? $y : $y + $rail}]
-    lappend rails [list [expr {$j % 2 ? "VDD" : "VSS"}] $y1 $y2 0 $bw]
+    lappend rails [list [expr {$j % 2 ? "VDD" : "VSS"}] $y1 $y2 $xr [expr {$xr + $bw}]]
 }
 set top [expr {$yrep + $ycol + 16 * $bh}]
 set xvss -2.2
@@ -812,15 +823,14 @@ foreach {net cell x key y} {
     set port($net) [list m3 $px $py]
 }
 
-# PRE_B between the slice and the replica row, at the precharge lane of both sense cells
-set x [expr {$cs_sense + [at sense lane:2]}]
-run3 PRE_B $x [expr {$ycs + 0.80}] [expr {$yrep + 0.80}]
-via2 $x [expr {$ycs + 0.80}]
-via2 $x [expr {$yrep + 0.80}]
-set port(PRE_B) [list m3 $x [expr {$ycs + $rh + 0.6}]]
+# PRE_B from the slice's precharge track across to the replica row's, over cells that
+# have no metal 2 at that height
+set y [expr {$ycs + 0.80}]
+rect m2 $cs_master [expr {$y - 0.13}] $xr [expr {$y + 0.13}]
+set port(PRE_B) [list m2 [expr {$xr - 0.5}] $y]
 
 # START from the entry buffer down to the delay line
-set x [expr {$rr_entry + [at entry left:0]}]
+set x [expr {$xr + $xstart}]
 run3 START $x [expr {$ydl + 1.28}] [expr {$yrep + 2.72}]
 via2 $x [expr {$ydl + 1.28}]
 
@@ -836,8 +846,8 @@ via2 $x2 $yg
 rect m2 $x2 [expr {$yg - 0.14}] $x1 [expr {$yg + 0.14}]
 
 # PORTS
-set port(RWL_R) [list m3 $xrwl [expr {$top - 1.0}]]
-set port(RBL_R) [list m3 $xrbl [expr {$top - 1.0}]]
+set port(RWL_R) [list m3 [expr {$xr + $xrwl}] [expr {$top - 1.0}]]
+set port(RBL_R) [list m3 [expr {$xr + $xrbl}] [expr {$top - 1.0}]]
 set port(ACTIVE) [list m2 0.1 [expr {$ydl + 0.80}]]
 set port(SAE) [list m3 [expr {16 * $sw + [at saebuf left:5]}] [expr {$ydl + 5.12}]]
 set port(RDQ) [list m3 [expr {16 * $sw + [at saebuf lane:0]}] [expr {$ydl + 2.72}]]

@@ -18,11 +18,11 @@ def main(gds, png):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(str(Path(pdk) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.set_config("background-color", "#ffffff")
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
     height = max(200, int(WIDTH * box.height() / box.width()))
-    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, box, True)
+    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, box, False)
 
 
 if __name__ == "__main__":
