@@ -760,7 +760,7 @@ for {set line 0} {$line < 8} {incr line} {
 }
 
 # CORE
-# The delay line is at the bottom, and the bit-0 slice and the replica sit side by side
+# The delay line is at the bottom, and the replica and the bit-0 slice sit side by side
 # above it. VSS comes in on a metal 1 strap and VDD on a metal 3 strap, both left of the
 # rows. The replica is slid right until START can drop to the delay line clear of the
 # stages' code drops.
@@ -768,23 +768,24 @@ load core
 set ycs [expr {$ydl + $rh + 1.2}]
 set yrep $ycs
 set xstart [expr {$rr_entry + [at entry left:0]}]
-for {set xr [expr {$csw + 2.0}]} {1} {set xr [expr {$xr + 0.05}]} {
+for {set xr 0.0} {1} {set xr [expr {$xr + 0.05}]} {
     set clear 1
     foreach d $drops {
         if {abs([lindex $d 0] - $xr - $xstart) < 0.8} { set clear 0 }
     }
     if {$clear} { break }
 }
+set xc [expr {$xr + $rw + 2.0}]
 put delayline 0 0
-put colslice 0 $ycs
 put replica $xr $yrep
-rect m1 $csw $ycs $xr [expr {$ycs + $rail}]
-rect m1 $csw [expr {$ycs + $rh - $rail}] $xr [expr {$ycs + $rh}]
+put colslice $xc $ycs
+rect m1 0 $ycs $xc [expr {$ycs + $rail}]
+rect m1 0 [expr {$ycs + $rh - $rail}] $xc [expr {$ycs + $rh}]
 
 set rails {}
 rails $xd 0 [expr {$dlw + $dhw}] $rh
 rails 0 $ydl $dw $rh
-rails 0 $ycs [expr {$xr + $rw}] $rh
+rails 0 $ycs [expr {$xc + $csw}] $rh
 for {set j 0} {$j <= 16} {incr j} {
     set y [expr {$yrep + $ycol + $j * $bh}]
     set y1 [expr {$j == 0 ? $y : $y - $rail}]
@@ -817,17 +818,17 @@ foreach {net cell x key y} {
     STROBE strobe $cs_strobe lane:0 4.64
     Q qdrive $cs_qdrive left:1 4.16
 } {
-    set px [expr {[set [string trimleft $x \$]] + [at $cell $key]}]
+    set px [expr {$xc + [set [string trimleft $x \$]] + [at $cell $key]}]
     set py [expr {$ycs + $y}]
     lappend runs [list $net $px $py $py]
     set port($net) [list m3 $px $py]
 }
 
-# PRE_B from the slice's precharge track across to the replica row's, over cells that
+# PRE_B from the replica row's precharge track across to the slice's, over cells that
 # have no metal 2 at that height
 set y [expr {$ycs + 0.80}]
-rect m2 $cs_master [expr {$y - 0.13}] $xr [expr {$y + 0.13}]
-set port(PRE_B) [list m2 [expr {$xr - 0.5}] $y]
+rect m2 [expr {$xr + $rr_master}] [expr {$y - 0.13}] $xc [expr {$y + 0.13}]
+set port(PRE_B) [list m2 [expr {$xc - 0.5}] $y]
 
 # START from the entry buffer down to the delay line
 set x [expr {$xr + $xstart}]
@@ -837,7 +838,7 @@ via2 $x [expr {$ydl + 1.28}]
 # STROBE from its driver at the end of the delay line to the slice's strobe buffer, on
 # metal 2 in the space between the two rows
 set x1 [expr {16 * $sw + [at saebuf left:2]}]
-set x2 [expr {$cs_strobe + [at strobe lane:0]}]
+set x2 [expr {$xc + $cs_strobe + [at strobe lane:0]}]
 set yg [expr {$ydl + $rh + 0.6}]
 run3 STROBE $x1 [expr {$ydl + 4.16}] $yg
 run3 STROBE $x2 $yg [expr {$ycs + 4.64}]
