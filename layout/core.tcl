@@ -199,13 +199,11 @@ proc row {name wn wp columns tracks} {
                 if {$w > $wn} { error "$dev wider than row $name" }
                 set yc [expr {$ynt - $w / 2.0}]
                 set supply VSS
-                set ybridge [expr {$ynt - 0.145}]
                 set yrail [expr {$rail - 0.1}]
             } else {
                 if {$w > $wp} { error "$dev wider than row $name" }
                 set yc [expr {$ypb + $w / 2.0}]
                 set supply VDD
-                set ybridge [expr {$ypb + 0.145}]
                 set yrail [expr {$yv + 0.1}]
             }
             place $cell $xg $yc
@@ -602,12 +600,13 @@ set xrwl [at bitcell lane:5]
 set xrbl [at bitcell right:5]
 set top [expr {16 * $bh}]
 set half [expr {8 * $bh}]
-rect m3 [expr {$xwbl - 0.205}] 0 [expr {$xwbl + 0.205}] [expr {$half - 0.3}]
-rect m3 [expr {$xwbl - 0.205}] [expr {$half + 0.3}] [expr {$xwbl + 0.205}] $top
-rect m3 [expr {$xwblb - 0.205}] 0 [expr {$xwblb + 0.205}] [expr {$half - 0.3}]
-rect m3 [expr {$xwblb - 0.205}] [expr {$half + 0.3}] [expr {$xwblb + 0.205}] $top
-rect m3 [expr {$xrwl - 0.205}] 0 [expr {$xrwl + 0.205}] $top
-rect m3 [expr {$xrbl - 0.205}] 0 [expr {$xrbl + 0.205}] $top
+# The column lines are metal 3 of minimum width, to keep the replica bitline light.
+rect m3 [expr {$xwbl - 0.15}] 0 [expr {$xwbl + 0.15}] [expr {$half - 0.3}]
+rect m3 [expr {$xwbl - 0.15}] [expr {$half + 0.3}] [expr {$xwbl + 0.15}] $top
+rect m3 [expr {$xwblb - 0.15}] 0 [expr {$xwblb + 0.15}] [expr {$half - 0.3}]
+rect m3 [expr {$xwblb - 0.15}] [expr {$half + 0.3}] [expr {$xwblb + 0.15}] $top
+rect m3 [expr {$xrwl - 0.15}] 0 [expr {$xrwl + 0.15}] $top
+rect m3 [expr {$xrbl - 0.15}] 0 [expr {$xrbl + 0.15}] $top
 # VDD rails lie on odd multiples of the cell height, VSS rails on even ones
 set vss_low [expr {4 * $bh}]
 set vdd_low [expr {3 * $bh}]
