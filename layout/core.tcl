@@ -33,6 +33,7 @@ set devices {
     D3N     n 0.84 0.15
     D2P     p 0.42 0.15
     D2N     n 0.84 0.15
+    D2WP    p 0.84 0.15
     DVP     p 0.84 0.15
     DVN     n 0.42 0.15
     OP      p 2.52 0.15
@@ -486,8 +487,8 @@ row stage $wn $wp {
     {{N D3N START X1 ENB} {P D3P START VDD ENB}}
     {{N D2N ACTIVE VSS Y} {P D2P ACTIVE VDD CHB}}
     {{N D2N PREV Y CHB} {P D2P PREV CHB VDD}}
-    {{N D2N CHB VSS Z} {P D2P CHB VDD TAP}}
-    {{N D2N ENB Z TAP} {P D2P ENB TAP VDD}}
+    {{N D2N CHB VSS Z} {P D2WP CHB VDD TAP}}
+    {{N D2N ENB Z TAP} {P D2WP ENB TAP VDD}}
 } {
     {ACTIVE 0.80 to {L R}}
     {START 1.28 to {L R}}
@@ -504,8 +505,8 @@ row stage $wn $wp {
 # The STROBE inverter (3.36 and 1.68 um) is drawn as two halves in parallel, because the
 # row is 2.52 um high on the PMOS side.
 row saebuf $wn $wp {
-    {{N D2N RDQ VSS Z} {P D2P RDQ VDD STBN}}
-    {{N D2N TAP Z STBN} {P D2P TAP STBN VDD}}
+    {{N D2N RDQ VSS Z} {P D2WP RDQ VDD STBN}}
+    {{N D2N TAP Z STBN} {P D2WP TAP STBN VDD}}
     {{N STN STBN STROBE VSS} {P STP STBN STROBE VDD}}
     {{N STN STBN VSS STROBE} {P STP STBN VDD STROBE}}
     {{N DVN TAP SAEB VSS} {P DVP TAP SAEB VDD}}
@@ -582,9 +583,11 @@ proc rails {x y width height {flip 0}} {
 }
 
 # REPLICA COLUMN
-# Sixteen bitcells, every other one flipped so that neighbours share a rail. Cells 0 to 7
-# store 1 and cells 8 to 15 store 0: their write bitlines are tied to opposite rails, and
-# every write wordline is tied to VDD by a strap on the right.
+# Sixteen bitcells, every other one flipped so that neighbours share a rail. Every write
+# wordline is tied to VDD by a strap on the right. The write bitlines are split between
+# cells 7 and 8, and each half is tied on its own, because cells/replica.sp ties all
+# sixteen cells to store 1 although its comment has cells 8 to 15 store 0; the upper
+# half's ties are the ones to swap if they are to store 0.
 lassign [size bitcell] bw bh
 load repcol
 for {set i 0} {$i < 16} {incr i} {
@@ -610,12 +613,12 @@ rect m3 [expr {$xrbl - 0.15}] 0 [expr {$xrbl + 0.15}] $top
 # VDD rails lie on odd multiples of the cell height, VSS rails on even ones
 set vss_low [expr {4 * $bh}]
 set vdd_low [expr {3 * $bh}]
-set vss_high [expr {12 * $bh}]
+set vss_high [expr {14 * $bh}]
 set vdd_high [expr {13 * $bh}]
 stack $xwbl $vdd_low
 stack $xwblb $vss_low
-stack $xwbl $vss_high
-stack $xwblb $vdd_high
+stack $xwbl $vdd_high
+stack $xwblb $vss_high
 # write wordline strap
 set xs [expr {$bw + 0.55}]
 rect m1 [expr {$xs - 0.2}] 0 [expr {$xs + 0.2}] $top
