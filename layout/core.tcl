@@ -211,9 +211,16 @@ proc row {name wn wp columns tracks} {
             set at(left:$k) [expr {$xg - $c}]
             set at(right:$k) [expr {$xg + $c}]
             set at($kind$k) [list $left $right]
-            foreach net [list $left $right] xc [list [expr {$xg - $c}] [expr {$xg + $c}]] {
+            # A left contact that shares its net with the facing contact of the column
+            # before is reached through the bridge below, so it gets no stub of its own.
+            set j [expr {$k - 1}]
+            set shared [expr {[info exists at($kind$j)] && [lindex $at($kind$j) 1] eq $left}]
+            foreach net [list $left $right] xc [list [expr {$xg - $c}] [expr {$xg + $c}]] \
+                    first {1 0} {
                 if {$net eq $supply} {
                     rect li [expr {$xc - 0.085}] $yc [expr {$xc + 0.085}] $yrail
+                } elseif {$first && $shared} {
+                    continue
                 } elseif {$net in $tracked} {
                     mcon $xc $yc
                     lappend term($net) [list $xc $yc]
