@@ -61,7 +61,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# square of SIZE centred on x y
+# rectangle of wx by wy centred on x y
 proc pad {layer x y wx {wy ""}} {
     if {$wy eq ""} { set wy $wx }
     rect $layer [expr {$x - $wx / 2.0}] [expr {$y - $wy / 2.0}] \
@@ -576,17 +576,10 @@ proc run3 {net x y1 y2} {
 # rails of a placed row or cell: list of {net y1 y2 x1 x2}
 set rails {}
 
-proc rails {x y width height {flip 0}} {
+proc rails {x y width height} {
     global rails rail
-    set low [list $y [expr {$y + $rail}]]
-    set high [list [expr {$y + $height - $rail}] [expr {$y + $height}]]
-    if {$flip} {
-        lappend rails [list VDD {*}$low $x [expr {$x + $width}]]
-        lappend rails [list VSS {*}$high $x [expr {$x + $width}]]
-    } else {
-        lappend rails [list VSS {*}$low $x [expr {$x + $width}]]
-        lappend rails [list VDD {*}$high $x [expr {$x + $width}]]
-    }
+    lappend rails [list VSS $y [expr {$y + $rail}] $x [expr {$x + $width}]]
+    lappend rails [list VDD [expr {$y + $height - $rail}] [expr {$y + $height}] $x [expr {$x + $width}]]
 }
 
 # REPLICA COLUMN
@@ -668,7 +661,7 @@ put entry $rr_entry 0
 set rw [expr {$rr_entry + [lindex [size entry] 0]}]
 rect m1 0 0 $rw $rail
 rect m1 0 $yv $rw $rh
-# master gates: STB to VDD, STROBE to VSS; MB crosses to the entry buffer
+# master input gate held open (STB to VDD, STROBE to VSS) and MB carried to the entry buffer
 set xe [expr {$rr_entry - $gap}]
 rect m2 $xe [expr {4.16 - 0.13}] [expr {$xe + 0.46}] [expr {4.16 + 0.13}]
 via1 [expr {$xe + 0.3}] 4.16
