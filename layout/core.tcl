@@ -880,4 +880,4 @@ foreach name $names {
 # OUTPUT
 file mkdir build/layout
 gds write build/layout/core.gds
-if {![info exists keep]} { quit -noprompt }
+quit -noprompt
