@@ -6,10 +6,10 @@ VSS VSS 0 0
 
 * INPUTS THROUGH KIT BUFFERS
 * A read at code 15: the replica edge enters stage 0 and runs through all sixteen taps,
-* then ACTIVE falls while every tap is still high. The wordline, precharge and RDQ follow
-* ACTIVE by 0.5 ns, as ctrl's gates would. ACTIVE itself comes through a copy of ctrl's
-* output inverter, because a kit buffer alone is far weaker than the macro's driver of
-* the 190 um ACTIVE line.
+* then ACTIVE falls while every tap is still high. The wordline, precharge and RDQ fall
+* 0.5 ns after ACTIVE, as ctrl's gates would. ACTIVE itself comes through a copy of
+* ctrl's output inverter, because a kit buffer alone is far weaker than the macro's
+* driver of the ACTIVE line along the sixteen stages.
 VS_ACTB S_ACTB 0 PWL(0 {vdd} 2n {vdd} 2.1n 0 14n 0 14.1n {vdd})
 VS_RWL_R S_RWL_R 0 PWL(0 0 2.2n 0 2.3n {vdd} 14.5n {vdd} 14.6n 0)
 VS_PRE_B S_PRE_B 0 PWL(0 0 2n 0 2.1n {vdd} 14.5n {vdd} 14.6n 0)
