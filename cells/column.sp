@@ -20,41 +20,41 @@ XC14 WBL WBLB RBL WWL14 RWL14 VDD VSS bitcell
 XC15 WBL WBLB RBL WWL15 RWL15 VDD VSS bitcell
 
 * WIRE LOADS
-* 16 cells of 2.6 um pitch on metal 1 at 0.2 fF/um
-CRBL RBL VSS 8.3f
-CWBL WBL VSS 8.3f
-CWBLB WBLB VSS 8.3f
-* one 3.4 um cell width of each wordline at 0.2 fF/um
-CRWL0 RWL0 VSS 0.7f
-CRWL1 RWL1 VSS 0.7f
-CRWL2 RWL2 VSS 0.7f
-CRWL3 RWL3 VSS 0.7f
-CRWL4 RWL4 VSS 0.7f
-CRWL5 RWL5 VSS 0.7f
-CRWL6 RWL6 VSS 0.7f
-CRWL7 RWL7 VSS 0.7f
-CRWL8 RWL8 VSS 0.7f
-CRWL9 RWL9 VSS 0.7f
-CRWL10 RWL10 VSS 0.7f
-CRWL11 RWL11 VSS 0.7f
-CRWL12 RWL12 VSS 0.7f
-CRWL13 RWL13 VSS 0.7f
-CRWL14 RWL14 VSS 0.7f
-CRWL15 RWL15 VSS 0.7f
-CWWL0 WWL0 VSS 0.7f
-CWWL1 WWL1 VSS 0.7f
-CWWL2 WWL2 VSS 0.7f
-CWWL3 WWL3 VSS 0.7f
-CWWL4 WWL4 VSS 0.7f
-CWWL5 WWL5 VSS 0.7f
-CWWL6 WWL6 VSS 0.7f
-CWWL7 WWL7 VSS 0.7f
-CWWL8 WWL8 VSS 0.7f
-CWWL9 WWL9 VSS 0.7f
-CWWL10 WWL10 VSS 0.7f
-CWWL11 WWL11 VSS 0.7f
-CWWL12 WWL12 VSS 0.7f
-CWWL13 WWL13 VSS 0.7f
-CWWL14 WWL14 VSS 0.7f
-CWWL15 WWL15 VSS 0.7f
+* 16 cells of the drawn bitcell's 3.215 um height on metal at 0.2 fF/um
+CRBL RBL VSS 10.3f
+CWBL WBL VSS 10.3f
+CWBLB WBLB VSS 10.3f
+* one 8.3 um cell width of each wordline at 0.2 fF/um
+CRWL0 RWL0 VSS 1.7f
+CRWL1 RWL1 VSS 1.7f
+CRWL2 RWL2 VSS 1.7f
+CRWL3 RWL3 VSS 1.7f
+CRWL4 RWL4 VSS 1.7f
+CRWL5 RWL5 VSS 1.7f
+CRWL6 RWL6 VSS 1.7f
+CRWL7 RWL7 VSS 1.7f
+CRWL8 RWL8 VSS 1.7f
+CRWL9 RWL9 VSS 1.7f
+CRWL10 RWL10 VSS 1.7f
+CRWL11 RWL11 VSS 1.7f
+CRWL12 RWL12 VSS 1.7f
+CRWL13 RWL13 VSS 1.7f
+CRWL14 RWL14 VSS 1.7f
+CRWL15 RWL15 VSS 1.7f
+CWWL0 WWL0 VSS 1.7f
+CWWL1 WWL1 VSS 1.7f
+CWWL2 WWL2 VSS 1.7f
+CWWL3 WWL3 VSS 1.7f
+CWWL4 WWL4 VSS 1.7f
+CWWL5 WWL5 VSS 1.7f
+CWWL6 WWL6 VSS 1.7f
+CWWL7 WWL7 VSS 1.7f
+CWWL8 WWL8 VSS 1.7f
+CWWL9 WWL9 VSS 1.7f
+CWWL10 WWL10 VSS 1.7f
+CWWL11 WWL11 VSS 1.7f
+CWWL12 WWL12 VSS 1.7f
+CWWL13 WWL13 VSS 1.7f
+CWWL14 WWL14 VSS 1.7f
+CWWL15 WWL15 VSS 1.7f
 .ends column

@@ -61,11 +61,11 @@ XRFP RDHF SAEB RDH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XRHO RDHB RDQ VDD VSS ctl_inv wn=0.42 wp=0.84  ; gates the last tap into STROBE in the delay line
 
 * WIRE LOADS
-CACT ACTIVE VSS 10f  ; 50 um along the delay line
+CACT ACTIVE VSS 4f  ; 20 um to the core, whose extraction holds the rest
 CPRE PRE_B VSS 12f  ; 60 um along the slices
 CRD RDEN VSS 8f
 CRR RR VSS 8f  ; as RDEN
-CRWLR RWL_R VSS 11.2f  ; a wordline's wire across sixteen columns
+CRWLR RWL_R VSS 12f  ; with the replica column's own 15 fF, a wordline's 27 fF across sixteen cells
 CWR WREN VSS 10f
 CLE LE VSS 10f  ; eight data latches and the address latches
 CLEB LEB VSS 10f

@@ -25,9 +25,8 @@ XCOL15 RBL15 WBL15 WBLB15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL1
 
 * TIMING CORE WITH BIT 0
 XCORE RWL_R RBL_R PRE_B ACTIVE RDQ TRIM0 TRIM1 TRIM2 TRIM3 SAE RBL0 RBL1 SEL0 SEL0B SEL1 SEL1B STROBE Q0 VDD VSS core
-CRBLR RBL_R VSS 8.3f  ; the replica column's bitline, as a column
 CSAE SAE VSS 8f  ; to ctrl, 40 um
-CSTR STROBE VSS 28f  ; 60 um along the slices and 10 um across each
+CSTR STROBE VSS 26f  ; 60 um along the slices and 10 um across each one outside the core
 
 * COLUMN SLICES
 XCS1 RBL2 RBL3 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q1 VDD VSS colslice

@@ -3,7 +3,8 @@
 
 * REPLICA CELLS
 * Array cells with the write port tied so that each always stores 1 and discharges RBL_R.
-* Eight cells put code 0 well ahead of a real bitline's trip.
+* All sixteen discharge, which puts code 0 ahead of a real bitline's decision by more than
+* the delay line's fixed path, and their read gates give RWL_R a real wordline's sixteen.
 XR0 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
 XR1 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
 XR2 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
@@ -12,10 +13,6 @@ XR4 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
 XR5 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
 XR6 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
 XR7 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
-
-* DUMMY CELLS
-* Array cells storing 0. Their read gates sit on RWL_R too, so the replica wordline
-* carries the sixteen read gates of a real wordline.
 XR8 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
 XR9 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
 XR10 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell

@@ -39,9 +39,8 @@ def circuit():
         f"XCOL1 RBL1 WBL1 WBLB1 {rwl} {wwl} VDD VSS column",
         "XCORE RWL_R RBL_R PRE_B ACTIVE RDQ TRIM0 TRIM1 TRIM2 TRIM3 SAE RBL0 RBL1 SEL0 SEL0B SEL1 SEL1B STROBE Q0 VDD VSS core",
         "XWD0 D0 LE LEB WSEL0 WSEL1 WBL0 WBLB0 WBL1 WBLB1 VDD VSS wdrv",
-        "CRBLR RBL_R VSS 8.3f",
         "CSAE SAE VSS 8f",
-        "CSTR STROBE VSS 28f",
+        "CSTR STROBE VSS 26f",
         "CQ0 Q0 VSS 10f",
         "XLQ Q0 VSS VSS VDD VDD QL0 sky130_fd_sc_hd__inv_2",
     ]
@@ -50,9 +49,9 @@ def circuit():
     # fourteen missing columns on every wordline
     for r in range(ROWS):
         lines.append(f"XLR{r} VSS RWL{r} VSS VSS {nfet} w=0.42 l=0.5 mult=14 m=14")
-        lines.append(f"CLR{r} RWL{r} VSS 9.8f")
+        lines.append(f"CLR{r} RWL{r} VSS 23.8f")
         lines.append(f"XLW{r} VSS WWL{r} VSS VSS {nfet} w=0.42 l=0.15 mult=28 m=28")
-        lines.append(f"CLW{r} WWL{r} VSS 9.8f")
+        lines.append(f"CLW{r} WWL{r} VSS 23.8f")
     # seven missing slices and write drivers
     lines += [
         f"XLS0 VSS SEL0 VSS VSS {nfet} w=0.84 l=0.15 mult=7 m=7",
