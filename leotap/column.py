@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import measure, spice, trim
+from . import macro, measure, spice, trim
 from .raw import read_raw
 
 PERIOD = 5e-9
@@ -17,7 +17,7 @@ RAMP = 40e-9  # trip-point ramp, slow against the sense inverter
 
 SENSE = "xcore.xcs.sense"
 SOUT = "xcore.xcs.sout"
-TAPS = [f"v(xcore.xdly.t{k})" for k in range(16)]
+STB = "xcore.xcs.stb"  # latch clock, the master closes as it falls
 
 
 def cell(column, row):
@@ -85,14 +85,14 @@ def presets(values, vdd):
     return lines
 
 
-def build(workdir, name, ops, vdd, code, stored, saves, temp=None, sweep=False):
+def build(workdir, name, ops, vdd, code, stored, saves, usage, temp=None, sweep=False):
     stimulus = spice.Stimulus(vdd)
     edges = spice.schedule(stimulus, ops, PERIOD, START, code, data_bits=1)
     body = [f"VDD VDD 0 {vdd}", f"VIO VDDIO 0 {vdd}", "VSS VSS 0 0"]
     body += stimulus.sources() + circuit() + presets(stored, vdd)
     stop = START + (len(ops) + 0.2) * PERIOD
     raw = workdir / f"{name}.raw"
-    text = spice.deck(f"leotap column {name}", body, saves, stop, raw.name, temp=temp, top=False)
+    text = macro.timed(spice.deck(f"leotap column {name}", body, saves, stop, raw.name, temp=temp, top=False))
     if sweep:
         text = text.replace(".endc", "\n".join([
             "alter rforce = 1",
@@ -101,7 +101,9 @@ def build(workdir, name, ops, vdd, code, stored, saves, temp=None, sweep=False):
             ".endc"]))
     path = workdir / f"{name}.sp"
     path.write_text(text)
-    spice.run(path, workdir / f"{name}.log")
+    log = workdir / f"{name}.log"
+    spice.run(path, log)
+    usage.add(log, stop / PERIOD)
     data = read_raw(raw)
     trip = None
     if sweep:
@@ -116,28 +118,30 @@ def idle():
 
 # TRIM PHASE
 
-def trim_phase(workdir):
+def trim_phase(workdir, usage):
+    # The stored 1 of row 0 stands for the checkerboard and the stored 0 of row 15
+    # for its complement. The cells are preset, so the sweep needs no write.
     stored = {(0, r): 1 for r in range(ROWS)}
     stored[(0, ROWS - 1)] = 0
     stored.update({(1, r): 1 for r in range(ROWS)})
-    ops = [idle(), idle(), spice.Op(False, word(0)), spice.Op(False, word(ROWS - 1))]
-    saves = ["v(strobe)", f"v({SOUT})"] + TAPS
-    edges, data, _ = build(workdir, "trim", ops, TRIM_VDD, CODE_TRIM, stored, saves, temp=TRIM_TEMP)
+    ops = [idle(), idle()]
+    reads = []
+    for code in range(trim.CODES):
+        if code:
+            ops += [idle(), spice.Op(write=False, address=0, enable=False, trim=code)]
+        reads.append(len(ops))
+        ops += [spice.Op(False, word(0)), spice.Op(False, word(ROWS - 1))]
+
+    saves = ["v(q0)"]
+    edges, data, _ = build(workdir, "trim", ops, TRIM_VDD, 0, stored, saves, usage, temp=TRIM_TEMP)
     t = data["time"]
-    half = TRIM_VDD / 2
+    q = [data["v(q0)"]]
 
-    offsets = []
-    for edge in edges[2:]:
-        tap = measure.first_crossing(t, data[TAPS[-1]], half, "rise", edge, edge + PERIOD)
-        strobe = measure.first_crossing(t, data["v(strobe)"], half, "rise", edge, edge + PERIOD)
-        offsets.append(strobe - tap)
-    offset = max(offsets)
-
-    taps = [data[n] for n in TAPS]
-    sense = [data[f"v({SOUT})"]]
-    # The stored 1 stands for the checkerboard and the stored 0 for its complement.
-    ones = measure.tap_map(t, taps, sense, [(edges[2], edges[2] + PERIOD)], [1], offset, TRIM_VDD)
-    zeros = measure.tap_map(t, taps, sense, [(edges[3], edges[3] + PERIOD)], [0], offset, TRIM_VDD)
+    ones = []
+    zeros = []
+    for index in reads:
+        ones.append(measure.read_bits(t, q, edges[index] + PERIOD, 1, TRIM_VDD)[0])
+        zeros.append(measure.read_bits(t, q, edges[index + 1] + PERIOD, 0, TRIM_VDD)[0])
     map_path = workdir / "map.csv"
     trim.write_map(map_path, ones, zeros)
     return trim.trim_code(trim.read_map(map_path))
@@ -145,7 +149,7 @@ def trim_phase(workdir):
 
 # CORNER PHASE
 
-def corner_phase(workdir, vdd, code):
+def corner_phase(workdir, vdd, code, usage):
     # Rows 13 and 14 flip 0 to 1 beside a half-selected 0 and 1, row 15 flips 1 to 0.
     # The held read of row 15 then has its fifteen neighbours storing 1, which leaks most.
     stored = {(0, r): 1 for r in range(ROWS)}
@@ -154,52 +158,64 @@ def corner_phase(workdir, vdd, code):
     stored.update({(1, r): 1 for r in range(ROWS)})
     stored[(1, 13)] = 0
     writes = [(13, 1), (14, 1), (15, 0)]
+    reads = [(0, 1), (ROWS - 1, 0)]  # discharging cell, held cell
     ops = [idle(), idle()]
     ops += [spice.Op(True, word(row), bit) for row, bit in writes]
-    ops += [spice.Op(False, word(0)), spice.Op(False, word(ROWS - 1))]
+    first_read = len(ops)
+    ops += [spice.Op(False, word(row)) for row, _ in reads]
+    ops += [idle(), spice.Op(write=False, address=0, enable=False, trim=code - 1)]
+    guard_read = len(ops)
+    ops += [spice.Op(False, word(row)) for row, _ in reads]
 
-    saves = ["v(clk)", "v(strobe)", "v(rbl0)", f"v({SENSE})", f"v({SOUT})"]
+    saves = ["v(clk)", f"v({STB})", "v(rbl0)", f"v({SENSE})", f"v({SOUT})", "v(q0)"]
     for row, _ in writes:
         saves += [f"v(wwl{row})", f"v({cell(0, row)}.q)", f"v({cell(0, row)}.qb)",
                   f"v({cell(1, row)}.q)", f"v({cell(1, row)}.qb)"]
-    edges, data, trip = build(workdir, "corner", ops, vdd, code, stored, saves, sweep=True)
+    edges, data, trip = build(workdir, "corner", ops, vdd, code, stored, saves, usage, sweep=True)
     t = data["time"]
     half = vdd / 2
 
+    # WRITES
     flip = 0.0
     wwl_fall = 0.0
     separation = None
-    for index, (row, _) in enumerate(writes):
+    for index, (row, bit) in enumerate(writes):
         edge = edges[2 + index]
         wl = data[f"v(wwl{row})"]
-        flip = max(flip, measure.flip_time(t, wl, data[f"v({cell(0, row)}.q)"],
-                                           data[f"v({cell(0, row)}.qb)"], vdd, edge))
+        flip = max(flip, measure.flip_time(t, wl, data[f"v({cell(0, row)}.q)"], data[f"v({cell(0, row)}.qb)"],
+                                           bit, vdd, edge, edge + PERIOD))
         fall = measure.first_crossing(t, wl, half, "fall", edge, edge + PERIOD)
         wwl_fall = max(wwl_fall, fall - edge)
         gap = measure.min_separation(t, data[f"v({cell(1, row)}.q)"], data[f"v({cell(1, row)}.qb)"],
                                      edge, edge + PERIOD)
         separation = gap if separation is None else min(separation, gap)
 
+    # SENSE EDGE AT THE TRIMMED CODE
+    nodes = [data["v(rbl0)"], data[f"v({SENSE})"]]
     margins = []
-    for index, low in ((5, True), (6, False)):
-        edge = edges[index]
-        strobe = measure.first_crossing(t, data["v(strobe)"], half, "rise", edge, edge + PERIOD)
-        nodes = [measure.value_at(t, data[n], strobe) for n in ("v(rbl0)", f"v({SENSE})")]
-        margins.append(min(trip - v if low else v - trip for v in nodes))
-        if low:
-            # The latch input falls back once precharge restores the sense node.
-            restored = measure.first_crossing(t, data[f"v({SOUT})"], half, "fall", strobe, edge + PERIOD)
-            hold = restored - strobe
-    return margins[0], margins[1], flip, wwl_fall, separation, trip, hold
+    for index, (_, bit) in enumerate(reads):
+        edge = edges[first_read + index]
+        closing = measure.first_crossing(t, data[f"v({STB})"], half, "fall", edge, edge + PERIOD)
+        margins.append(measure.sense_margin(t, nodes, trip, closing, falling=bool(bit)))
+    edge = edges[first_read]
+    hold = measure.latch_hold(t, data[f"v({STB})"], data[f"v({SOUT})"], 1, vdd, edge, edge + PERIOD)
+
+    # GUARD, ONE CODE BELOW
+    samples = [edges[guard_read + index] + PERIOD for index in range(len(reads))]
+    guard_errors = measure.count_errors(t, [data["v(q0)"]], samples, [bit for _, bit in reads], vdd)
+    return margins[0], margins[1], flip, wwl_fall, separation, trip, hold, guard_errors
 
 
 def main(argv=None):
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
+    usage = macro.Usage()
     try:
-        code = trim_phase(workdir)
+        code = trim_phase(workdir, usage)
         print(f"first_code = {code - trim.GUARD}")
-        low, high, flip, wwl_fall, separation, trip, hold = corner_phase(workdir, vdd, code)
+        print(f"code = {code}")
+        low, high, flip, wwl_fall, separation, trip, hold, guard_errors = corner_phase(workdir, vdd, code, usage)
+        per_cycle = usage.per_cycle()
     except (spice.SimulationError, measure.MeasureError, trim.TrimError) as error:
         print(f"column bench failed: {error}", file=sys.stderr)
         return 1
@@ -210,7 +226,9 @@ def main(argv=None):
     print(f"wwl_fall_ns = {wwl_fall * 1e9:.4f}")
     print(f"halfsel_mv = {separation * 1e3:.1f}")
     print(f"hold_ps = {hold * 1e12:.1f}")
+    print(f"guard_errors = {guard_errors}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
+    print(f"sec_per_cycle = {per_cycle:.3f}")
     return 0
 
 

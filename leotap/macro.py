@@ -19,9 +19,40 @@ RIPPLE_PP = 0.1
 RIPPLE_HZ = 10e6
 CODE_TRIM = 15
 
+CHECKED = 3  # slowest words of each pattern read again in the map check
+
 TAPS = [f"v(xdut.xcore.xdly.t{k})" for k in range(16)]
-SENSES = ["v(xdut.xcore.xcs.sout)"] + [f"v(xdut.xcs{b}.sout)" for b in range(1, 8)]
+SLICES = ["xdut.xcore.xcs"] + [f"xdut.xcs{b}" for b in range(1, 8)]
+MASTERS = [f"v({name}.m)" for name in SLICES]
+CLOCKS = [f"v({name}.stb)" for name in SLICES]
 QS = [f"v(q{b})" for b in range(8)]
+
+
+class Usage:
+    """Transient CPU time and simulated cycles over a bench's decks."""
+
+    def __init__(self):
+        self.seconds = 0.0
+        self.cycles = 0.0
+
+    def add(self, log, cycles):
+        self.seconds += measure.transient_seconds(Path(log).read_text(errors="replace"))
+        self.cycles += cycles
+
+    def per_cycle(self):
+        if self.cycles <= 0:
+            raise measure.MeasureError("no simulated cycles")
+        return self.seconds / self.cycles
+
+
+def timed(text):
+    """Report the CPU time of the deck's first transient analysis in its log."""
+    lines = text.split("\n")
+    for index, line in enumerate(lines):
+        if line.startswith("tran "):
+            lines.insert(index + 1, "rusage trantime")
+            return "\n".join(lines)
+    raise spice.SimulationError("deck has no tran line")
 
 
 def idle():
@@ -36,67 +67,65 @@ def read_all():
     return [spice.Op(False, word) for word in range(patterns.WORDS)]
 
 
-def supplies(vdd, ripple=False):
-    ramp = f"PWL(0 0 1n {vdd})"
-    lines = [f"VIO VDDIO 0 {ramp}", "VSS VSS 0 0"]
+def supplies(vdd, ripple=False, ramp=True):
+    # Preset cells need the supply up at time 0, or their .ic values drain away.
+    level = f"PWL(0 0 1n {vdd})" if ramp else f"{vdd}"
+    lines = [f"VIO VDDIO 0 {level}", "VSS VSS 0 0"]
     if ripple:
         # Ramp to the mean, then ripple; the sine starts after the idle cycles.
         amplitude = RIPPLE_PP / 2
         lines.append(f"VDDM VDDM 0 PWL(0 0 1n {RIPPLE_MEAN})")
         lines.append(f"VDD VDD VDDM SIN(0 {amplitude} {RIPPLE_HZ} {START / 2})")
     else:
-        lines.append(f"VDD VDD 0 {ramp}")
+        lines.append(f"VDD VDD 0 {level}")
     return lines
 
 
-def build(workdir, name, ops, vdd, code, saves, temp=None, ripple=False):
+def build(workdir, name, ops, vdd, code, saves, temp=None, ripple=False, usage=None, presets=()):
     stimulus = spice.Stimulus(vdd)
     edges = spice.schedule(stimulus, ops, PERIOD, START, code)
-    body = supplies(vdd, ripple) + stimulus.sources() + [spice.macro_instance()] + spice.q_loads()
+    body = supplies(vdd, ripple, ramp=not presets) + stimulus.sources() + [spice.macro_instance()]
+    body += spice.q_loads() + list(presets)
     stop = START + (len(ops) + 0.2) * PERIOD
     raw = workdir / f"{name}.raw"
-    text = spice.deck(f"leotap {name}", body, saves, stop, raw.name, temp=temp)
+    text = timed(spice.deck(f"leotap {name}", body, saves, stop, raw.name, temp=temp))
     path = workdir / f"{name}.sp"
     path.write_text(text)
-    spice.run(path, workdir / f"{name}.log")
+    log = workdir / f"{name}.log"
+    spice.run(path, log)
+    if usage is not None:
+        usage.add(log, stop / PERIOD)
     return edges, read_raw(raw)
 
 
 # TRIM PHASE
 
-def trim_phase(workdir):
+def trim_phase(workdir, usage):
     ops = [idle(), idle()]
     ops += write_all(patterns.checkerboard) + read_all()
     ops += write_all(patterns.complement) + read_all()
     saves = ["v(clk)", "v(xdut.strobe)", "v(xdut.sae)", "v(xdut.pre_b)", "v(xdut.xcore.xcs.sense)"]
-    saves += TAPS + SENSES + QS
-    edges, data = build(workdir, "trim", ops, TRIM_VDD, CODE_TRIM, saves, temp=TRIM_TEMP)
+    saves += TAPS + MASTERS + CLOCKS + QS
+    edges, data = build(workdir, "trim", ops, TRIM_VDD, CODE_TRIM, saves, temp=TRIM_TEMP, usage=usage)
     t = data["time"]
     vdd = TRIM_VDD
     half = vdd / 2
 
     reads = {"checkerboard": edges[34:66], "complement": edges[98:130]}
-    expected = {"checkerboard": [patterns.checkerboard(w) for w in range(32)],
-                "complement": [patterns.complement(w) for w in range(32)]}
+    expected = {name: [patterns.PATTERNS[name](w) for w in range(patterns.WORDS)] for name in reads}
 
-    # Strobe offset behind the last tap, which fired SAE in this pass
-    all_reads = reads["checkerboard"] + reads["complement"]
-    offsets = []
-    for edge in all_reads:
-        tap = measure.first_crossing(t, data[TAPS[-1]], half, "rise", edge, edge + PERIOD)
-        strobe = measure.first_crossing(t, data["v(xdut.strobe)"], half, "rise", edge, edge + PERIOD)
-        offsets.append(strobe - tap)
-    offset = float(numpy.median(offsets))
-
+    # Map from each latch's master at the instant it would have closed
     results = {}
     for name, starts in reads.items():
         windows = [(edge, edge + PERIOD) for edge in starts]
-        results[name] = measure.tap_map(t, [data[n] for n in TAPS], [data[n] for n in SENSES],
-                                        windows, expected[name], offset, vdd)
+        results[name] = measure.latch_map(t, [data[n] for n in TAPS], [data[n] for n in MASTERS],
+                                          [data[n] for n in CLOCKS], windows, expected[name], vdd)
     map_path = workdir / "map.csv"
-    trim.write_map(map_path, results["checkerboard"], results["complement"])
+    trim.write_map(map_path, measure.code_passes(results["checkerboard"]),
+                   measure.code_passes(results["complement"]))
 
     # Code-15 reads themselves, and the cycle end against the next edge
+    all_reads = reads["checkerboard"] + reads["complement"]
     samples = [edge + PERIOD for edge in all_reads]
     words = expected["checkerboard"] + expected["complement"]
     trim_errors = measure.count_errors(t, [data[n] for n in QS], samples, words, vdd)
@@ -116,12 +145,72 @@ def trim_phase(workdir):
         precharge = measure.first_crossing(t, data["v(xdut.pre_b)"], half, "fall", sae_rise, edge + PERIOD)
         lead = precharge - strobe if lead is None else min(lead, precharge - strobe)
 
-    return map_path, trim_errors, cycle, lead
+    slowest = {name: slowest_words(t, data, reads[name], expected[name]) for name in reads}
+    return map_path, results, slowest, trim_errors, cycle, lead
+
+
+def slowest_words(t, data, starts, words):
+    """Words ordered from the last to decide in the code-15 pass."""
+    half = TRIM_VDD / 2
+    lags = []
+    for word, (edge, value) in enumerate(zip(starts, words)):
+        last_tap = measure.first_crossing(t, data[TAPS[-1]], half, "rise", edge, edge + PERIOD)
+        lag = 0.0
+        for bit, (master, clock) in enumerate(zip(MASTERS, CLOCKS)):
+            closing = measure.first_crossing(t, data[clock], half, "fall", last_tap, edge + PERIOD)
+            settled = measure.settle_time(t, data[master], value >> bit & 1, TRIM_VDD, edge, closing)
+            lag = max(lag, settled - edge)
+        lags.append((lag, word))
+    return [word for _, word in sorted(lags, reverse=True)]
+
+
+# MAP CHECK
+
+def map_check(workdir, results, slowest, first, usage):
+    """Real reads of the slowest words at the first passing code and one below."""
+    # The slow words of a pattern are those that read all ones, and the two
+    # patterns hold ones in different words, so the picks do not collide. The
+    # array is preset to the checkerboard with the complement's picks in place.
+    picks = [("checkerboard", word) for word in slowest["checkerboard"][:CHECKED]]
+    taken = {word for _, word in picks}
+    picks += [("complement", word) for word in slowest["complement"] if word not in taken][:CHECKED]
+    values = {word: patterns.checkerboard(word) for word in range(patterns.WORDS)}
+    values.update({word: patterns.complement(word) for name, word in picks if name == "complement"})
+
+    codes = [first - 1, first] if first > 0 else [first]
+    ops = [idle(), idle()]
+    checked = []
+    for code in codes:
+        if code != codes[0]:
+            ops += [idle(), spice.Op(write=False, address=0, enable=False, trim=code)]
+        for name, word in picks:
+            checked.append((len(ops), name, word, code))
+            ops.append(spice.Op(False, word))
+
+    saves = ["v(clk)"] + QS
+    edges, data = build(workdir, "mapcheck", ops, TRIM_VDD, codes[0], saves, temp=TRIM_TEMP, usage=usage,
+                        presets=cell_presets(values, TRIM_VDD))
+    samples = [edges[index] + PERIOD for index, _, _, _ in checked]
+    expected = [values[word] for _, _, word, _ in checked]
+    predicted = [list(results[name][word, code]) for _, name, word, code in checked]
+    errors = measure.map_disagreements(data["time"], [data[n] for n in QS], samples, expected, predicted,
+                                       TRIM_VDD)
+    return errors, len(checked)
+
+
+def cell_presets(values, vdd):
+    lines = []
+    for word, value in sorted(values.items()):
+        for bit in range(patterns.BITS):
+            name = f"xdut.xcol{patterns.column(word, bit)}.xc{patterns.row(word)}"
+            level = value >> bit & 1
+            lines.append(f".ic v({name}.q)={vdd * level:.3f} v({name}.qb)={vdd * (1 - level):.3f}")
+    return lines
 
 
 # PATTERN PHASE
 
-def pattern_phase(workdir, vdd, code, ripple):
+def pattern_phase(workdir, vdd, code, ripple, usage):
     ops = [idle(), idle()]
     reads = []
     expected = []
@@ -132,14 +221,27 @@ def pattern_phase(workdir, vdd, code, ripple):
         reads += list(range(first, first + patterns.WORDS))
         expected += [pattern(word) for word in range(patterns.WORDS)]
     saves = ["v(clk)", "v(vdd)", "i(vdd)"] + QS
-    edges, data = build(workdir, "pattern", ops, vdd, code, saves, ripple=ripple)
+    edges, data = build(workdir, "pattern", ops, vdd, code, saves, ripple=ripple, usage=usage)
     t = data["time"]
     qs = [data[n] for n in QS]
 
+    # Q holds the last read word through writes. Writes before the first read
+    # find Q unknown and are not counted.
+    read_words = dict(zip(reads, expected))
+    samples = []
+    words = []
+    last = None
+    for index, op in enumerate(ops):
+        if index in read_words:
+            last = read_words[index]
+        elif not op.write or last is None:
+            continue
+        samples.append(edges[index] + PERIOD)
+        words.append(last)
+    errors = measure.count_errors(t, qs, samples, words, vdd)
+
     starts = [edges[index] for index in reads]
-    samples = [edge + PERIOD for edge in starts]
-    errors = measure.count_errors(t, qs, samples, expected, vdd)
-    access = measure.cycle_access(t, data["v(clk)"], qs, vdd, starts, PERIOD)
+    access = measure.cycle_access(t, data["v(clk)"], qs, vdd, starts, PERIOD, expected)
     energy = [measure.supply_energy(t, data["v(vdd)"], data["i(vdd)"], edge, edge + PERIOD)
               for edge in starts]
     return errors, access, float(numpy.mean(energy))
@@ -152,20 +254,29 @@ def main(argv=None):
 
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
+    usage = Usage()
 
     try:
-        map_path, trim_errors, cycle, lead = trim_phase(workdir)
+        map_path, results, slowest, trim_errors, cycle, lead = trim_phase(workdir, usage)
         print(f"trim_errors = {trim_errors}")
         print(f"trim_cycle_ns = {cycle * 1e9:.4f}")
         print(f"strobe_lead_ps = {lead * 1e12:.1f}")
         print("trim map:\n" + map_path.read_text().rstrip(), file=sys.stderr)
         code = trim.trim_code(trim.read_map(map_path))
-        print(f"first_code = {code - trim.GUARD}")
+        first = code - trim.GUARD
+        print(f"first_code = {first}")
         print(f"code = {code}")
+
+        if first == 0:
+            print("map check: code 0 passes, so no code below it is read", file=sys.stderr)
+        map_errors, checked = map_check(workdir, results, slowest, first, usage)
+        print(f"map_check_errors = {map_errors}")
+        print(f"map check: {checked} reads of the slowest words", file=sys.stderr)
 
         if args.ripple:
             vdd = RIPPLE_MEAN
-        errors, access, energy = pattern_phase(workdir, vdd, code, args.ripple)
+        errors, access, energy = pattern_phase(workdir, vdd, code, args.ripple, usage)
+        per_cycle = usage.per_cycle()
     except (spice.SimulationError, measure.MeasureError, trim.TrimError) as error:
         print(f"macro bench failed: {error}", file=sys.stderr)
         return 1
@@ -174,6 +285,10 @@ def main(argv=None):
     print(f"access_ns = {access * 1e9:.4f}")
     print(f"read_energy_pj = {energy * 1e12:.4f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
+    print(f"sec_per_cycle = {per_cycle:.3f}")
+    if map_errors:
+        print(f"macro bench failed: {map_errors} bits read otherwise than the trim map says", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy
 
@@ -151,7 +152,7 @@ def _sample(t, v, when):
 
 # READ ACCESS
 
-def cycle_access(t, clk, qs, vdd, edges, window):
+def cycle_access(t, clk, qs, vdd, edges, window, expected):
     qs = _waves(qs, "qs")
     t, clk, *qs = _series(t, clk, *qs)
     vdd = _positive(vdd, "vdd")
@@ -159,13 +160,17 @@ def cycle_access(t, clk, qs, vdd, edges, window):
     edges = [_number(edge, "edge") for edge in edges]
     if not edges:
         raise MeasureError("no read cycle edges")
+    expected = list(expected)
+    if len(expected) != len(edges):
+        raise MeasureError(f"{len(expected)} expected words for {len(edges)} read edges")
     half = vdd / 2
 
     clock = _crossings(t, clk, half, "rise")
     outputs = [_crossings(t, q, half, "either") for q in qs]
 
     accesses = []
-    for edge in edges:
+    for edge, word in zip(edges, expected):
+        word = _word(word, len(qs), "expected word")
         start = clock[(clock >= edge - window / 2) & (clock <= edge + window / 2)]
         if len(start) == 0:
             raise MeasureError(f"no rising CLK edge near {edge}")
@@ -178,8 +183,11 @@ def cycle_access(t, clk, qs, vdd, edges, window):
             raise MeasureError(f"read window from {start} ends after the last time point")
 
         last = None
-        for times in outputs:
+        for bit, (q, times) in enumerate(zip(qs, outputs)):
             times = times[(times >= start) & (times <= stop)]
+            wanted = bool(word >> bit & 1)
+            if (_sample(t, q, start) > half) != wanted and len(times) == 0:
+                raise MeasureError(f"Q{bit} must change to {int(wanted)} in the read at {start} and never crosses vdd/2")
             if len(times):
                 last = times[-1] if last is None else max(last, times[-1])
         if last is not None:
@@ -188,6 +196,19 @@ def cycle_access(t, clk, qs, vdd, edges, window):
     if not accesses:
         raise MeasureError("no Q output crosses vdd/2 in any read cycle")
     return float(max(accesses))
+
+
+def _right(value, wanted, vdd):
+    return value > BAND[1] * vdd if wanted else value < BAND[0] * vdd
+
+
+def read_bits(t, qs, when, word, vdd):
+    """Whether each bit sits on the right side of the undecided band at one instant."""
+    qs = _waves(qs, "qs")
+    t, *qs = _series(t, *qs)
+    vdd = _positive(vdd, "vdd")
+    word = _word(word, len(qs), "expected word")
+    return [_right(_sample(t, q, when), bool(word >> bit & 1), vdd) for bit, q in enumerate(qs)]
 
 
 def count_errors(t, qs, sample_times, expected, vdd):
@@ -201,17 +222,34 @@ def count_errors(t, qs, sample_times, expected, vdd):
     if len(expected) != len(sample_times):
         raise MeasureError(f"{len(expected)} expected words for {len(sample_times)} sample times")
 
-    low, high = BAND[0] * vdd, BAND[1] * vdd
     errors = 0
     for when, word in zip(sample_times, expected):
-        word = _word(word, len(qs), "expected word")
-        for bit, q in enumerate(qs):
-            value = _sample(t, q, when)
-            if low <= value <= high:
-                errors += 1
-            elif (value > high) != bool(word >> bit & 1):
-                errors += 1
+        errors += read_bits(t, qs, when, word, vdd).count(False)
     return errors
+
+
+def map_disagreements(t, qs, sample_times, expected, predicted, vdd):
+    """Bits whose real read differs from the map's prediction (True where the map says it passes)."""
+    qs = _waves(qs, "qs")
+    t, *qs = _series(t, *qs)
+    vdd = _positive(vdd, "vdd")
+    sample_times = list(sample_times)
+    expected = list(expected)
+    predicted = list(predicted)
+    if not sample_times:
+        raise MeasureError("no sample times")
+    if not len(expected) == len(predicted) == len(sample_times):
+        raise MeasureError(f"{len(expected)} expected words and {len(predicted)} predictions "
+                           f"for {len(sample_times)} sample times")
+
+    disagreements = 0
+    for when, word, bits in zip(sample_times, expected, predicted):
+        bits = list(bits)
+        if len(bits) != len(qs) or not all(isinstance(bit, (bool, numpy.bool_)) for bit in bits):
+            raise MeasureError(f"prediction {bits!r} must hold {len(qs)} booleans")
+        read = read_bits(t, qs, when, word, vdd)
+        disagreements += sum(bool(real) != bool(wanted) for real, wanted in zip(read, bits))
+    return disagreements
 
 
 # SUPPLY ENERGY
@@ -231,40 +269,76 @@ def supply_energy(t, v, i, start, stop):
 
 # DELAY LINE
 
-def tap_map(t, taps, senses, windows, expected, offset, vdd):
+def latch_map(t, taps, masters, clocks, windows, expected, vdd):
+    """Pass or fail by window, code and bit, from each output latch's master node."""
     taps = _waves(taps, "taps")
-    senses = _waves(senses, "senses")
+    masters = _waves(masters, "masters")
+    clocks = _waves(clocks, "latch clocks")
     if len(taps) != TAPS:
         raise MeasureError(f"{len(taps)} taps given, the delay line has {TAPS}")
-    t, *waves = _series(t, *taps, *senses)
-    taps, senses = waves[:TAPS], waves[TAPS:]
+    if len(clocks) != len(masters):
+        raise MeasureError(f"{len(clocks)} latch clocks for {len(masters)} master nodes")
+    t, *waves = _series(t, *taps, *masters, *clocks)
+    taps = waves[:TAPS]
+    masters = waves[TAPS:TAPS + len(masters)]
+    clocks = waves[TAPS + len(masters):]
     windows = _waves(windows, "windows")
     expected = list(expected)
     if len(expected) != len(windows):
         raise MeasureError(f"{len(expected)} expected words for {len(windows)} windows")
-    offset = _number(offset, "offset")
     vdd = _positive(vdd, "vdd")
     half = vdd / 2
 
     fired = [_crossings(t, tap, half, "rise") for tap in taps]
-    passes = [True] * TAPS
+    closings = [_crossings(t, clock, half, "fall") for clock in clocks]
+    results = numpy.zeros((len(windows), TAPS, len(masters)), dtype=bool)
     for number, (window, word) in enumerate(zip(windows, expected)):
         if len(window) != 2:
             raise MeasureError(f"window {number} must be a (start, stop) pair")
         start, stop = _span(t, *window)
-        word = _word(word, len(senses), "expected word")
+        word = _word(word, len(masters), "expected word")
 
-        for code, times in enumerate(fired):
-            times = times[(times >= start) & (times <= stop)]
-            if len(times) == 0:
+        times = []
+        for code, rises in enumerate(fired):
+            rises = rises[(rises >= start) & (rises <= stop)]
+            if len(rises) == 0:
                 raise MeasureError(f"tap {code} does not fire in window {number} [{start}, {stop}]")
-            strobe = times[0] + offset
-            for bit, sense in enumerate(senses):
-                value = _sample(t, sense, strobe)
-                wanted = bool(word >> bit & 1)
-                if not (value > half if wanted else value < half):
-                    passes[code] = False
-    return passes
+            times.append(rises[0])
+
+        # Code k closes the latch at tap k's rise plus this read's own delay
+        # from the last tap to the closing edge, seen at code 15.
+        for bit, (master, falls) in enumerate(zip(masters, closings)):
+            falls = falls[(falls >= times[-1]) & (falls <= stop)]
+            if len(falls) == 0:
+                raise MeasureError(f"latch {bit} does not close after the last tap in window {number}")
+            offset = falls[0] - times[-1]
+            wanted = bool(word >> bit & 1)
+            for code, rise in enumerate(times):
+                results[number, code, bit] = _right(_sample(t, master, rise + offset), wanted, vdd)
+    return results
+
+
+def code_passes(results):
+    """A code passes when every bit of every window passes."""
+    results = numpy.asarray(results)
+    if results.dtype != bool or results.ndim != 3 or results.shape[1] != TAPS or 0 in results.shape:
+        raise MeasureError(f"map results must be booleans by window, {TAPS} codes and bit")
+    return [bool(passed) for passed in results.all(axis=(0, 2))]
+
+
+def settle_time(t, v, wanted, vdd, start, stop):
+    """Last entry of a node into the right side of the undecided band before stop."""
+    t, v = _series(t, v)
+    vdd = _positive(vdd, "vdd")
+    start, stop = _span(t, start, stop)
+    if not _right(_sample(t, v, stop), bool(wanted), vdd):
+        raise MeasureError(f"node is not on the {int(bool(wanted))} side of the band at {stop}")
+    level = BAND[1] * vdd if wanted else BAND[0] * vdd
+    entries = _crossings(t, v, level, "rise" if wanted else "fall")
+    entries = entries[(entries >= start) & (entries <= stop)]
+    if len(entries) == 0:
+        return start
+    return float(entries[-1])
 
 
 # CELL AND INVERTER
@@ -284,15 +358,27 @@ def trip_point(vin, vout):
     return float(points[0])
 
 
-def flip_time(t, wl, q, qb, vdd, start):
+def flip_time(t, wl, q, qb, bit, vdd, start, stop):
+    """Storage-node crossing after the write wordline's rise, counted only if it stays."""
     t, wl, q, qb = _series(t, wl, q, qb)
     vdd = _positive(vdd, "vdd")
-    opened = first_crossing(t, wl, vdd / 2, "rise", start=start)
+    start, stop = _span(t, start, stop)
+    if bit not in (0, 1) or isinstance(bit, float):
+        raise MeasureError(f"written bit {bit!r} is neither 0 nor 1")
+    opened = first_crossing(t, wl, vdd / 2, "rise", start=start, stop=stop)
 
     flips = _crossings(t, q - qb, 0.0, "either")
-    flips = flips[flips >= opened]
+    flips = flips[(flips >= opened) & (flips <= stop)]
     if len(flips) == 0:
         raise MeasureError(f"q and qb do not cross after the word line rises at {opened}")
+    if len(flips) > 1:
+        raise MeasureError(f"q and qb cross back at {flips[1]}, the cell does not stay written")
+
+    # The nodes must end apart by more than the undecided band, on the written side.
+    difference = _sample(t, q, stop) - _sample(t, qb, stop)
+    apart = (BAND[1] - BAND[0]) * vdd
+    if (difference > 0) != bool(bit) or abs(difference) < apart:
+        raise MeasureError(f"q - qb is {difference:.3f} V at {stop}, the cell does not hold {bit}")
     return float(flips[0] - opened)
 
 
@@ -310,3 +396,41 @@ def min_separation(t, q, qb, start, stop):
     if numpy.any(values > 0) and numpy.any(values < 0):
         return 0.0
     return float(numpy.min(numpy.abs(values)))
+
+
+# SENSE EDGE
+
+def sense_margin(t, nodes, trip, when, falling):
+    """Worst distance of the sense nodes from the trip point, positive on the right side."""
+    nodes = _waves(nodes, "nodes")
+    t, *nodes = _series(t, *nodes)
+    trip = _number(trip, "trip point")
+    if not isinstance(falling, (bool, numpy.bool_)):
+        raise MeasureError(f"falling must be a boolean, found {falling!r}")
+    values = [_sample(t, node, when) for node in nodes]
+    return float(min(trip - value if falling else value - trip for value in values))
+
+
+def latch_hold(t, clock, sense, wanted, vdd, start, stop):
+    """Time from the latch's closing edge to the sense output's return past vdd/2."""
+    t, clock, sense = _series(t, clock, sense)
+    vdd = _positive(vdd, "vdd")
+    start, stop = _span(t, start, stop)
+    closing = first_crossing(t, clock, vdd / 2, "fall", start=start, stop=stop)
+    if not _right(_sample(t, sense, closing), bool(wanted), vdd):
+        raise MeasureError(f"sense output is not a decided {int(bool(wanted))} when the latch closes at {closing}")
+    restored = first_crossing(t, sense, vdd / 2, "fall" if wanted else "rise", start=closing, stop=stop)
+    return float(restored - closing)
+
+
+# SIMULATOR LOG
+
+def transient_seconds(text):
+    """CPU seconds of the one transient analysis that the log reports."""
+    found = re.findall(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"log reports {len(found)} transient analysis times, expected 1")
+    seconds = _number(found[0], "transient analysis time")
+    if seconds < 0:
+        raise MeasureError(f"transient analysis time {seconds} is negative")
+    return seconds

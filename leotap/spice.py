@@ -44,6 +44,7 @@ class Op:
     address: int
     data: int = 0
     enable: bool = True
+    trim: int = None  # new tap code from this op on; None keeps the code
 
 
 class Stimulus:
@@ -78,14 +79,25 @@ class Stimulus:
 
 
 def schedule(stimulus, ops, period, start, trim, address_bits=5, data_bits=8):
-    """Set the macro's inputs for each op a half period ahead of its CLK edge."""
+    """Set the macro's inputs for each op a half period ahead of its CLK edge.
+
+    TRIM may change only on an idle op that follows an idle op, so the change
+    falls in an idle cycle and a whole idle cycle follows it.
+    """
     stimulus.level("CLK", 0.0, 0)
+    code = _code(trim)
     for bit in range(4):
-        stimulus.level(f"TRIM{bit}", 0.0, (trim >> bit) & 1)
+        stimulus.level(f"TRIM{bit}", 0.0, (code >> bit) & 1)
     edges = []
     for index, op in enumerate(ops):
         edge = start + index * period
         setup = edge - period / 2
+        if op.trim is not None and _code(op.trim) != code:
+            if index == 0 or op.enable or ops[index - 1].enable:
+                raise ValueError(f"op {index} changes TRIM outside two idle cycles")
+            code = op.trim
+            for bit in range(4):
+                stimulus.level(f"TRIM{bit}", setup, (code >> bit) & 1)
         stimulus.level("CE", setup, op.enable)
         stimulus.level("WE", setup, op.write)
         for bit in range(address_bits):
@@ -96,6 +108,12 @@ def schedule(stimulus, ops, period, start, trim, address_bits=5, data_bits=8):
         stimulus.level("CLK", edge + period / 2, 0)
         edges.append(edge)
     return edges
+
+
+def _code(value):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 16:
+        raise ValueError(f"tap code {value!r} is outside 0..15")
+    return value
 
 
 def macro_instance():

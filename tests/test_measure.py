@@ -3,8 +3,10 @@ import math
 import numpy
 import pytest
 
-from leotap.measure import (MeasureError, count_errors, crossings, cycle_access, first_crossing,
-                            flip_time, min_separation, supply_energy, tap_map, trip_point, value_at)
+from leotap import spice
+from leotap.measure import (MeasureError, code_passes, count_errors, crossings, cycle_access, first_crossing,
+                            flip_time, latch_hold, latch_map, map_disagreements, min_separation, read_bits,
+                            sense_margin, settle_time, supply_energy, transient_seconds, trip_point, value_at)
 
 NS = 1e-9
 VDD = 1.8
@@ -118,6 +120,16 @@ def access_case(delays):
     return t, clk, [q0, q1]
 
 
+def access_words(delays):
+    # q0 starts at 0 and q1 at 1, and each delay toggles its bit
+    levels = [0, 1]
+    words = []
+    for delay in delays:
+        levels = [level ^ (step is not None) for level, step in zip(levels, delay)]
+        words.append(levels[0] | levels[1] << 1)
+    return words
+
+
 @pytest.mark.parametrize("delays, worst", [
     ([(3.0, 4.5), (1.2, None), (None, None), (2.0, 2.5)], 4.5),
     ([(2.0, 2.5), (None, None), (1.2, None), (3.0, 4.5)], 4.5),
@@ -127,42 +139,69 @@ def access_case(delays):
 def test_cycle_access_worst(delays, worst):
     t, clk, qs = access_case(delays)
     edges = [edge * NS for edge in CYCLES]
-    assert cycle_access(t, clk, qs, VDD, edges, 8 * NS) == pytest.approx(worst * NS, rel=1e-6)
+    words = access_words(delays)
+    assert cycle_access(t, clk, qs, VDD, edges, 8 * NS, words) == pytest.approx(worst * NS, rel=1e-6)
 
     # approximate edges still find the real CLK crossing
     rough = numpy.array([edge + 0.7 for edge in CYCLES]) * NS
-    assert cycle_access(t, clk, qs, VDD, rough, 8 * NS) == pytest.approx(worst * NS, rel=1e-6)
+    assert cycle_access(t, clk, qs, VDD, rough, 8 * NS, words) == pytest.approx(worst * NS, rel=1e-6)
 
 
 def test_cycle_access_ignores_other_cycles():
-    t, clk, qs = access_case([(3.0, 4.5), (1.2, None), (None, None), (2.0, 2.5)])
+    delays = [(3.0, 4.5), (1.2, None), (None, None), (2.0, 2.5)]
+    t, clk, qs = access_case(delays)
+    words = access_words(delays)
     edges = [11 * NS, 31 * NS]
-    assert cycle_access(t, clk, qs, VDD, edges, 8 * NS) == pytest.approx(2.5 * NS, rel=1e-6)
+    assert cycle_access(t, clk, qs, VDD, edges, 8 * NS, [words[1], words[3]]) == pytest.approx(2.5 * NS, rel=1e-6)
+
+
+@pytest.mark.parametrize("words", [
+    [0b00, 0b00, 0b01, 0b01],  # q0 must rise in the third read
+    [0b01, 0b00, 0b00, 0b00],  # q0 must rise in the first read
+])
+def test_cycle_access_changed_data_never_crosses(words):
+    # q1 falls in the first read, q0 never moves: a read that should change a
+    # bit and whose Q stays put fails, even beside reads that do cross
+    delays = [(None, 1.5), (None, None), (None, None), (None, None)]
+    t, clk, qs = access_case(delays)
+    edges = [edge * NS for edge in CYCLES]
+    assert access_words(delays) == [0b00] * 4
+    assert cycle_access(t, clk, qs, VDD, edges, 8 * NS, access_words(delays)) == pytest.approx(1.5 * NS, rel=1e-6)
+    with pytest.raises(MeasureError, match="Q0 must change to 1"):
+        cycle_access(t, clk, qs, VDD, edges, 8 * NS, words)
 
 
 def test_cycle_access_bad_input():
     t, clk, qs = access_case([(None, None)] * 4)
     edges = [edge * NS for edge in CYCLES]
+    held = [0b10] * 4
     with pytest.raises(MeasureError, match="no Q output"):
-        cycle_access(t, clk, qs, VDD, edges, 8 * NS)
+        cycle_access(t, clk, qs, VDD, edges, 8 * NS, held)
 
-    t, clk, qs = access_case([(1.0, 1.5)] * 4)
+    delays = [(1.0, 1.5)] * 4
+    t, clk, qs = access_case(delays)
+    words = access_words(delays)
     with pytest.raises(MeasureError):
-        cycle_access(t, clk, [], VDD, edges, 8 * NS)
+        cycle_access(t, clk, [], VDD, edges, 8 * NS, words)
     with pytest.raises(MeasureError):
-        cycle_access(t, clk, qs, VDD, [], 8 * NS)
+        cycle_access(t, clk, qs, VDD, [], 8 * NS, [])
     with pytest.raises(MeasureError):
-        cycle_access(t, clk, [qs[0][:-1], qs[1]], VDD, edges, 8 * NS)
+        cycle_access(t, clk, [qs[0][:-1], qs[1]], VDD, edges, 8 * NS, words)
     with pytest.raises(MeasureError):
-        cycle_access(t, clk, qs, VDD, edges, 0.0)
+        cycle_access(t, clk, qs, VDD, edges, 0.0, words)
     with pytest.raises(MeasureError, match="no rising CLK edge"):
-        cycle_access(t, clk, qs, VDD, [6 * NS], 8 * NS)
+        cycle_access(t, clk, qs, VDD, [6 * NS], 8 * NS, [0])
     with pytest.raises(MeasureError, match="ends after"):
-        cycle_access(t, clk, qs, VDD, edges, 16 * NS)
+        cycle_access(t, clk, qs, VDD, edges, 16 * NS, words)
+    with pytest.raises(MeasureError, match="expected words"):
+        cycle_access(t, clk, qs, VDD, edges, 8 * NS, words[:3])
+    for garbled in (4, -1, 1.0, "1"):
+        with pytest.raises(MeasureError):
+            cycle_access(t, clk, qs, VDD, edges, 8 * NS, words[:3] + [garbled])
     broken = clk.copy()
     broken[100] = numpy.nan
     with pytest.raises(MeasureError):
-        cycle_access(t, broken, qs, VDD, edges, 8 * NS)
+        cycle_access(t, broken, qs, VDD, edges, 8 * NS, words)
 
 
 # READ ERRORS
@@ -213,6 +252,63 @@ def test_count_errors_bad_input(qs, times, expected):
         count_errors(t, qs, times, expected, VDD)
 
 
+def test_read_bits():
+    t = numpy.array([0.0, 10.0]) * NS
+    qs = [numpy.array([1.7, 1.0]), numpy.array([0.1, 0.1])]
+    assert read_bits(t, qs, 0.0, 0b01, VDD) == [True, True]
+    assert read_bits(t, qs, 0.0, 0b10, VDD) == [False, False]
+    # 1.0 V is above vdd/2 but inside the band, so it is right for neither value
+    assert read_bits(t, qs, 10 * NS, 0b01, VDD) == [False, True]
+    assert read_bits(t, qs, 10 * NS, 0b00, VDD) == [False, True]
+    for word in (4, -1, 0.5):
+        with pytest.raises(MeasureError):
+            read_bits(t, qs, 0.0, word, VDD)
+    with pytest.raises(MeasureError):
+        read_bits(t, qs, 11 * NS, 0, VDD)
+
+
+# MAP CHECK
+
+def check_case():
+    # q0 reads 1, 1, 0 and q1 reads 0, mid-rail, 1 at 0, 10 and 20 ns
+    t = numpy.array([0.0, 10.0, 20.0]) * NS
+    qs = [numpy.array([1.7, 1.7, 0.1]), numpy.array([0.1, 0.9, 1.7])]
+    return t, qs
+
+
+def test_map_disagreements():
+    t, qs = check_case()
+    times = [0.0, 10 * NS, 20 * NS]
+    words = [0b01, 0b11, 0b10]
+    # the real reads are right, right; right, wrong; right, right
+    right = [[True, True], [True, False], [True, True]]
+    assert map_disagreements(t, qs, times, words, right, VDD) == 0
+
+    # the map says fail where the read is right, and pass where it is wrong
+    assert map_disagreements(t, qs, times, words, [[False, True], [True, False], [True, True]], VDD) == 1
+    assert map_disagreements(t, qs, times, words, [[True, True], [True, True], [True, True]], VDD) == 1
+    assert map_disagreements(t, qs, times, words, [[True, True], [True, True], [False, False]], VDD) == 3
+    assert map_disagreements(t, qs, times[::-1], words[::-1], [[False, False], [True, True], [True, True]],
+                             VDD) == 3
+    assert map_disagreements(t, qs, times, words, [[False, False], [False, True], [False, False]], VDD) == 6
+
+
+@pytest.mark.parametrize("times, words, predicted", [
+    ([], [], []),
+    ([0.0], [0b01], []),
+    ([0.0], [0b01, 0b01], [[True, True]]),
+    ([0.0], [0b01], [[True]]),
+    ([0.0], [0b01], [[1, 1]]),
+    ([0.0], [0b01], [["pass", "pass"]]),
+    ([0.0], [0b101], [[True, True]]),
+    ([30 * NS], [0b01], [[True, True]]),
+])
+def test_map_disagreements_bad_input(times, words, predicted):
+    t, qs = check_case()
+    with pytest.raises(MeasureError):
+        map_disagreements(t, qs, times, words, predicted, VDD)
+
+
 # SUPPLY ENERGY
 
 def test_supply_energy_constant():
@@ -243,6 +339,19 @@ def test_supply_energy_sign():
     assert supply_energy(t, v, numpy.full(2, 1e-3), 0.0, NS) == pytest.approx(-VDD * 1e-12, rel=1e-12)
 
 
+@pytest.mark.parametrize("rising, expected", [
+    (True, 6.4 + 3.2 / 3),   # integral of (1.6 + 0.2 t) 2 t over 0..2 ns, in pJ
+    (False, 8.0 - 3.2 / 3),  # integral of (2.0 - 0.2 t) 2 t
+])
+def test_supply_energy_varying_supply(rising, expected):
+    # the current ramps to 4 mA while the supply moves 400 mV; a constant
+    # 1.8 V would give 7.2 pJ in both orders
+    t = numpy.linspace(0.0, 2.0, 2001) * NS
+    v = numpy.linspace(1.6, 2.0, 2001) if rising else numpy.linspace(2.0, 1.6, 2001)
+    i = -numpy.linspace(0.0, 4e-3, 2001)
+    assert supply_energy(t, v, i, 0.0, 2 * NS) == pytest.approx(expected * 1e-12, rel=1e-6)
+
+
 @pytest.mark.parametrize("start, stop, current", [
     (2 * NS, 1 * NS, "good"),
     (1 * NS, 1 * NS, "good"),
@@ -264,9 +373,11 @@ def test_supply_energy_bad_input(start, stop, current):
 # DELAY LINE
 
 WINDOWS = [(0, 20), (20, 40)]
+OFFSETS = [[1.0, 2.0], [1.5, 1.0]]  # last tap to latch closing, by window and bit, ns
 
 
 def delay_line(t, dead_tap=None):
+    # tap k crosses vdd/2 at window start + 2.025 ns + 0.5 ns * k
     taps = []
     for code in range(16):
         points = [(0, 0)]
@@ -277,72 +388,159 @@ def delay_line(t, dead_tap=None):
     return taps
 
 
-def sense_outputs(t, expected, resolve):
-    # each output starts a window on the wrong side and resolves late
-    senses = []
+def latch_clocks(t, offsets=OFFSETS):
+    # each latch clock falls through vdd/2 its offset after tap 15 (window start
+    # + 9.525 ns) and rises again 0.6 ns later, so a rising edge read as the
+    # closing edge moves every answer
+    clocks = []
+    for bit in range(2):
+        points = [(0, VDD)]
+        for (start, _), offset in zip(WINDOWS, offsets):
+            fall = start + 9.5 + offset[bit]
+            points += [(fall, VDD), (fall + 0.05, 0), (fall + 0.6, 0), (fall + 0.65, VDD)]
+        clocks.append(pwl(t, points + [(t[-1] / NS, VDD)]))
+    return clocks
+
+
+def master_nodes(t, expected, resolve):
+    # each master starts a window on the wrong side and crosses the band edge
+    # (0.8 vdd or 0.2 vdd) at window start + resolve + 0.08 ns
+    masters = []
     for bit in range(2):
         points = []
         for (start, _), word, late in zip(WINDOWS, expected, resolve):
             right = VDD if word >> bit & 1 else 0.0
-            points += [(start + 0.1, VDD - right), (start + late, VDD - right), (start + late + 0.1, right)]
-        senses.append(pwl(t, points))
-    return senses
+            points += [(start + 0.1, VDD - right), (start + late[bit], VDD - right), (start + late[bit] + 0.1, right)]
+        masters.append(pwl(t, points))
+    return masters
 
 
 def windows_in_seconds():
     return [(start * NS, stop * NS) for start, stop in WINDOWS]
 
 
-@pytest.mark.parametrize("expected, resolve, first", [
-    ([0b01, 0b10], [6.0, 7.2], 9),
-    ([0b10, 0b01], [7.2, 6.0], 9),
-    ([0b11, 0b00], [4.0, 4.0], 3),
-    ([0b00, 0b11], [1.0, 1.0], 0),
+def first_pass(late, offset):
+    # the closing instant of code k is 9.525 ns - 7.5 ns + 0.5 ns * k + offset
+    return max(0, math.floor((late + 0.08 - 2.025 - offset) / 0.5) + 1)
+
+
+@pytest.mark.parametrize("expected, resolve", [
+    ([0b01, 0b10], [(6.0, 3.0), (5.2, 7.2)]),
+    ([0b10, 0b01], [(7.2, 5.2), (3.0, 6.0)]),
+    ([0b11, 0b00], [(4.0, 4.0), (4.0, 4.0)]),
+    ([0b00, 0b11], [(1.0, 1.0), (1.0, 1.0)]),
 ])
-def test_tap_map(expected, resolve, first):
-    # tap k crosses vdd/2 at window start + 2.025 ns + 0.5 ns * k and the strobe
-    # lands 1 ns later, the outputs cross vdd/2 at window start + resolve + 0.05 ns
+def test_latch_map(expected, resolve):
     t = grid(40)
-    passes = tap_map(t, delay_line(t), sense_outputs(t, expected, resolve), windows_in_seconds(),
-                     expected, 1 * NS, VDD)
-    assert passes == [code >= first for code in range(16)]
+    results = latch_map(t, delay_line(t), master_nodes(t, expected, resolve), latch_clocks(t),
+                        windows_in_seconds(), expected, VDD)
+    assert results.shape == (2, 16, 2)
+    for window in range(2):
+        for bit in range(2):
+            first = first_pass(resolve[window][bit], OFFSETS[window][bit])
+            assert list(results[window, :, bit]) == [code >= first for code in range(16)], (window, bit)
+    worst = max(first_pass(late, offset) for lates, offsets in zip(resolve, OFFSETS)
+                for late, offset in zip(lates, offsets))
+    passes = code_passes(results)
+    assert passes == [code >= worst for code in range(16)]
     assert all(type(result) is bool for result in passes)
 
 
-def test_tap_map_offset():
+def test_latch_map_known_codes():
+    # worked by hand: bit 0 of window 0 resolves at 6.08 ns and closes at
+    # 3.025 + 0.5 k ns, so it first passes at code 7; bit 1 closes 1 ns later
+    # and resolves at 3.08 ns, so it passes from code 0
     t = grid(40)
-    expected, resolve = [0b01, 0b10], [6.0, 7.2]
-    senses = sense_outputs(t, expected, resolve)
-    passes = tap_map(t, delay_line(t), senses, windows_in_seconds(), expected, 2 * NS, VDD)
-    assert passes == [code >= 7 for code in range(16)]
-    passes = tap_map(t, delay_line(t), senses, windows_in_seconds(), [0b10, 0b10], 2 * NS, VDD)
-    assert passes == [False] * 16
+    expected = [0b01, 0b10]
+    results = latch_map(t, delay_line(t), master_nodes(t, expected, [(6.0, 3.0), (5.2, 7.2)]), latch_clocks(t),
+                        windows_in_seconds(), expected, VDD)
+    assert list(results[0, :, 0]).index(True) == 7
+    assert list(results[0, :, 1]).index(True) == 0
+    assert list(results[1, :, 0]).index(True) == 4
+    assert list(results[1, :, 1]).index(True) == 9
+    assert code_passes(results).index(True) == 9
 
 
-def test_tap_map_bad_input():
+def test_latch_map_mid_rail_fails():
+    # the master of a 1 sits at 1.0 V, above vdd/2 but inside the band, from
+    # 4.1 ns to 7 ns and reaches the rail at 7.1 ns; with closing at 3.025 +
+    # 0.5 k ns, codes 3 to 8 see it undecided and fail
+    t = grid(40)
+    master = pwl(t, [(0, 0), (4, 0), (4.1, 1.0), (7, 1.0), (7.1, VDD), (20, VDD), (20.1, 0), (40, 0)])
+    other = pwl(t, [(0, 0), (40, 0)])
+    offsets = [[1.0, 1.0], [1.0, 1.0]]
+    results = latch_map(t, delay_line(t), [master, other], latch_clocks(t, offsets), windows_in_seconds()[:1],
+                        [0b01], VDD)
+    assert list(results[0, :, 0]) == [code >= 9 for code in range(16)]
+    assert list(results[0, :, 1]) == [True] * 16
+
+
+def test_latch_map_wrong_word_fails_everywhere():
+    t = grid(40)
+    expected = [0b01, 0b10]
+    masters = master_nodes(t, expected, [(6.0, 3.0), (5.2, 7.2)])
+    results = latch_map(t, delay_line(t), masters, latch_clocks(t), windows_in_seconds(), [0b10, 0b10], VDD)
+    assert code_passes(results) == [False] * 16
+    assert not results[0, 15].any() and results[1, 15].all()
+
+
+def test_latch_map_bad_input():
     t = grid(40)
     expected = [0b01, 0b10]
     taps = delay_line(t)
-    senses = sense_outputs(t, expected, [6.0, 7.2])
+    masters = master_nodes(t, expected, [(6.0, 3.0), (5.2, 7.2)])
+    clocks = latch_clocks(t)
     windows = windows_in_seconds()
     with pytest.raises(MeasureError, match="tap 4 does not fire"):
-        tap_map(t, delay_line(t, dead_tap=4), senses, windows, expected, NS, VDD)
-    with pytest.raises(MeasureError, match="outside time"):
-        tap_map(t, taps, senses, windows, expected, 20 * NS, VDD)
+        latch_map(t, delay_line(t, dead_tap=4), masters, clocks, windows, expected, VDD)
+    with pytest.raises(MeasureError, match="latch 1 does not close"):
+        latch_map(t, taps, masters, [clocks[0], numpy.full_like(t, VDD)], windows, expected, VDD)
     with pytest.raises(MeasureError, match="15 taps"):
-        tap_map(t, taps[:15], senses, windows, expected, NS, VDD)
+        latch_map(t, taps[:15], masters, clocks, windows, expected, VDD)
+    with pytest.raises(MeasureError, match="latch clocks"):
+        latch_map(t, taps, masters, clocks[:1], windows, expected, VDD)
     with pytest.raises(MeasureError):
-        tap_map(t, taps, [], windows, expected, NS, VDD)
+        latch_map(t, taps, [], [], windows, expected, VDD)
     with pytest.raises(MeasureError):
-        tap_map(t, taps, senses, [], [], NS, VDD)
+        latch_map(t, taps, masters, clocks, [], [], VDD)
     with pytest.raises(MeasureError):
-        tap_map(t, taps, senses, windows, expected[:1], NS, VDD)
+        latch_map(t, taps, masters, clocks, windows, expected[:1], VDD)
     with pytest.raises(MeasureError):
-        tap_map(t, taps, senses, windows, [0b100, 0], NS, VDD)
+        latch_map(t, taps, masters, clocks, windows, [0b100, 0], VDD)
     with pytest.raises(MeasureError):
-        tap_map(t, taps, [senses[0][:-1], senses[1]], windows, expected, NS, VDD)
+        latch_map(t, taps, masters, clocks, [(0, 20 * NS), (20 * NS, 50 * NS)], expected, VDD)
     with pytest.raises(MeasureError):
-        tap_map(t, taps, senses, windows, expected, math.nan, VDD)
+        latch_map(t, taps, [masters[0][:-1], masters[1]], clocks, windows, expected, VDD)
+    broken = clocks[1].copy()
+    broken[50] = numpy.nan
+    with pytest.raises(MeasureError):
+        latch_map(t, taps, masters, [clocks[0], broken], windows, expected, VDD)
+
+
+def test_code_passes_bad_input():
+    for results in ([], numpy.ones((2, 15, 2), dtype=bool), numpy.ones((2, 16, 2)), numpy.ones((0, 16, 2), dtype=bool),
+                    numpy.ones((16, 2), dtype=bool)):
+        with pytest.raises(MeasureError):
+            code_passes(results)
+
+
+def test_settle_time():
+    t = grid(20)
+    # a 1 that dips back into the band at 6 ns and settles for good at 9.1 ns
+    v = pwl(t, [(0, 0), (2, 0), (3, VDD), (6, VDD), (7, 0.9), (9, 0.9), (10, VDD), (20, VDD)])
+    # 1.44 V is reached at 2.8 ns and at 9 + 0.54 / 0.9 = 9.6 ns
+    assert settle_time(t, v, 1, VDD, 0.0, 15 * NS) == pytest.approx(9.6 * NS, rel=1e-6)
+    assert settle_time(t, v, 1, VDD, 0.0, 5 * NS) == pytest.approx(2.8 * NS, rel=1e-6)
+    assert settle_time(t, VDD - v, 0, VDD, 0.0, 15 * NS) == pytest.approx(9.6 * NS, rel=1e-6)
+    assert settle_time(t, v, 1, VDD, 4 * NS, 5 * NS) == 4 * NS
+    with pytest.raises(MeasureError):
+        settle_time(t, v, 1, VDD, 0.0, 8 * NS)
+    with pytest.raises(MeasureError):
+        settle_time(t, v, 0, VDD, 0.0, 15 * NS)
+    with pytest.raises(MeasureError):
+        settle_time(t, v, 1, VDD, 0.0, 25 * NS)
+    with pytest.raises(MeasureError):
+        settle_time(t, v[:-1], 1, VDD, 0.0, 15 * NS)
 
 
 # INVERTER AND CELL
@@ -387,21 +585,49 @@ def test_flip_time():
     t, wl, q, qb = cell_case()
     # q = 1.8 - 1.8 (t - 10.5), qb = 3 (t - 10.8), equal at t = 10.8 + 1.26 / 4.8
     flip = 10.8 + 1.26 / 4.8
-    assert flip_time(t, wl, q, qb, VDD, 5 * NS) == pytest.approx((flip - 10.05) * NS, rel=1e-6)
-    assert flip_time(t, wl, q, qb, VDD, 10.05 * NS) == pytest.approx((flip - 10.05) * NS, rel=1e-6)
-    assert flip_time(t, wl, q, qb, VDD, 0.0) == pytest.approx((4.15 - 1.05) * NS, rel=1e-6)
+    assert flip_time(t, wl, q, qb, 0, VDD, 5 * NS, 15 * NS) == pytest.approx((flip - 10.05) * NS, rel=1e-6)
+    assert flip_time(t, wl, q, qb, 0, VDD, 10.05 * NS, 20 * NS) == pytest.approx((flip - 10.05) * NS, rel=1e-6)
+    assert flip_time(t, wl, qb, q, 1, VDD, 5 * NS, 15 * NS) == pytest.approx((flip - 10.05) * NS, rel=1e-6)
+
+
+def test_flip_time_crosses_and_recovers():
+    # the glitch after the first pulse crosses at 4.15 ns and comes back, which
+    # is a failed write and never a flip of 3.1 ns
+    t, wl, q, qb = cell_case()
+    with pytest.raises(MeasureError, match="cross back"):
+        flip_time(t, wl, q, qb, 0, VDD, 0.0, 9 * NS)
+    with pytest.raises(MeasureError, match="cross back"):
+        flip_time(t, wl, qb, q, 1, VDD, 0.0, 9 * NS)
+
+
+def test_flip_time_must_end_apart():
+    t = grid(10)
+    wl = pwl(t, [(0, 0), (1, 0), (1.1, VDD), (3, VDD), (3.1, 0), (10, 0)])
+    # crosses at 2 ns and then hangs 0.4 V apart, inside the band
+    q = pwl(t, [(0, VDD), (1.5, VDD), (2.5, 0.7), (10, 0.7)])
+    qb = pwl(t, [(0, 0), (1.5, 0), (2.5, 1.1), (10, 1.1)])
+    with pytest.raises(MeasureError, match="does not hold"):
+        flip_time(t, wl, q, qb, 0, VDD, 0.0, 10 * NS)
 
 
 def test_flip_time_bad_input():
     t, wl, q, qb = cell_case()
     with pytest.raises(MeasureError, match="do not cross"):
-        flip_time(t, wl, q, q + 0.1, VDD, 5 * NS)
+        flip_time(t, wl, q, q + 0.1, 0, VDD, 5 * NS, 15 * NS)
+    with pytest.raises(MeasureError, match="does not hold"):
+        flip_time(t, wl, q, qb, 1, VDD, 5 * NS, 15 * NS)
     with pytest.raises(MeasureError):
-        flip_time(t, wl, q, qb, VDD, 12 * NS)
+        flip_time(t, wl, q, qb, 0, VDD, 12 * NS, 15 * NS)
     with pytest.raises(MeasureError):
-        flip_time(t, wl[:-1], q, qb, VDD, 5 * NS)
+        flip_time(t, wl, q, qb, 0, VDD, 5 * NS, 25 * NS)
     with pytest.raises(MeasureError):
-        flip_time(t, wl, q, qb, math.nan, 5 * NS)
+        flip_time(t, wl, q, qb, 0, VDD, 15 * NS, 5 * NS)
+    with pytest.raises(MeasureError):
+        flip_time(t, wl, q, qb, 2, VDD, 5 * NS, 15 * NS)
+    with pytest.raises(MeasureError):
+        flip_time(t, wl[:-1], q, qb, 0, VDD, 5 * NS, 15 * NS)
+    with pytest.raises(MeasureError):
+        flip_time(t, wl, q, qb, 0, math.nan, 5 * NS, 15 * NS)
 
 
 def test_min_separation():
@@ -426,3 +652,116 @@ def test_min_separation_bad_input():
         min_separation(t, q, qb[:2], 0.0, NS)
     with pytest.raises(MeasureError):
         min_separation([], [], [], 0.0, NS)
+
+
+# SENSE EDGE
+
+def test_sense_margin():
+    t = numpy.array([0.0, 1.0, 2.0]) * NS
+    rbl = numpy.array([1.8, 0.6, 0.2])
+    sense = numpy.array([1.8, 0.4, 0.3])
+    # at 1.5 ns the bitline is at 0.4 V and the sense node at 0.35 V
+    assert sense_margin(t, [rbl, sense], 0.9, 1.5 * NS, True) == pytest.approx(0.5)
+    assert sense_margin(t, [sense, rbl], 0.9, 1.5 * NS, True) == pytest.approx(0.5)
+    # held: the worse node is the lower one
+    assert sense_margin(t, [rbl, sense], 0.2, 1.5 * NS, False) == pytest.approx(0.15)
+    assert sense_margin(t, [sense, rbl], 0.2, 1.5 * NS, False) == pytest.approx(0.15)
+    # the wrong side of the trip point gives a negative margin
+    assert sense_margin(t, [rbl], 0.3, 2 * NS, True) == pytest.approx(0.1)
+    assert sense_margin(t, [rbl], 0.3, 2 * NS, False) == pytest.approx(-0.1)
+
+
+def test_sense_margin_bad_input():
+    t = numpy.array([0.0, 1.0, 2.0]) * NS
+    rbl = numpy.array([1.8, 0.6, 0.2])
+    with pytest.raises(MeasureError):
+        sense_margin(t, [], 0.9, NS, True)
+    with pytest.raises(MeasureError):
+        sense_margin(t, rbl, 0.9, NS, True)
+    with pytest.raises(MeasureError):
+        sense_margin(t, [rbl[:2]], 0.9, NS, True)
+    with pytest.raises(MeasureError):
+        sense_margin(t, [rbl], math.nan, NS, True)
+    with pytest.raises(MeasureError):
+        sense_margin(t, [rbl], 0.9, 3 * NS, True)
+    with pytest.raises(MeasureError):
+        sense_margin(t, [rbl], 0.9, NS, "low")
+
+
+def hold_case():
+    t = grid(10)
+    # the latch clock falls through vdd/2 at 2.025 ns and rises at 4.025 ns;
+    # the sense output rises at 1 ns and falls through vdd/2 at 3.525 ns
+    clock = pwl(t, [(0, VDD), (2, VDD), (2.05, 0), (4, 0), (4.05, VDD), (10, VDD)])
+    sense = pwl(t, [(0, 0), (1, 0), (1.1, VDD), (3.5, VDD), (3.55, 0), (10, 0)])
+    return t, clock, sense
+
+
+def test_latch_hold():
+    t, clock, sense = hold_case()
+    assert latch_hold(t, clock, sense, 1, VDD, 0.0, 9 * NS) == pytest.approx(1.5 * NS, rel=1e-6)
+    # a held 0 returns when the sense output rises past vdd/2
+    low = VDD - sense
+    assert latch_hold(t, clock, low, 0, VDD, 0.0, 9 * NS) == pytest.approx(1.5 * NS, rel=1e-6)
+
+
+def test_latch_hold_bad_input():
+    t, clock, sense = hold_case()
+    with pytest.raises(MeasureError, match="not a decided 0"):
+        latch_hold(t, clock, sense, 0, VDD, 0.0, 9 * NS)
+    with pytest.raises(MeasureError, match="no fall crossing"):
+        latch_hold(t, clock, sense, 1, VDD, 0.0, 3 * NS)
+    with pytest.raises(MeasureError, match="no fall crossing"):
+        latch_hold(t, VDD - clock, sense, 1, VDD, 0.0, 3 * NS)
+    mid = pwl(t, [(0, 0), (1, 0), (1.1, 1.0), (10, 1.0)])
+    with pytest.raises(MeasureError, match="not a decided 1"):
+        latch_hold(t, clock, mid, 1, VDD, 0.0, 9 * NS)
+    with pytest.raises(MeasureError):
+        latch_hold(t, clock, sense[:-1], 1, VDD, 0.0, 9 * NS)
+    with pytest.raises(MeasureError):
+        latch_hold(t, clock, sense, 1, VDD, 0.0, 11 * NS)
+
+
+# SIMULATOR LOG
+
+def test_transient_seconds():
+    text = "No. of Data Rows : 924\nTransient analysis time = 12.75\nNote: Simulation executed\n"
+    assert transient_seconds(text) == 12.75
+    assert transient_seconds("Transient analysis time = 3e-1") == 0.3
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "No. of Data Rows : 924\n",
+    "Transient analysis time = \n",
+    "Transient analysis time = fast\n",
+    "Transient analysis time = nan\n",
+    "Transient analysis time = -1\n",
+    "Transient analysis time = 1.0\nTransient analysis time = 2.0\n",
+])
+def test_transient_seconds_bad_input(text):
+    with pytest.raises(MeasureError):
+        transient_seconds(text)
+
+
+# BENCH SCHEDULE
+
+def test_schedule_changes_trim_after_two_idle_ops():
+    idle = spice.Op(False, 0, enable=False)
+    ops = [spice.Op(False, 1), idle, spice.Op(False, 0, enable=False, trim=6), spice.Op(False, 1)]
+    stimulus = spice.Stimulus(1.0)
+    spice.schedule(stimulus, ops, 5e-9, 10e-9, trim=9)
+    # 9 = 1001 and 6 = 0110, changed half a period ahead of the third edge
+    assert stimulus.pwl("TRIM0") == "PWL(0.0000e+00 1 1.7500e-08 1 1.7600e-08 0)"
+    assert stimulus.pwl("TRIM1") == "PWL(0.0000e+00 0 1.7500e-08 0 1.7600e-08 1)"
+
+
+@pytest.mark.parametrize("ops", [
+    [spice.Op(False, 0, enable=False, trim=6)],
+    [spice.Op(False, 1), spice.Op(False, 0, enable=False, trim=6)],
+    [spice.Op(False, 0, enable=False), spice.Op(False, 1, trim=6)],
+    [spice.Op(False, 0, enable=False), spice.Op(False, 0, enable=False, trim=16)],
+])
+def test_schedule_refuses_trim_change_in_a_busy_cycle(ops):
+    with pytest.raises(ValueError):
+        spice.schedule(spice.Stimulus(1.0), ops, 5e-9, 10e-9, trim=9)
