@@ -151,15 +151,11 @@ def trim_phase(workdir, usage):
 
 def slowest_words(t, data, starts, words):
     """Words ordered from the last to decide in the code-15 pass."""
-    half = TRIM_VDD / 2
+    masters = [data[n] for n in MASTERS]
+    clocks = [data[n] for n in CLOCKS]
     lags = []
     for word, (edge, value) in enumerate(zip(starts, words)):
-        last_tap = measure.first_crossing(t, data[TAPS[-1]], half, "rise", edge, edge + PERIOD)
-        lag = 0.0
-        for bit, (master, clock) in enumerate(zip(MASTERS, CLOCKS)):
-            closing = measure.first_crossing(t, data[clock], half, "fall", last_tap, edge + PERIOD)
-            settled = measure.settle_time(t, data[master], value >> bit & 1, TRIM_VDD, edge, closing)
-            lag = max(lag, settled - edge)
+        lag = measure.decision_time(t, masters, clocks, value, TRIM_VDD, edge, edge + PERIOD) - edge
         lags.append((lag, word))
     return [word for _, word in sorted(lags, reverse=True)]
 
@@ -168,9 +164,10 @@ def slowest_words(t, data, starts, words):
 
 def map_check(workdir, results, slowest, first, usage):
     """Real reads of the slowest words at the first passing code and one below."""
-    # The slow words of a pattern are those that read all ones, and the two
-    # patterns hold ones in different words, so the picks do not collide. The
-    # array is preset to the checkerboard with the complement's picks in place.
+    # The array is preset to the checkerboard with the complement's picks in
+    # place. A word cannot hold both patterns, so a complement pick skips the
+    # checkerboard picks; the slow words read all ones, which the two patterns
+    # keep in different words.
     picks = [("checkerboard", word) for word in slowest["checkerboard"][:CHECKED]]
     taken = {word for _, word in picks}
     picks += [("complement", word) for word in slowest["complement"] if word not in taken][:CHECKED]
@@ -225,19 +222,9 @@ def pattern_phase(workdir, vdd, code, ripple, usage):
     t = data["time"]
     qs = [data[n] for n in QS]
 
-    # Q holds the last read word through writes. Writes before the first read
-    # find Q unknown and are not counted.
-    read_words = dict(zip(reads, expected))
-    samples = []
-    words = []
-    last = None
-    for index, op in enumerate(ops):
-        if index in read_words:
-            last = read_words[index]
-        elif not op.write or last is None:
-            continue
-        samples.append(edges[index] + PERIOD)
-        words.append(last)
+    checks = checkpoints(ops, dict(zip(reads, expected)))
+    samples = [edges[index] + PERIOD for index, _ in checks]
+    words = [word for _, word in checks]
     errors = measure.count_errors(t, qs, samples, words, vdd)
 
     starts = [edges[index] for index in reads]
@@ -245,6 +232,23 @@ def pattern_phase(workdir, vdd, code, ripple, usage):
     energy = [measure.supply_energy(t, data["v(vdd)"], data["i(vdd)"], edge, edge + PERIOD)
               for edge in starts]
     return errors, access, float(numpy.mean(energy))
+
+
+def checkpoints(ops, read_words):
+    """Ops after which Q is checked at the next CLK edge, with the word it must show.
+
+    Q holds the last read word through writes. Writes before the first read
+    find Q unknown and are not counted.
+    """
+    checks = []
+    last = None
+    for index, op in enumerate(ops):
+        if index in read_words:
+            last = read_words[index]
+        elif not op.write or last is None:
+            continue
+        checks.append((index, last))
+    return checks
 
 
 def main(argv=None):

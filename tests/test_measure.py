@@ -3,10 +3,11 @@ import math
 import numpy
 import pytest
 
-from leotap import spice
-from leotap.measure import (MeasureError, code_passes, count_errors, crossings, cycle_access, first_crossing,
-                            flip_time, latch_hold, latch_map, map_disagreements, min_separation, read_bits,
-                            sense_margin, settle_time, supply_energy, transient_seconds, trip_point, value_at)
+from leotap import macro, spice
+from leotap.measure import (MeasureError, code_passes, count_errors, crossings, cycle_access, decision_time,
+                            first_crossing, flip_time, latch_hold, latch_map, map_disagreements, min_separation,
+                            read_bits, sense_margin, settle_time, supply_energy, transient_seconds, trip_point,
+                            value_at)
 
 NS = 1e-9
 VDD = 1.8
@@ -543,6 +544,45 @@ def test_settle_time():
         settle_time(t, v[:-1], 1, VDD, 0.0, 15 * NS)
 
 
+def decision_case(settles):
+    # bit 0 reads 1 and bit 1 reads 0; each master crosses its band edge
+    # (0.8 vdd or 0.2 vdd) at settles[bit] + 0.08 ns, and both latches close at
+    # 7.025 ns and again at 12.025 ns
+    t = grid(15)
+    masters = [pwl(t, [(0, 0), (settles[0], 0), (settles[0] + 0.1, VDD), (15, VDD)]),
+               pwl(t, [(0, VDD), (settles[1], VDD), (settles[1] + 0.1, 0), (15, 0)])]
+    clock = pwl(t, [(0, VDD), (7, VDD), (7.05, 0), (9, 0), (9.05, VDD), (12, VDD), (12.05, 0), (15, 0)])
+    return t, masters, [clock, clock]
+
+
+@pytest.mark.parametrize("settles, latest", [
+    ((3.0, 5.0), 5.08),
+    ((5.0, 3.0), 5.08),
+    ((1.0, 1.0), 1.08),
+])
+def test_decision_time(settles, latest):
+    t, masters, clocks = decision_case(settles)
+    assert decision_time(t, masters, clocks, 0b01, VDD, 0.0, 14 * NS) == pytest.approx(latest * NS, rel=1e-6)
+
+
+def test_decision_time_bad_input():
+    t, masters, clocks = decision_case((3.0, 8.0))
+    # bit 1 settles after the first closing edge, so it is wrong when the latch closes
+    with pytest.raises(MeasureError, match="side of the band"):
+        decision_time(t, masters, clocks, 0b01, VDD, 0.0, 14 * NS)
+    t, masters, clocks = decision_case((3.0, 5.0))
+    with pytest.raises(MeasureError, match="side of the band"):
+        decision_time(t, masters, clocks, 0b10, VDD, 0.0, 14 * NS)
+    with pytest.raises(MeasureError, match="no fall crossing"):
+        decision_time(t, masters, clocks, 0b01, VDD, 0.0, 6 * NS)
+    with pytest.raises(MeasureError):
+        decision_time(t, masters, clocks[:1], 0b01, VDD, 0.0, 14 * NS)
+    with pytest.raises(MeasureError):
+        decision_time(t, masters, clocks, 0b101, VDD, 0.0, 14 * NS)
+    with pytest.raises(MeasureError):
+        decision_time(t, [], [], 0, VDD, 0.0, 14 * NS)
+
+
 # INVERTER AND CELL
 
 def inverter(vin):
@@ -742,6 +782,20 @@ def test_transient_seconds():
 def test_transient_seconds_bad_input(text):
     with pytest.raises(MeasureError):
         transient_seconds(text)
+
+
+# ERRORS AFTER WRITES
+
+def test_checkpoints_follow_the_last_read():
+    read = spice.Op(False, 0)
+    write = spice.Op(True, 0, 0x55)
+    idle = spice.Op(False, 0, enable=False)
+    ops = [idle, write, write, read, write, idle, read, write, write]
+    checks = macro.checkpoints(ops, {3: 0x0A, 6: 0x0B})
+    # writes before the first read are not checked, and idle cycles are not checked
+    assert checks == [(3, 0x0A), (4, 0x0A), (6, 0x0B), (7, 0x0B), (8, 0x0B)]
+    assert macro.checkpoints(ops, {6: 0x0B, 3: 0x0A}) == checks
+    assert macro.checkpoints([write, write], {}) == []
 
 
 # BENCH SCHEDULE
