@@ -187,7 +187,8 @@ def cycle_access(t, clk, qs, vdd, edges, window, expected):
             times = times[(times >= start) & (times <= stop)]
             wanted = bool(word >> bit & 1)
             if (_sample(t, q, start) > half) != wanted and len(times) == 0:
-                raise MeasureError(f"Q{bit} must change to {int(wanted)} in the read at {start} and never crosses vdd/2")
+                raise MeasureError(f"Q{bit} must change to {int(wanted)} in the read at {start} "
+                                   "and never crosses vdd/2")
             if len(times):
                 last = times[-1] if last is None else max(last, times[-1])
         if last is not None:
