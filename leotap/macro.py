@@ -187,12 +187,23 @@ def map_check(workdir, results, slowest, first, usage):
     saves = ["v(clk)"] + QS
     edges, data = build(workdir, "mapcheck", ops, TRIM_VDD, codes[0], saves, temp=TRIM_TEMP, usage=usage,
                         presets=cell_presets(values, TRIM_VDD))
+    t = data["time"]
+    qs = [data[n] for n in QS]
     samples = [edges[index] + PERIOD for index, _, _, _ in checked]
     expected = [values[word] for _, _, word, _ in checked]
     predicted = [list(results[name][word, code]) for _, name, word, code in checked]
-    errors = measure.map_disagreements(data["time"], [data[n] for n in QS], samples, expected, predicted,
-                                       TRIM_VDD)
+    errors = measure.map_disagreements(t, qs, samples, expected, predicted, TRIM_VDD)
+
+    # Bit 7 first, 1 where the bit is right
+    for (_, name, word, code), when, value, bits in zip(checked, samples, expected, predicted):
+        read = measure.read_bits(t, qs, when, value, TRIM_VDD)
+        print(f"map check: {name} word {word} ({value:#04x}) at code {code}: map {_bits(bits)}, read {_bits(read)}",
+              file=sys.stderr)
     return errors, len(checked)
+
+
+def _bits(values):
+    return "".join("1" if value else "0" for value in reversed(values))
 
 
 def cell_presets(values, vdd):
