@@ -19,7 +19,6 @@ VA1 S_A1 0 0
 VA2 S_A2 0 {vdd}
 VA3 S_A3 0 0
 VA4 S_A4 0 0
-VTR S_TRIM 0 0
 XBCLK S_CLK VSS VSS VDDIO VDDIO CLK sky130_fd_sc_hd__buf_2
 XBCE S_CE VSS VSS VDDIO VDDIO CE sky130_fd_sc_hd__buf_2
 XBWE S_WE VSS VSS VDDIO VDDIO WE sky130_fd_sc_hd__buf_2
@@ -29,11 +28,12 @@ XBA2 S_A2 VSS VSS VDDIO VDDIO A2 sky130_fd_sc_hd__buf_2
 XBA3 S_A3 VSS VSS VDDIO VDDIO A3 sky130_fd_sc_hd__buf_2
 XBA4 S_A4 VSS VSS VDDIO VDDIO A4 sky130_fd_sc_hd__buf_2
 XBD S_A1 VSS VSS VDDIO VDDIO D sky130_fd_sc_hd__buf_2
-* TRIM at code 15, the longest cycle, which the startup cycle must still end within
-XBT S_CE VSS VSS VDDIO VDDIO TRIM sky130_fd_sc_hd__buf_2
+* TRIM at code 5, the trimmed code on the ss process and one above it on ff
+XBT S_CE VSS VSS VDDIO VDDIO TRIMH sky130_fd_sc_hd__buf_2
+XBTL S_A1 VSS VSS VDDIO VDDIO TRIML sky130_fd_sc_hd__buf_2
 
 * MACRO AND LOADS
-XDUT CLK CE WE A0 A1 A2 A3 A4 D D D D D D D D Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 TRIM TRIM TRIM TRIM VDD VSS leotap
+XDUT CLK CE WE A0 A1 A2 A3 A4 D D D D D D D D Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 TRIMH TRIML TRIMH TRIML VDD VSS leotap
 CQ0 Q0 VSS 10f
 CQ1 Q1 VSS 10f
 CQ2 Q2 VSS 10f
@@ -52,13 +52,13 @@ XL6 Q6 VSS VSS VDDIO VDDIO QL6 sky130_fd_sc_hd__inv_2
 XL7 Q7 VSS VSS VDDIO VDDIO QL7 sky130_fd_sc_hd__inv_2
 
 * POWER-UP STATE
-* ACTIVE and the latched WE come up high with the replica bitline still precharged, as at
-* the start of a cycle, so the whole self-timed cycle must run to clear ACTIVE. The address
-* latches hold word 0, so the stray write of that cycle lands away from word 5, which holds
+* ACTIVE and the registered WE come up high with the replica bitline still precharged, as
+* at the start of a cycle, so the whole self-timed cycle must run to clear ACTIVE. The address
+* registers hold word 0, so the stray write of that cycle lands away from word 5, which holds
 * 0xA5 (bit b in column 2b+1 of row 2).
 .ic v(xdut.xctl.act)={vdd} v(xdut.xctl.hold)=0 v(xdut.rbl_r)={vdd}
-.ic v(xdut.xdec.xlwe.x)={vdd}
-.ic v(xdut.xdec.xla0.x)=0 v(xdut.xdec.xla1.x)=0 v(xdut.xdec.xla2.x)=0 v(xdut.xdec.xla3.x)=0 v(xdut.xdec.xla4.x)=0
+.ic v(xdut.xdec.xlwe.y)=0
+.ic v(xdut.xdec.xla0.y)={vdd} v(xdut.xdec.xla1.y)={vdd} v(xdut.xdec.xla2.y)={vdd} v(xdut.xdec.xla3.y)={vdd} v(xdut.xdec.xla4.y)={vdd}
 .ic v(xdut.xcol1.xc2.q)={vdd} v(xdut.xcol1.xc2.qb)=0
 .ic v(xdut.xcol3.xc2.q)=0 v(xdut.xcol3.xc2.qb)={vdd}
 .ic v(xdut.xcol5.xc2.q)={vdd} v(xdut.xcol5.xc2.qb)=0

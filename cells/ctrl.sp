@@ -10,10 +10,14 @@ XSET CLK CDB CEQ SETB VDD VSS ctl_nand3 wn=0.84 wp=0.42
 
 * ACTIVE LATCH
 XRST SAE RSTB VDD VSS ctl_inv wn=0.42 wp=0.84
-XSR1 SETB HOLD ACT VDD VSS ctl_nand2 wn=0.84 wp=0.84
+XSR1 SETB HOLD ACT VDD VSS ctl_nand2 wn=1.68 wp=1.68
 XSR2 ACT RSTB HOLD VDD VSS ctl_nand2 wn=0.84 wp=0.84
-XAB ACT ACTB VDD VSS ctl_inv wn=1.26 wp=2.52
-XAO ACTB ACTIVE VDD VSS ctl_inv wn=2.52 wp=5.04  ; sixteen delay-line NAND2 gates and the tap wire
+XAB ACT ACTB VDD VSS ctl_inv wn=2.52 wp=5.04
+XAO ACTB ACTIVE VDD VSS ctl_inv wn=5.04 wp=10.08  ; 32 delay-line gates and 57 fF of core wiring
+
+* The enables take ACTIVE from a light buffer of their own, so the delay line's load does
+* not sit in the path from CLK to the wordlines.
+XAQ ACTB ACTQ VDD VSS ctl_inv wn=2.52 wp=5.04
 
 * PRECHARGE
 * Two extra stages hold precharge off until STROBE has closed the output latches.
@@ -24,34 +28,31 @@ XP4 PB3 PRE_B VDD VSS ctl_inv wn=2.52 wp=5.04  ; 45 fF of precharge gates and wi
 
 * READ AND WRITE ENABLES
 XWI WEQ WEN VDD VSS ctl_inv wn=0.42 wp=0.84
-XRE ACTIVE WEN RDB VDD VSS ctl_nand2 wn=1.68 wp=1.68
+XRE ACTQ WEN SAEBF RDB VDD VSS ctl_nand3 wn=2.52 wp=1.68  ; SAE drops the wordlines at once, ACTIVE clears later
 XREI RDB RDEN VDD VSS ctl_inv wn=2.52 wp=5.04  ; sixteen NAND3 inputs and 40 um
-XWE ACTIVE WEQ WRB VDD VSS ctl_nand2 wn=1.68 wp=1.68
+XWE ACTQ WEQ SAEBF WRB VDD VSS ctl_nand3 wn=2.52 wp=1.68
 XWEI WRB WREN VDD VSS ctl_inv wn=2.52 wp=5.04
 
 * REPLICA WORDLINE
-* A copy of the read wordline path, gate for gate: the read enable NAND2 and inverter with
+* A copy of the read wordline path, gate for gate: the read enable NAND3 and inverter with
 * RDEN's load, the row NAND3 with the enable at the same stack position, and the row driver.
-XRR1 ACTIVE VDD RRB VDD VSS ctl_nand2 wn=1.68 wp=1.68
+XRR1 ACTQ VDD SAEBF RRB VDD VSS ctl_nand3 wn=2.52 wp=1.68
 XRR2 RRB RR VDD VSS ctl_inv wn=2.52 wp=5.04
 XRLN VSS RR VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=16 m=16  ; the sixteen row NAND3 inputs on RDEN
 XRLP VDD RR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=16 m=16
 XRR3 VDD VDD RR RRW VDD VSS ctl_nand3 wn=1.26 wp=0.84
 XRR4 RRW RWL_R VDD VSS ctl_inv wn=1.26 wp=2.52
 
-* INPUT LATCH ENABLE
-* The latches reopen only once the replica wordline, and so every real one, is off. Two
-* inverters behind RWL_R add the time for a wordline to fall from VDD/2 to below 0.4 V.
-* RWL_R rises while CLK is still high and falls after ACTIVE, so it stands for ACTIVE too.
-XWD1 RWL_R WLB VDD VSS ctl_inv wn=0.42 wp=0.84
-XWD2 WLB WLD VDD VSS ctl_inv wn=0.42 wp=0.84
-XLE CLK WLD LE VDD VSS ctl_nor2 wn=0.84 wp=1.68  ; open only while CLK and the wordlines are low
-XLEB LE LEB VDD VSS ctl_inv wn=0.84 wp=1.68
+* INPUT REGISTER CLOCKS
+* LE opens the masters while CLK is low, LEB the slaves while it is high.
+XLE CLK LE VDD VSS ctl_inv wn=1.26 wp=2.52
+XLEB LE LEB VDD VSS ctl_inv wn=1.26 wp=2.52
 
 * READ HOLD FOR STROBE
 * RDEN is held while SAE is high, because RDEN itself falls with ACTIVE a few gates after
 * SAE rises and would cut STROBE short.
 XSAB SAE SAEB VDD VSS ctl_inv wn=0.42 wp=0.84
+XSAF SAE SAEBF VDD VSS ctl_inv wn=1.26 wp=2.52  ; three enable gates
 XRHN RDEN SAEB RDH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRHP RDEN SAE RDH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRHI RDH RDHB VDD VSS ctl_inv wn=0.42 wp=0.84

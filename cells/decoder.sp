@@ -1,12 +1,13 @@
 .subckt decoder A0 A1 A2 A3 A4 WE CE LE LEB RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ CEQ VDD VSS
 
-* INPUT LATCHES
-XLA0 A0 LE LEB A0Q A0N VDD VSS dec_latch
-XLA1 A1 LE LEB A1Q A1N VDD VSS dec_latch
-XLA2 A2 LE LEB A2Q A2N VDD VSS dec_latch
-XLA3 A3 LE LEB A3Q A3N VDD VSS dec_latch
-XLA4 A4 LE LEB A4Q A4N VDD VSS dec_latch
-XLWE WE LE LEB WEQ WEN VDD VSS dec_latch
+* INPUT REGISTERS
+* CE only gates the set pulse while CLK is high, so a latch serves it.
+XLA0 A0 LE LEB A0Q A0N VDD VSS dec_flop
+XLA1 A1 LE LEB A1Q A1N VDD VSS dec_flop
+XLA2 A2 LE LEB A2Q A2N VDD VSS dec_flop
+XLA3 A3 LE LEB A3Q A3N VDD VSS dec_flop
+XLA4 A4 LE LEB A4Q A4N VDD VSS dec_flop
+XLWE WE LE LEB WEQ WEN VDD VSS dec_flop
 XLCE CE LE LEB CEQ CEN VDD VSS dec_latch
 
 * PREDECODE
@@ -129,8 +130,30 @@ XI X QN VDD VSS dec_inv wn=0.42 wp=0.84
 XF QN XF VDD VSS dec_inv wn=0.42 wp=0.42
 XFN XF LEB X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFP XF LE X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XO QN Q VDD VSS dec_inv wn=0.84 wp=1.68  ; four predecode gates
+XO QN Q VDD VSS dec_inv wn=0.84 wp=1.68
 .ends dec_latch
+
+* Master open while CLK is low, slave while it is high, so the outputs move only at the
+* rising edge and hold through the whole cycle, however late its wordlines fall.
+.subckt dec_flop D LE LEB Q QN VDD VSS
+XM D LE LEB MN VDD VSS dec_latch_core
+XSN MN LEB Y VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSP MN LE Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XQ Y Q VDD VSS dec_inv wn=0.84 wp=1.68  ; four predecode gates
+XQB Q QN VDD VSS dec_inv wn=0.84 wp=1.68  ; four predecode gates
+XSF Q YF VDD VSS dec_inv wn=0.42 wp=0.42
+XSFN YF LE Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSFP YF LEB Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends dec_flop
+
+.subckt dec_latch_core D LE LEB DN VDD VSS
+XTN D LE X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP D LEB X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI X DN VDD VSS dec_inv wn=0.42 wp=0.84
+XF DN XF VDD VSS dec_inv wn=0.42 wp=0.42
+XFN XF LEB X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFP XF LE X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends dec_latch_core
 
 .subckt dec_inv A Y VDD VSS wn=0.42 wp=0.84
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}

@@ -15,9 +15,11 @@ CODE_TRIM = 15
 ROWS = 16
 RAMP = 40e-9  # trip-point ramp, slow against the sense inverter
 
-SENSE = "xcore.xcs.sense"
-SOUT = "xcore.xcs.sout"
-STB = "xcore.xcs.stb"  # latch clock, the master closes as it falls
+
+
+def core(path):
+    return "xcore." + spice.core_net(path)
+
 
 
 def cell(column, row):
@@ -28,7 +30,7 @@ def word(row, column=0):
     return 2 * row + column
 
 
-def circuit():
+def circuit(sense):
     """Bit 0 of the macro, with the rest of the macro's load as real gates tied off."""
     rwl = " ".join(f"RWL{r}" for r in range(ROWS))
     wwl = " ".join(f"WWL{r}" for r in range(ROWS))
@@ -68,16 +70,16 @@ def circuit():
         f"XLW0N VSS WSEL0 VSS VSS {nfet} w=2.52 l=0.15 mult=14 m=14",
         f"XLW1P VDD WSEL1 VDD VDD {pfet} w=1.26 l=0.15 mult=14 m=14",
         f"XLW1N VSS WSEL1 VSS VSS {nfet} w=2.52 l=0.15 mult=14 m=14",
-        f"XLLEN VSS LE VSS VSS {nfet} w=0.42 l=0.15 mult=7 m=7",
-        f"XLLEP VDD LE VDD VDD {pfet} w=0.42 l=0.15 mult=7 m=7",
-        f"XLLBN VSS LEB VSS VSS {nfet} w=0.42 l=0.15 mult=7 m=7",
-        f"XLLBP VDD LEB VDD VDD {pfet} w=0.42 l=0.15 mult=7 m=7",
+        f"XLLEN VSS LE VSS VSS {nfet} w=0.84 l=0.15 mult=7 m=7",
+        f"XLLEP VDD LE VDD VDD {pfet} w=0.84 l=0.15 mult=7 m=7",
+        f"XLLBN VSS LEB VSS VSS {nfet} w=0.84 l=0.15 mult=7 m=7",
+        f"XLLBP VDD LEB VDD VDD {pfet} w=0.84 l=0.15 mult=7 m=7",
         "CLSEL0 SEL0 VSS 10f",
         "CLSEL1 SEL1 VSS 10f",
     ]
     # Sense trip point. The forcing resistor is open for the access transient and
     # closed for a second, slow ramp; a dc sweep needed gmin stepping at every point.
-    lines += [f"RFORCE {SENSE} FORCE 1e12", f"VFORCE FORCE 0 PWL(0 0 {RAMP} {{vdd}})"]
+    lines += [f"RFORCE {sense} FORCE 1e12", f"VFORCE FORCE 0 PWL(0 0 {RAMP} {{vdd}})"]
     return lines
 
 
@@ -93,7 +95,7 @@ def build(workdir, name, ops, vdd, code, stored, saves, usage, temp=None, sweep=
     stimulus = spice.Stimulus(vdd)
     edges = spice.schedule(stimulus, ops, PERIOD, START, code, data_bits=1)
     body = [f"VDD VDD 0 {vdd}", f"VIO VDDIO 0 {vdd}", "VSS VSS 0 0"]
-    body += stimulus.sources() + circuit() + presets(stored, vdd)
+    body += stimulus.sources() + circuit(core("xcs.sense")) + presets(stored, vdd)
     stop = START + (len(ops) + 0.2) * PERIOD
     raw = workdir / f"{name}.raw"
     text = macro.timed(spice.deck(f"leotap column {name}", body, saves, stop, raw.name, temp=temp, top=False))
@@ -101,8 +103,7 @@ def build(workdir, name, ops, vdd, code, stored, saves, usage, temp=None, sweep=
         text = text.replace(".endc", "\n".join([
             "alter rforce = 1",
             f"tran 0.1n {RAMP}",
-            "rusage trantime",
-            f"write {name}_trip.raw v({SENSE}) v({SOUT})",
+            f"write {name}_trip.raw v({core('xcs.sense')}) v({core('xcs.sout')})",
             ".endc"]))
     path = workdir / f"{name}.sp"
     path.write_text(text)
@@ -113,7 +114,7 @@ def build(workdir, name, ops, vdd, code, stored, saves, usage, temp=None, sweep=
     trip = None
     if sweep:
         curve = read_raw(workdir / f"{name}_trip.raw")
-        trip = measure.trip_point(curve[f"v({SENSE})"], curve[f"v({SOUT})"])
+        trip = measure.trip_point(curve[f"v({core('xcs.sense')})"], curve[f"v({core('xcs.sout')})"])
     return edges, data, trip
 
 
@@ -172,7 +173,8 @@ def corner_phase(workdir, vdd, code, usage):
     guard_read = len(ops)
     ops += [spice.Op(False, word(row)) for row, _ in reads]
 
-    saves = ["v(clk)", f"v({STB})", "v(rbl0)", f"v({SENSE})", f"v({SOUT})", "v(q0)"]
+    sense, sout, stb = (f"v({core(name)})" for name in ("xcs.sense", "xcs.sout", "xcs.stb"))
+    saves = ["v(clk)", stb, "v(rbl0)", sense, sout, "v(q0)"]
     for row, _ in writes:
         saves += [f"v(wwl{row})", f"v({cell(0, row)}.q)", f"v({cell(0, row)}.qb)",
                   f"v({cell(1, row)}.q)", f"v({cell(1, row)}.qb)"]
@@ -196,14 +198,14 @@ def corner_phase(workdir, vdd, code, usage):
         separation = gap if separation is None else min(separation, gap)
 
     # SENSE EDGE AT THE TRIMMED CODE
-    nodes = [data["v(rbl0)"], data[f"v({SENSE})"]]
+    nodes = [data["v(rbl0)"], data[sense]]
     margins = []
     for index, (_, bit) in enumerate(reads):
         edge = edges[first_read + index]
-        closing = measure.first_crossing(t, data[f"v({STB})"], half, "fall", edge, edge + PERIOD)
+        closing = measure.first_crossing(t, data[stb], half, "fall", edge, edge + PERIOD)
         margins.append(measure.sense_margin(t, nodes, trip, closing, falling=bool(bit)))
     edge = edges[first_read]
-    hold = measure.latch_hold(t, data[f"v({STB})"], data[f"v({SOUT})"], 1, vdd, edge, edge + PERIOD)
+    hold = measure.latch_hold(t, data[stb], data[sout], 1, vdd, edge, edge + PERIOD)
 
     # GUARD, ONE CODE BELOW
     samples = [edges[guard_read + index] + PERIOD for index in range(len(reads))]

@@ -26,7 +26,8 @@ def main(argv=None):
     rows = sorted({address >> 1 for address, _ in WORDS})
     saves = ["v(clk)", "v(vdd)", "i(vdd)", "v(xdut.sae)"] + [f"v(xdut.rwl{row})" for row in rows] + macro.QS
     try:
-        edges, data = macro.build(workdir, "demo", ops, vdd, args.code, saves)
+        usage = macro.Usage()
+        edges, data = macro.build(workdir, "demo", ops, vdd, args.code, saves, usage=usage)
         t = data["time"]
         qs = [data[n] for n in macro.QS]
         starts = edges[first:]
@@ -60,7 +61,7 @@ def main(argv=None):
     print(f"clk_to_rwl_ns = {(rwl - clk) * 1e9:.4f}")
     print(f"rwl_to_sae_ns = {(sae - rwl) * 1e9:.4f}")
     print(f"sae_to_q_ns = {(clk + slow - sae) * 1e9:.4f}")
-    print(f"sec_per_cycle = {spice.seconds_per_cycle(macro.PERIOD):.2f}")
+    print(f"sec_per_cycle = {usage.per_cycle():.2f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
     return 0
 

@@ -21,10 +21,24 @@ CODE_TRIM = 15
 
 CHECKED = 3  # slowest words of each pattern read again in the map check
 
-TAPS = [f"v(xdut.xcore.xdly.t{k})" for k in range(16)]
-SLICES = ["xdut.xcore.xcs"] + [f"xdut.xcs{b}" for b in range(1, 8)]
-MASTERS = [f"v({name}.m)" for name in SLICES]
-CLOCKS = [f"v({name}.stb)" for name in SLICES]
+SLICES = [f"xdut.xcs{b}" for b in range(1, 8)]
+
+
+def core(path):
+    return f"v(xdut.xcore.{spice.core_net(path)})"
+
+
+def taps():
+    return [core(f"xdly.t{k}") for k in range(16)]
+
+
+def masters():
+    return [core("xcs.m")] + [f"v({name}.m)" for name in SLICES]
+
+
+def clocks():
+    return [core("xcs.stb")] + [f"v({name}.stb)" for name in SLICES]
+
 QS = [f"v(q{b})" for b in range(8)]
 
 
@@ -104,8 +118,9 @@ def trim_phase(workdir, usage):
     ops = [idle(), idle()]
     ops += write_all(patterns.checkerboard) + read_all()
     ops += write_all(patterns.complement) + read_all()
-    saves = ["v(clk)", "v(xdut.strobe)", "v(xdut.sae)", "v(xdut.pre_b)", "v(xdut.xcore.xcs.sense)"]
-    saves += TAPS + MASTERS + CLOCKS + QS
+    taps_, masters_, clocks_ = taps(), masters(), clocks()
+    saves = ["v(clk)", "v(xdut.strobe)", "v(xdut.sae)", "v(xdut.pre_b)", core("xcs.sense")]
+    saves += taps_ + masters_ + clocks_ + QS
     edges, data = build(workdir, "trim", ops, TRIM_VDD, CODE_TRIM, saves, temp=TRIM_TEMP, usage=usage)
     t = data["time"]
     vdd = TRIM_VDD
@@ -118,8 +133,8 @@ def trim_phase(workdir, usage):
     results = {}
     for name, starts in reads.items():
         windows = [(edge, edge + PERIOD) for edge in starts]
-        results[name] = measure.latch_map(t, [data[n] for n in TAPS], [data[n] for n in MASTERS],
-                                          [data[n] for n in CLOCKS], windows, expected[name], vdd)
+        results[name] = measure.latch_map(t, [data[n] for n in taps_], [data[n] for n in masters_],
+                                          [data[n] for n in clocks_], windows, expected[name], vdd)
     map_path = workdir / "map.csv"
     trim.write_map(map_path, measure.code_passes(results["checkerboard"]),
                    measure.code_passes(results["complement"]))
@@ -135,7 +150,7 @@ def trim_phase(workdir, usage):
     for edge in all_reads:
         sae_rise = measure.first_crossing(t, data["v(xdut.sae)"], half, "rise", edge, edge + PERIOD)
         sae_fall = measure.first_crossing(t, data["v(xdut.sae)"], 0.1 * vdd, "fall", sae_rise, edge + PERIOD)
-        sense = data["v(xdut.xcore.xcs.sense)"]
+        sense = data[core("xcs.sense")]
         restored = sae_fall
         if measure.value_at(t, sense, sae_fall) < 0.9 * vdd:
             restored = measure.first_crossing(t, sense, 0.9 * vdd, "rise", sae_fall, edge + PERIOD)
@@ -151,8 +166,8 @@ def trim_phase(workdir, usage):
 
 def slowest_words(t, data, starts, words):
     """Words ordered from the last to decide in the code-15 pass."""
-    masters = [data[n] for n in MASTERS]
-    clocks = [data[n] for n in CLOCKS]
+    masters = [data[n] for n in masters()]
+    clocks = [data[n] for n in clocks()]
     lags = []
     for word, (edge, value) in enumerate(zip(starts, words)):
         lag = measure.decision_time(t, masters, clocks, value, TRIM_VDD, edge, edge + PERIOD) - edge

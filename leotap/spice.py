@@ -17,16 +17,6 @@ class SimulationError(RuntimeError):
     pass
 
 
-TRANSIENT = {"seconds": 0.0, "simulated": 0.0}  # totals over this process's runs
-
-
-def seconds_per_cycle(period):
-    """Transient analysis CPU time per simulated clock period, over every run so far."""
-    if TRANSIENT["simulated"] <= 0:
-        raise SimulationError("no transient run has reported its analysis time")
-    return TRANSIENT["seconds"] / (TRANSIENT["simulated"] / period)
-
-
 def cpu_minutes():
     """CPU time of the simulations that this process has run so far."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -49,6 +39,17 @@ def signoff_files():
     if not header or not netlist:
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     return Path(header), Path(netlist)
+
+
+def core_net(path):
+    """A net inside the core, as the simulated netlist names it: an extracted core is flat."""
+    _, netlist = signoff_files()
+    if not netlist.is_file():
+        raise SimulationError(f"netlist missing: {netlist}")
+    if re.search(r"^\.subckt core\b[^\n]*\n(?:(?!\.ends)[^\n]*\n)*?[^\n]*\bxcs_sout\b",
+                 netlist.read_text(), re.M):
+        return path.replace(".", "_")
+    return path
 
 
 @dataclass
@@ -160,7 +161,6 @@ def deck(title, body, saves, stop, raw, temp=None, step=100e-12, includes=(), to
         "set filetype=binary",
         "save " + " ".join(saves),
         f"tran {step:.3e} {stop:.4e}",
-        "rusage trantime",
         f"write {raw} " + " ".join(saves),
         ".endc",
         ".end",
@@ -180,20 +180,3 @@ def run(path, log):
     if code != 0 or bad:
         raise SimulationError(f"ngspice failed on {path} (exit {code}): {bad[:3]}")
 
-    seconds, simulated = transient_totals(text, Path(path).read_text())
-    TRANSIENT["seconds"] += seconds
-    TRANSIENT["simulated"] += simulated
-
-
-def transient_totals(log, deck_text):
-    """Analysis CPU seconds and simulated seconds of every tran in a deck, from its log."""
-    analysis = re.findall(r"^Transient analysis time = (\S+)", log, re.M)
-    stops = re.findall(r"^tran \S+ (\S+)", deck_text, re.M)
-    if not stops or len(analysis) != len(stops):
-        raise SimulationError(f"{len(analysis)} transient times logged for {len(stops)} transient runs")
-    try:
-        seconds = sum(float(value) for value in analysis)
-        simulated = sum(float(value.lower().replace("n", "e-9")) for value in stops)
-    except ValueError as error:
-        raise SimulationError(f"unreadable transient time: {error}") from error
-    return seconds, simulated

@@ -59,35 +59,43 @@ def test_failed_run_raises(tmp_path):
         spice.run(deck, tmp_path / "bad.log")
 
 
-# TRANSIENT TIME
 
-DECK = "tran 1.000e-10 2.0000e-08\nrusage trantime\nalter r1 = 1\ntran 0.1n 40n\n"
-LOG = "Transient analysis time = 12.5\nnoise\nTransient analysis time = 2.5\n"
+# CORE NET NAMES
+
+SCHEMATIC_CORE = """.subckt core RWL_R SAE VDD VSS
+XCS RBL0 RBL1 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q VDD VSS colslice
+.ends core
+.subckt colslice RBL0 RBL1 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q VDD VSS
+X1 xcs_sout A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends colslice
+"""
+
+EXTRACTED_CORE = """* core, extracted by Magic
+.subckt core RWL_R SAE VDD VSS
+X13 VSS xcs_sense xcs_sout VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+.ends
+"""
 
 
-def test_transient_totals_add_every_run():
-    seconds, simulated = spice.transient_totals(LOG, DECK)
-    assert seconds == pytest.approx(15.0)
-    assert simulated == pytest.approx(60e-9)
+def signoff_env(monkeypatch, tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
 
 
-def test_seconds_per_cycle_divides_by_periods(monkeypatch):
-    monkeypatch.setitem(spice.TRANSIENT, "seconds", 30.0)
-    monkeypatch.setitem(spice.TRANSIENT, "simulated", 50e-9)
-    assert spice.seconds_per_cycle(5e-9) == pytest.approx(3.0)
+def test_core_net_keeps_the_schematic_hierarchy(monkeypatch, tmp_path):
+    signoff_env(monkeypatch, tmp_path, SCHEMATIC_CORE)
+    assert spice.core_net("xcs.sense") == "xcs.sense"
 
 
-def test_transient_totals_missing_time_fails():
+def test_core_net_flattens_an_extracted_core(monkeypatch, tmp_path):
+    signoff_env(monkeypatch, tmp_path, EXTRACTED_CORE)
+    assert spice.core_net("xdly.t15") == "xdly_t15"
+
+
+def test_core_net_without_netlist_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
     with pytest.raises(spice.SimulationError):
-        spice.transient_totals("Transient analysis time = 12.5\n", DECK)
-
-
-def test_transient_totals_garbled_time_fails():
-    with pytest.raises(spice.SimulationError):
-        spice.transient_totals("Transient analysis time = fast\nTransient analysis time = 1\n", DECK)
-
-
-def test_seconds_per_cycle_without_runs_fails(monkeypatch):
-    monkeypatch.setitem(spice.TRANSIENT, "simulated", 0.0)
-    with pytest.raises(spice.SimulationError):
-        spice.seconds_per_cycle(5e-9)
+        spice.core_net("xcs.sense")
