@@ -153,11 +153,10 @@ def slowest_words(t, data, starts, words):
     """Words ordered from the last to decide in the code-15 pass."""
     masters = [data[n] for n in MASTERS]
     clocks = [data[n] for n in CLOCKS]
-    lags = []
+    margins = []
     for word, (edge, value) in enumerate(zip(starts, words)):
-        lag = measure.decision_time(t, masters, clocks, value, TRIM_VDD, edge, edge + PERIOD) - edge
-        lags.append((lag, word))
-    return [word for _, word in sorted(lags, reverse=True)]
+        margins.append((measure.decision_margin(t, masters, clocks, value, TRIM_VDD, edge, edge + PERIOD), word))
+    return [word for _, word in sorted(margins)]
 
 
 # MAP CHECK

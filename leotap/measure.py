@@ -342,19 +342,19 @@ def settle_time(t, v, wanted, vdd, start, stop):
     return float(entries[-1])
 
 
-def decision_time(t, masters, clocks, word, vdd, start, stop):
-    """Latest settle of any bit's master before its latch closes after start."""
+def decision_margin(t, masters, clocks, word, vdd, start, stop):
+    """Least time by which a bit's master settles before its own latch closes."""
     masters = _waves(masters, "masters")
     clocks = _waves(clocks, "latch clocks")
     if len(clocks) != len(masters):
         raise MeasureError(f"{len(clocks)} latch clocks for {len(masters)} master nodes")
     word = _word(word, len(masters), "expected word")
-    latest = None
+    margin = None
     for bit, (master, clock) in enumerate(zip(masters, clocks)):
         closing = first_crossing(t, clock, vdd / 2, "fall", start=start, stop=stop)
         settled = settle_time(t, master, word >> bit & 1, vdd, start, closing)
-        latest = settled if latest is None else max(latest, settled)
-    return latest
+        margin = closing - settled if margin is None else min(margin, closing - settled)
+    return margin
 
 
 # CELL AND INVERTER

@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from leotap import macro, spice
-from leotap.measure import (MeasureError, code_passes, count_errors, crossings, cycle_access, decision_time,
+from leotap.measure import (MeasureError, code_passes, count_errors, crossings, cycle_access, decision_margin,
                             first_crossing, flip_time, latch_hold, latch_map, map_disagreements, min_separation,
                             read_bits, sense_margin, settle_time, supply_energy, transient_seconds, trip_point,
                             value_at)
@@ -544,43 +544,46 @@ def test_settle_time():
         settle_time(t, v[:-1], 1, VDD, 0.0, 15 * NS)
 
 
-def decision_case(settles):
+def decision_case(settles, closings=(7, 7)):
     # bit 0 reads 1 and bit 1 reads 0; each master crosses its band edge
-    # (0.8 vdd or 0.2 vdd) at settles[bit] + 0.08 ns, and both latches close at
-    # 7.025 ns and again at 12.025 ns
+    # (0.8 vdd or 0.2 vdd) at settles[bit] + 0.08 ns, and each latch closes at
+    # closings[bit] + 0.025 ns and again 5 ns later
     t = grid(15)
     masters = [pwl(t, [(0, 0), (settles[0], 0), (settles[0] + 0.1, VDD), (15, VDD)]),
                pwl(t, [(0, VDD), (settles[1], VDD), (settles[1] + 0.1, 0), (15, 0)])]
-    clock = pwl(t, [(0, VDD), (7, VDD), (7.05, 0), (9, 0), (9.05, VDD), (12, VDD), (12.05, 0), (15, 0)])
-    return t, masters, [clock, clock]
+    clocks = [pwl(t, [(0, VDD), (close, VDD), (close + 0.05, 0), (close + 2, 0), (close + 2.05, VDD),
+                      (close + 5, VDD), (close + 5.05, 0), (15, 0)]) for close in closings]
+    return t, masters, clocks
 
 
-@pytest.mark.parametrize("settles, latest", [
-    ((3.0, 5.0), 5.08),
-    ((5.0, 3.0), 5.08),
-    ((1.0, 1.0), 1.08),
+@pytest.mark.parametrize("settles, closings, margin", [
+    ((3.0, 5.0), (7, 7), 1.945),
+    ((5.0, 3.0), (7, 7), 1.945),
+    ((5.0, 6.0), (7, 9), 1.945),  # bit 1 settles later but its latch closes later still
+    ((6.0, 5.0), (9, 7), 1.945),
+    ((1.0, 1.0), (7, 7), 5.945),
 ])
-def test_decision_time(settles, latest):
-    t, masters, clocks = decision_case(settles)
-    assert decision_time(t, masters, clocks, 0b01, VDD, 0.0, 14 * NS) == pytest.approx(latest * NS, rel=1e-6)
+def test_decision_margin(settles, closings, margin):
+    t, masters, clocks = decision_case(settles, closings)
+    assert decision_margin(t, masters, clocks, 0b01, VDD, 0.0, 11 * NS) == pytest.approx(margin * NS, rel=1e-6)
 
 
-def test_decision_time_bad_input():
+def test_decision_margin_bad_input():
     t, masters, clocks = decision_case((3.0, 8.0))
-    # bit 1 settles after the first closing edge, so it is wrong when the latch closes
+    # bit 1 settles after its latch closes, so it is wrong there
     with pytest.raises(MeasureError, match="side of the band"):
-        decision_time(t, masters, clocks, 0b01, VDD, 0.0, 14 * NS)
+        decision_margin(t, masters, clocks, 0b01, VDD, 0.0, 11 * NS)
     t, masters, clocks = decision_case((3.0, 5.0))
     with pytest.raises(MeasureError, match="side of the band"):
-        decision_time(t, masters, clocks, 0b10, VDD, 0.0, 14 * NS)
+        decision_margin(t, masters, clocks, 0b10, VDD, 0.0, 11 * NS)
     with pytest.raises(MeasureError, match="no fall crossing"):
-        decision_time(t, masters, clocks, 0b01, VDD, 0.0, 6 * NS)
+        decision_margin(t, masters, clocks, 0b01, VDD, 0.0, 6 * NS)
     with pytest.raises(MeasureError):
-        decision_time(t, masters, clocks[:1], 0b01, VDD, 0.0, 14 * NS)
+        decision_margin(t, masters, clocks[:1], 0b01, VDD, 0.0, 11 * NS)
     with pytest.raises(MeasureError):
-        decision_time(t, masters, clocks, 0b101, VDD, 0.0, 14 * NS)
+        decision_margin(t, masters, clocks, 0b101, VDD, 0.0, 11 * NS)
     with pytest.raises(MeasureError):
-        decision_time(t, [], [], 0, VDD, 0.0, 14 * NS)
+        decision_margin(t, [], [], 0, VDD, 0.0, 11 * NS)
 
 
 # INVERTER AND CELL
