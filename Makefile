@@ -4,7 +4,7 @@ CORNERS := ss_cold ff_hot sf_cold fs_hot
 
 .PHONY: all setup lint test demo signoff ripple-corners layout layout-plot clean
 
-all: lint
+all: lint layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest

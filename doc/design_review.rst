@@ -77,8 +77,10 @@ that would run it is not built yet and stands in ``signoff/pending``.
      - A supply ramp settles the ACTIVE latch the same way every time, so the self-clearing
        path at power-up is never simulated.
      - moderate
-     - A startup bench starts with VDD up and ACTIVE and WE forced high.
-     - Startup bench and its row active_clear_ns (planned).
+     - A startup deck starts with VDD up and ACTIVE and WE forced high, with the replica
+       bitline still precharged, so the whole self-timed cycle must run to clear ACTIVE.
+     - Project rows startup_clear and startup_read at ss_cold and ff_hot (run now), and the
+       planted fault replica_wordline_read_only, which startup_clear must catch (runs now).
    * - 9
      - 512 whole-macro cycles at five corners came to about 550 CPU-minutes.
      - serious
@@ -93,3 +95,98 @@ that would run it is not built yet and stands in ``signoff/pending``.
      - The column bench writes rows 13 and 14 with the other column's cell of the row
        preset to 0 and to 1, and prints the smallest storage-node separation of that cell.
      - Project row half_select at every corner with 8 mismatch samples (runs now).
+   * - 11
+     - Each keeper gate hung 0.42/2 um of gate on the sense output, so at the instant the
+       bitline sat 200 mV below the trip point the sense output had barely moved and a
+       strobe there latched a stored 1 as 0 while the 200 mV rows passed.
+     - serious
+     - The keeper is a minimum-length switch gated by the sense output in series with a
+       0.42/2 um device whose gate is tied low. The replica's sense copy carries the same
+       keeper switches and the output latch's input gate and master, and the margins are
+       taken when the latch closes.
+     - Project row guard (column bench, reads at the trimmed code minus one, every corner,
+       8 samples) and the guard reads at the crossings (run now).
+   * - 12
+     - The replica wordline skipped the enable gate and carried under half a real
+       wordline's load, and most of the replica path was taps and tap select, so the
+       replica followed the logic, not the bitline.
+     - serious
+     - The replica wordline is a gate-for-gate copy of a read wordline's path with RDEN's
+       load, sixteen read gates and a wordline's wire. The code picks the stage that the
+       replica edge enters, and STROBE is gated from the last tap inside the delay line,
+       so the fixed part of the path is one stage and two gates.
+     - Project row guard at every corner and the crossings (run now). The model bench's
+       drift figure (planned).
+   * - 13
+     - The trim map came from the sense output at STROBE's midpoint, up to 90 ps before the
+       latch decides, so the inferred first code could be one low.
+     - serious
+     - The macro bench builds its map from each output latch's master node at the instant
+       the latch would close, then reads the slowest words for real at the first passing
+       code and one code below. The column bench sweeps the code upward with real reads.
+     - Project row map_check at every corner (runs now), pytest cases of the latch map.
+   * - 14
+     - Margins and latch hold were taken at STROBE's midpoint, where the sense node falls
+       about 1.2 mV/ps, so the low margin read 75 to 100 mV high.
+     - moderate
+     - Margins and hold are taken where the latch's clock STB falls through VDD/2.
+     - Rows sense_low, sense_high and latch_hold (run now), pytest cases of the sense edge.
+   * - 15
+     - A flip counted at the first storage-node crossing, and Q was never sampled after a
+       write.
+     - moderate
+     - A write counts only if the storage nodes stay apart to the end of the cycle, and the
+       macro bench checks Q after every write against the word read last.
+     - Row write_flip and the macro bench's errors (run now), pytest cases of a node that
+       crosses and recovers.
+   * - 16
+     - The write-data latch reopened as ACTIVE fell, about 0.1 ns before the written
+       wordline fell below 0.4 V at ss_cold.
+     - moderate
+     - The address, WE and data inputs are master-slave registers whose outputs move only
+       at the CLK edge, so nothing the array sees changes while a wordline is high. A
+       latch that reopened after the replica wordline fell was tried first and left too
+       short a window before the next edge (doc/failures.rst).
+     - Column bench at every corner and the crossings; macro bench errors (run now).
+   * - 17
+     - Input hold was never simulated.
+     - moderate
+     - A setup and hold bench moves each input toward the CLK edge.
+     - Setup and hold bench and the datasheet (planned).
+   * - 18
+     - The benches wrote their own ngspice init file and lost the kit's compatibility mode,
+       which cost 278 s and 3.7 GB of expansion per whole-macro run.
+     - serious
+     - No bench writes an init file. Each deck includes a model file cut at run time to the
+       bins that its devices select, with every parameter shown identical by a test, and CI
+       runs as many jobs as cores and memory allow.
+     - pytest tests/test_models.py, and the CPU figures in the README (run now).
+   * - 19
+     - Access at ss_cold was 2.94 ns against the 2.5 ns stretch, with CLK to RWL at 0.83 ns
+       and SAE to Q at 0.60 ns.
+     - moderate
+     - Keeper and trip-point fix, a buffer ahead of the Q driver, STROBE from the last tap,
+       and the enables taken from a light ACTIVE buffer.
+     - Row access_stretch at ss_cold on the extracted core (runs now, stretch). The demo
+       bench prints the breakdown.
+   * - 20
+     - The area report, the CI aim and the inference behind the map were not written down.
+     - moderate
+     - The README gives the drawn core's area and the CI time, and the map is confirmed by
+       real reads.
+     - README and signoff/pending (written with this landing).
+   * - 21
+     - A trip point near 0.62 VDD sits inside the mux gate's dead band at ss_cold, so the
+       sense node stalls about 50 mV below the trip point.
+     - serious
+     - The sense inverter trips near 0.45 VDD (0.80 V at ss_cold, 0.69 V at sf_cold on the
+       schematic), where 200 mV below the trip the mux NMOS still conducts.
+     - Row sense_low on the sense node at ss_cold and sf_cold, and the crossings (run now).
+   * - 22
+     - The CPU budget did not close, and one whole-macro run was longer than signoff's
+       default bound.
+     - serious
+     - Each bench has a minutes bound above its measured time, and every bench prints its CPU
+       time and seconds per simulated cycle.
+     - The CPU figures in the README (run now).
+
