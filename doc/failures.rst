@@ -91,3 +91,39 @@ the next one, so the next read used the old address and raised row 0 instead of 
 k16ss). LE is now a NOR2 of CLK and the delayed RWL_R, which rises while CLK is still high
 and falls after ACTIVE, so it covers ACTIVE too. With the wider stage NAND2 the same read
 cleared ACTIVE at 3.57 ns and row 15 rose on the next edge (run e_ss_cold).
+
+Slow taps in the extracted core
+-------------------------------
+
+The first extracted core put about 5 fF of wire on every tap and its two inner nodes, and
+46 fF on the entry bus. On the ss process at 1.8 V and 27 C the tap step grew from 154 to
+187 ps, so a code-15 read raised SAE 4.97 ns after CLK and could not end inside the cycle
+(run x1_ss_cold, column bench, nominal sample). The chain NAND2 now has 1.26 um NMOS and
+the output NAND2 1.68 um PMOS, which brought the step to 137 ps and SAE at code 15 to
+4.00 ns on the same run (x3_ss_cold). The same core first met its reset budget by 13 ps
+(0.487 ns against 0.5 ns at ss_cold, every tap low after ACTIVE falls), because each entry
+NAND3 pulled up through a 0.42 um PMOS over 57 fF of ACTIVE wiring. Its PMOS are now
+0.84 um and the figure is 0.368 ns (signoff run signoff/core.toml).
+
+Input latches starved by long cycles
+------------------------------------
+
+Even with the NOR2 enable, the latches could only open once the slowest wordline had
+fallen. With the extracted core, a code-15 read on the ss process at 1.8 V and 27 C opened
+them 4.92 ns after CLK, and at ss_cold a write at the trimmed code left them open for
+0.35 ns, which passed a falling address bit but not a rising one, so the next write went to
+row 12 instead of row 14 (runs xdbg and xdbg2). The address, WE and data inputs are now
+master-slave registers whose outputs move only at the rising CLK edge, so nothing the array
+sees changes while a wordline is high, however late it falls. CE keeps a latch, because it
+only gates the set pulse while CLK is high. The wordlines are now also dropped by SAE
+through the enables, not by ACTIVE, and the enables take ACTIVE from a light buffer of their
+own. After these changes every code of the ss sweep read cleanly (run x4_ss_cold).
+
+A code-15 power-up cycle at ss_cold
+-----------------------------------
+
+The first startup deck held TRIM at 15. At ss_cold the power-up write then cleared ACTIVE
+4.26 ns after power-up, and the read on the first edge returned 0xFF for 0xA5 (run st4). We
+did not trace which node was late. Code 15 is not an operating point at ss_cold, where the
+trim gives 5, so the deck now holds TRIM at 5. ACTIVE then clears at 2.73 ns and the read is
+right (run st5_ss_cold).
