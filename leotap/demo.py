@@ -38,14 +38,14 @@ def main(argv=None):
                 value |= int(measure.value_at(t, q, edge + macro.PERIOD) > vdd / 2) << bit
             print(f"{address:>8} {written:>#6x} {value:>#6x}")
         errors = measure.count_errors(t, qs, [e + macro.PERIOD for e in starts], [d for _, d in WORDS], vdd)
-        access = measure.cycle_access(t, data["v(clk)"], qs, vdd, starts, macro.PERIOD)
+        access = measure.cycle_access(t, data["v(clk)"], qs, vdd, starts, macro.PERIOD, [d for _, d in WORDS])
         energy = [measure.supply_energy(t, data["v(vdd)"], data["i(vdd)"], e, e + macro.PERIOD)
                   for e in starts]
 
         # Breakdown of the slowest read
         slowest = None
-        for (address, _), edge in zip(WORDS, starts):
-            total = measure.cycle_access(t, data["v(clk)"], qs, vdd, [edge], macro.PERIOD)
+        for (address, word), edge in zip(WORDS, starts):
+            total = measure.cycle_access(t, data["v(clk)"], qs, vdd, [edge], macro.PERIOD, [word])
             if slowest is None or total > slowest[0]:
                 slowest = (total, address >> 1, edge)
         slow, row, edge = slowest
