@@ -15,15 +15,16 @@ lint:
 test: lint
 	$(PYTHON) -m pytest -q tests
 
-demo:
+demo: layout
 	signoff sim $(CONFIG) demo --corner tt --out build/demo
 	@cat build/demo/spec/demo/tt/command.log
 
-signoff:
+signoff: layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 # The ripple row binds at tt alone; these runs record the other corners.
-ripple-corners:
+ripple-corners: layout
 	for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) ripple --corner $$corner --out build/ripple_$$corner || exit 1; \
 	done

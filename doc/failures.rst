@@ -127,3 +127,39 @@ The first startup deck held TRIM at 15. At ss_cold the power-up write then clear
 did not trace which node was late. Code 15 is not an operating point at ss_cold, where the
 trim gives 5, so the deck now holds TRIM at 5. ACTIVE then clears at 2.73 ns and the read is
 right (run st5_ss_cold).
+
+Open: the inferred map is one code early for the drawn slice
+------------------------------------------------------------
+
+With the master node judged against the undecided band, the trim map at tt said code 3
+failed where real reads of the six slowest words passed, so the map was one code late
+(48 disagreeing bits, run macro_tt on the schematic before the sense-path changes). Judged
+against VDD/2, the master inverter's switching point, the map of the extracted core at tt
+gives a first code of 1, while real reads at code 1 return bit 0, the slice inside the drawn
+core, wrong in all six reads, and three of six reads at code 0 return every bit wrong where
+the map expects only bit 0 (27 disagreeing bits, run mchk on the trim pass of m1_tt). Both
+rules sample the master where STB falls through VDD/2. The master's PMOS now takes STROBE
+directly and closes one gate before STB falls, which would make a sample at STB's crossing
+read late, but moving the sample to STB at 65% and 80% of VDD changed no code. We have not
+found the cause. The map_check row stands open with this figure.
+
+Open: read access at ss_cold on the extracted core
+--------------------------------------------------
+
+On the schematic the macro read in 2.98 ns at ss_cold (demo deck at code 5). With the
+extracted core it reads in 4.17 ns (run demo3_ss): CLK to RWL 1.00 ns, RWL to SAE 2.31 ns
+and SAE to Q 0.87 ns, against the specification's 3.5 ns. The drawn core carries 46 fF on
+the entry bus, 57 fF on ACTIVE and 22.5 fF of STROBE inside it, the taps run at about
+190 ps at ss_cold, and the replica path, mostly gates after sixteen fast replica cells,
+slows more from 1.8 V and 27 C to 1.62 V and -20 C than the real bitline does. In the
+column bench at ss_cold the latch closes at code 5 about 0.84 ns after the real master has
+switched (run tdbg), of which the two-code guard is about 0.38 ns.
+
+We tried a second set of sizes: the slave of the address registers opened on CLK with the
+slave node as the inverted output, a sense inverter of 1.26/0.84 um, and a larger STROBE
+inverter and Q buffer in the slice, as a trial that did not land. The demo deck then read in
+4.02 ns at ss_cold (CLK to RWL 0.92 ns, SAE to Q 0.80 ns), and the column bench's slow-ramp
+trip measurement at ss_cold found the sense inverter's output crossing its input three
+times, so that set was set aside. The next step is the floorplan: a folded delay line with
+the entry bus and STROBE driver beside the slices, and a replica path with fewer gates after
+the replica bitline so that fewer replica cells can carry more of its delay.
