@@ -33,9 +33,9 @@ set devices {
     D3N     n 0.84 0.15
     D2P     p 0.84 0.15
     D2N     n 1.26 0.15
-    D2WP    p 1.68 0.15
+    D2WP    p 2.1 0.15
     DVP     p 0.84 0.15
-    DVN     n 0.42 0.15
+    DVN     n 0.84 0.15
     OP      p 2.52 0.15
     ON      n 1.26 0.15
     STP     p 1.68 0.15
@@ -516,15 +516,17 @@ row saebuf $wn $wp {
     {{N D2N TAP Z STBN} {P D2WP TAP STBN VDD}}
     {{N STN STBN STROBE VSS} {P STP STBN STROBE VDD}}
     {{N STN STBN VSS STROBE} {P STP STBN VDD STROBE}}
-    {{N DVN TAP SAEB VSS} {P DVP TAP SAEB VDD}}
+    {{N DVN ACTIVE VSS W} {P DVP ACTIVE VDD SAEB}}
+    {{N DVN TAP W SAEB} {P DVP TAP SAEB VDD}}
     {{N ON SAEB SAE VSS} {P OP SAEB SAE VDD}}
 } {
+    {ACTIVE 0.80 to L}
     {RDQ 2.72 up lane:0}
     {STBN 3.20}
     {SAEB 3.68}
     {STROBE 4.16 up left:2}
     {TAP 4.64 to L}
-    {SAE 5.12 up left:5}
+    {SAE 5.12 up left:6}
 }
 
 # code decoder, one half for TRIM[1:0] and one for TRIM[3:2]
@@ -852,7 +854,7 @@ rect m2 $x2 [expr {$yg - 0.14}] $x1 [expr {$yg + 0.14}]
 set port(RWL_R) [list m3 [expr {$xr + $xrwl}] [expr {$top - 1.0}]]
 set port(RBL_R) [list m3 [expr {$xr + $xrbl}] [expr {$top - 1.0}]]
 set port(ACTIVE) [list m2 0.1 [expr {$ydl + 0.80}]]
-set port(SAE) [list m3 [expr {16 * $sw + [at saebuf left:5]}] [expr {$ydl + 5.12}]]
+set port(SAE) [list m3 [expr {16 * $sw + [at saebuf left:6]}] [expr {$ydl + 5.12}]]
 set port(RDQ) [list m3 [expr {16 * $sw + [at saebuf lane:0]}] [expr {$ydl + 2.72}]]
 set port(TRIM0) [list m3 [expr {$xd + [at declow lane:0]}] 0.80]
 set port(TRIM1) [list m3 [expr {$xd + [at declow lane:1]}] 1.28]

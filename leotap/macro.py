@@ -145,19 +145,22 @@ def trim_phase(workdir, usage):
     words = expected["checkerboard"] + expected["complement"]
     trim_errors = measure.count_errors(t, [data[n] for n in QS], samples, words, vdd)
 
+    # A cycle that runs past the next edge is measured where it really ends, so the
+    # figure shows the overrun rather than losing the whole pass.
     cycle = 0.0
     lead = None
     for edge in all_reads:
+        late = min(edge + 2 * PERIOD, t[-1])
         sae_rise = measure.first_crossing(t, data["v(xdut.sae)"], half, "rise", edge, edge + PERIOD)
-        sae_fall = measure.first_crossing(t, data["v(xdut.sae)"], 0.1 * vdd, "fall", sae_rise, edge + PERIOD)
+        sae_fall = measure.first_crossing(t, data["v(xdut.sae)"], 0.1 * vdd, "fall", sae_rise, late)
         sense = data[core("xcs.sense")]
         restored = sae_fall
         if measure.value_at(t, sense, sae_fall) < 0.9 * vdd:
-            restored = measure.first_crossing(t, sense, 0.9 * vdd, "rise", sae_fall, edge + PERIOD)
+            restored = measure.first_crossing(t, sense, 0.9 * vdd, "rise", sae_fall, late)
         cycle = max(cycle, max(sae_fall, restored) - edge)
 
         strobe = measure.first_crossing(t, data["v(xdut.strobe)"], half, "rise", edge, edge + PERIOD)
-        precharge = measure.first_crossing(t, data["v(xdut.pre_b)"], half, "fall", sae_rise, edge + PERIOD)
+        precharge = measure.first_crossing(t, data["v(xdut.pre_b)"], half, "fall", sae_rise, late)
         lead = precharge - strobe if lead is None else min(lead, precharge - strobe)
 
     slowest = {name: slowest_words(t, data, reads[name], expected[name]) for name in reads}
