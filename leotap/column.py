@@ -165,7 +165,10 @@ def corner_phase(workdir, vdd, code, usage):
     stored[(1, 13)] = 0
     writes = [(13, 1), (14, 1), (15, 0)]
     reads = [(0, 1), (ROWS - 1, 0)]  # discharging cell, held cell
-    ops = [idle(), idle()]
+    # The trip ramp reruns this stimulus, so the idle cycles must outlast it: a cycle that
+    # starts while the sense inverter sits near its trip kicks its output across again.
+    ops = [idle()] * (int(RAMP / PERIOD) + 1)
+    first_write = len(ops)
     ops += [spice.Op(True, word(row), bit) for row, bit in writes]
     first_read = len(ops)
     ops += [spice.Op(False, word(row)) for row, _ in reads]
@@ -187,7 +190,7 @@ def corner_phase(workdir, vdd, code, usage):
     wwl_fall = 0.0
     separation = None
     for index, (row, bit) in enumerate(writes):
-        edge = edges[2 + index]
+        edge = edges[first_write + index]
         wl = data[f"v(wwl{row})"]
         flip = max(flip, measure.flip_time(t, wl, data[f"v({cell(0, row)}.q)"], data[f"v({cell(0, row)}.qb)"],
                                            bit, vdd, edge, edge + PERIOD))
