@@ -105,7 +105,8 @@ that would run it is not built yet and stands in ``signoff/pending``.
        keeper switches and the output latch's input gate and master, and the margins are
        taken when the latch closes.
      - Project row guard (column bench, reads at the trimmed code minus one, every corner,
-       8 samples) and the guard reads at the crossings (run now).
+       8 samples) and guard_crossed at the two worst crossings (run now; both open, one
+       wrong bit in some ff_hot samples, listed in signoff/pending).
    * - 12
      - The replica wordline skipped the enable gate and carried under half a real
        wordline's load, and most of the replica path was taps and tap select, so the
@@ -115,8 +116,8 @@ that would run it is not built yet and stands in ``signoff/pending``.
        load, sixteen read gates and a wordline's wire. The code picks the stage that the
        replica edge enters, and STROBE is gated from the last tap inside the delay line,
        so the fixed part of the path is one stage and two gates.
-     - Project row guard at every corner and the crossings (run now). The model bench's
-       drift figure (planned).
+     - Project row guard at every corner and the crossings (run now, open at ff_hot). The
+       model bench's drift figure (planned).
    * - 13
      - The trim map came from the sense output at STROBE's midpoint, up to 90 ps before the
        latch decides, so the inferred first code could be one low.
@@ -124,7 +125,8 @@ that would run it is not built yet and stands in ``signoff/pending``.
      - The macro bench builds its map from each output latch's master node at the instant
        the latch would close, then reads the slowest words for real at the first passing
        code and one code below. The column bench sweeps the code upward with real reads.
-     - Project row map_check at every corner (runs now), pytest cases of the latch map.
+     - Project row map_check at every corner (runs now, open: the map is one code late
+       against real reads), pytest cases of the latch map.
    * - 14
      - Margins and latch hold were taken at STROBE's midpoint, where the sense node falls
        about 1.2 mV/ps, so the low margin read 75 to 100 mV high.
@@ -167,8 +169,8 @@ that would run it is not built yet and stands in ``signoff/pending``.
      - moderate
      - Keeper and trip-point fix, a buffer ahead of the Q driver, STROBE from the last tap,
        and the enables taken from a light ACTIVE buffer.
-     - Row access_stretch at ss_cold on the extracted core (runs now, stretch). The demo
-       bench prints the breakdown.
+     - Rows access and access_stretch at ss_cold on the extracted core (run now; access is
+       open at about 4 ns, doc/failures.rst). The demo bench prints the breakdown.
    * - 20
      - The area report, the CI aim and the inference behind the map were not written down.
      - moderate

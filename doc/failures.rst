@@ -128,20 +128,20 @@ did not trace which node was late. Code 15 is not an operating point at ss_cold,
 trim gives 5, so the deck now holds TRIM at 5. ACTIVE then clears at 2.73 ns and the read is
 right (run st5_ss_cold).
 
-Open: the inferred map is one code early for the drawn slice
-------------------------------------------------------------
+Open: the inferred map is one code off
+--------------------------------------
 
 With the master node judged against the undecided band, the trim map at tt said code 3
 failed where real reads of the six slowest words passed, so the map was one code late
 (48 disagreeing bits, run macro_tt on the schematic before the sense-path changes). Judged
 against VDD/2, the master inverter's switching point, the map of the extracted core at tt
-gives a first code of 1, while real reads at code 1 return bit 0, the slice inside the drawn
-core, wrong in all six reads, and three of six reads at code 0 return every bit wrong where
-the map expects only bit 0 (27 disagreeing bits, run mchk on the trim pass of m1_tt). Both
-rules sample the master where STB falls through VDD/2. The master's PMOS now takes STROBE
-directly and closes one gate before STB falls, which would make a sample at STB's crossing
-read late, but moving the sample to STB at 65% and 80% of VDD changed no code. We have not
-found the cause. The map_check row stands open with this figure.
+gave a first code of 1, while real reads at code 1 returned bit 0, the slice inside the
+drawn core, wrong in all six reads (27 disagreeing bits, run mchk). Moving the sample from
+STB at VDD/2 to STB at 65% and 80% of VDD changed no code. In the first CI run of this
+landing the early map left ff_hot and fs_hot one code short: a read at the trimmed code
+returned bit 0 wrong and the macro bench stopped, so the function row had no value there.
+We went back to the band, which errs one code late and costs access rather than data, and
+the map_check row stands open. We have not found why neither threshold matches the latch.
 
 Open: read access at ss_cold on the extracted core
 --------------------------------------------------
