@@ -5,63 +5,78 @@ It holds 32 words of 8 bits in a 16 by 16 array of 8T cells with 2:1 column inte
 and it runs one read or write every 5 ns (200 MHz) from 1.62 to 1.98 V and -20 to 85 C.
 Every circuit is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8.
 
-A read is timed by a replica bitline, not by a clock phase. Eight replica cells discharge
-a replica bitline through a copy of the column mux gate into a copy of the sense inverter,
-which starts a 16-tap delay line. The tap chosen by the 4-bit TRIM code fires SAE, which
-ends the access. Production trim sets the code at 1.8 V and 27 C, so read timing follows
-the cells across process, supply and temperature.
+A read is timed by a replica bitline, not by a clock phase. Sixteen replica cells on a
+replica wordline that copies a read wordline's path discharge a replica bitline through a
+copy of the column mux gate into a copy of the sense inverter and the output latch's input.
+That edge enters a 16-stage delay line at the stage that the 4-bit TRIM code picks and
+leaves from the last stage, which raises SAE and, on a read, STROBE. Production trim sets
+the code at 1.8 V and 27 C. The replica path, the delay line and the bit-0 column slice form
+the core, which is drawn in Magic and simulated from its extracted netlist.
 
 ```
  CLK CE WE A[4:0]                                        TRIM[3:0]
      |                                                        |
  +---v------------+   RWL[15:0]   +----------------+   +------v-----------------+
- | decoder        |-------------->| array 16 x 16  |   | replica column, 8 cells|
- | input latches, |   WWL[15:0]   | 8T cells       |   | gate copy, sense copy  |
- | predecode,     |-------------->|                |   | 16 gated taps, tap mux |
- | NAND3-INV drv  |               +--+---------^---+   +------+-----------------+
- +---^------------+     RBL[15:0]    |         | WBL, WBLB    |
-     | RDEN, WREN                    |         |              |
- +---+------------+  STROBE  +-------v----+ +--+---------+    |
- | ctrl           |--------->| colslice x8| | wdrv x8    |    |
- | ACTIVE latch,  |          | precharge, | | D latches, |    |
- | enables,       |          | mux, sense,| | NAND2      |    |
- | STROBE         |          | out latch  | | drivers    |    |
- +---^------------+          +-----+------+ +--^---------+    |
-     +-----------------------------|-----------|------ SAE ---+
+ | decoder        |-------------->| array 16 x 16  |   | core (drawn)           |
+ | input regs,    |   WWL[15:0]   | 8T cells       |   | replica column, copies |
+ | predecode,     |-------------->|                |   | of mux, sense, latch;  |
+ | NAND3-INV drv  |               +--+---------^---+   | 16 entry-point stages; |
+ +---^------------+     RBL[15:0]    |         |       | bit-0 slice            |
+     | RDEN, WREN                    |         |       +--+-------------+-------+
+ +---+------------+          +-------v----+ +--+-----+    | STROBE      | SAE
+ | ctrl           |  RDQ     | colslice x7| | wdrv x8|    |             |
+ | ACTIVE latch,  |--------->| precharge, | | D regs,|<---+             |
+ | enables, RWL_R |          | mux, sense,| | NAND2  |                  |
+ +---^------------+          | out latch  | | drivers|                  |
+     +-----------------------+-----+------+ +--^-----+------------------+
                                    v           |
                                  Q[7:0]      D[7:0]
 ```
 
 ## Results
 
-Every figure below comes from the schematic: the cells of cells/ on the kit's transistor
-models with junction areas and estimated wire loads, no layout extracted. All come from
-one `bash .ci/run` on a clean clone of this landing (2026-12-20, 86 minutes), which ended
-`SIGNOFF OPEN` with only the model row open. Column figures are the worst of 8 mismatch
-samples (20 at ss_cold).
+Every figure below comes from the CI run of this landing (`bash .ci/run` on a clean clone,
+2026-12-20, 56 minutes on 8 cores), which ended `SIGNOFF OPEN`. Macro and column figures
+simulate the extracted core with the rest of the macro as schematic; the startup deck does
+the same. Column figures are the worst of 8 mismatch samples (20 at ss_cold). The
+specification's limits are in the second column; rows marked open stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| Pattern errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Pattern errors, reads and writes (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Ripple pattern errors, 1.75 V ± 50 mV (bits) | 0, stretch | 0 | | | | |
-| Read access, CLK to Q (ns) | 3.5 at ss_cold (2.5 stretch) | 1.97 | 2.94 | 1.39 | 2.41 | 1.83 |
-| First passing code at 1.8 V, 27 C | 1 to 13 | 3 | 3 | 2 | 3 | 4 |
-| Read energy per access (pJ) | 6 at tt | 3.75 | 2.92 | 4.94 | 2.89 | 4.91 |
-| Discharging bitline below trip (mV) | at least 200 | 575 | 699 | 404 | 611 | 465 |
-| Held bitline above trip (mV) | at least 200 | 841 | 745 | 854 | 853 | 788 |
-| Write flip after WWL (ns) | 1.2 at ss_cold | 0.19 | 0.29 | 0.15 | 0.22 | 0.19 |
-| Half-selected cell separation (mV) | at least 500 | 1546 | 1428 | 1668 | 1401 | 1691 |
-| Latch hold against precharge (ps) | 100 at ff_hot, fs_hot | 499 | 721 | 368 | 628 | 439 |
-| Model access error (%) | 10 | not built | | | | |
+| Read access, CLK to Q (ns) | 3.5 at ss_cold (2.5 stretch); open | 2.73 | 4.12 | 2.02 | 3.49 | 2.45 |
+| First passing code at 1.8 V, 27 C, macro map | 1 to 13 | 3 | 3 | 2 | 3 | 3 |
+| Read energy per access (pJ) | 6 at tt | 5.39 | 4.19 | 7.06 | 4.14 | 7.09 |
+| Discharging bitline below trip at the latch edge (mV) | at least 200 | 623 | 721 | 398 | 664 | 411 |
+| Held bitline above trip at the latch edge (mV) | at least 200 | 957 | 789 | 1092 | 887 | 1017 |
+| Write flip after WWL (ns) | 1.2 at ss_cold | 0.15 | 0.24 | 0.11 | 0.16 | 0.17 |
+| Half-selected cell separation (mV) | at least 500 | 1545 | 1405 | 1660 | 1396 | 1696 |
+| Latch hold against precharge (ps) | 100 at ff_hot, fs_hot | 364 | 543 | 256 | 525 | 308 |
+| Wrong bits at trimmed code minus one | 0; open | 0 | 0 | 1 | 0 | 0 |
+| Map check, bits disagreeing with real reads | 0; open | 8 | 7 | 6 | 4 | 6 |
+| Model access error (%) | 10; open | not built | | | | |
 
-Access and energy are read at each corner's supply and temperature with the code trimmed
-at 1.8 V and 27 C on that corner's process. The access row binds the extracted core at
-ss_cold, and the core is not drawn yet, so it is met here only on the schematic. The
-2.5 ns stretch row is missed by 0.44 ns at ss_cold. With ripple the tt access was 2.12 ns.
+At the two worst crossings (ff and fs at 1.62 V and 85 C, 8 samples each) the low margins
+were at least 441 mV, the high margins at least 754 mV, and one sample at each read one bit
+wrong at the trimmed code minus one (row guard_crossed, open). The code-15 pass of the trim
+phase returned every bit at every process. Its cycle (SAE low and the sense node restored)
+ended 4.16 ns after the CLK edge at tt and 5.01 ns on the ss process, where it overruns the
+cycle by 10 ps, and STROBE rose at least 249 ps before precharge began. Read energy rose
+from 3.75 pJ on the schematic of the previous landing to 5.39 pJ at tt. We have not broken
+that rise down yet.
 
-The code-15 pass of the trim phase at 1.8 V and 27 C returned every bit at every process.
-Its cycle (SAE low and the sense node restored) ended 3.44 ns after the CLK edge at tt and
-4.05 ns at the ss process, and STROBE rose at least 183 ps before precharge began.
+Access at ss_cold breaks down (demo deck at code 5 on the extracted core, run demo3_ss
+during bring-up, before the last change to the delay line) as 1.00 ns from CLK to RWL,
+2.31 ns from RWL to SAE and 0.87 ns from SAE to Q, against the plan's 0.6, 1.5 and 0.4 ns.
+doc/failures.rst gives the cause as we understand it and the attempts so far.
+
+The trim map is built from the output latches' master nodes and judged against the
+undecided band of 20% to 80% of the supply. It then comes out one code later than real
+reads of the slowest words, which is why the map check stands open. Judged against VDD/2 it
+came out one code early, and ff_hot and fs_hot then read wrong at the trimmed code, so the
+late map was kept.
+
 
 ## Pins
 
@@ -69,87 +84,172 @@ Its cycle (SAE low and the sense node restored) ended 3.44 ns after the CLK edge
 |---|---|---|
 | CLK | in | a rising edge with CE high starts one self-timed cycle |
 | CE | in | chip enable, sampled at the CLK edge |
-| WE | in | 1 writes, 0 reads, sampled at the CLK edge |
-| A[4:0] | in | word address; A[0] picks the column of each pair |
-| D[7:0] | in | write data |
+| WE | in | 1 writes, 0 reads, registered at the CLK edge |
+| A[4:0] | in | word address, registered at the CLK edge; A[0] picks the column of each pair |
+| D[7:0] | in | write data, registered at the CLK edge |
 | Q[7:0] | out | read data, held from one read to the next and through writes |
-| TRIM[3:0] | in | tap code, static during operation |
+| TRIM[3:0] | in | tap code; it changes only while the macro is idle, at least one cycle before the next CLK edge with CE high |
 | VDD, VSS | supply | one supply, 1.62 to 1.98 V |
 
-Inputs must be stable from before the CLK edge until after it. The benches change them at
-the falling CLK edge. Q is unknown after power-up until the first read.
+A, WE and D pass through master-slave registers, so the array sees them change only at the
+rising CLK edge, however late a cycle's wordlines fall. CE is latched while CLK is low,
+because it only gates the set pulse. Inputs must be stable from before the CLK edge until
+after it, and the benches change them at the falling edge. The setup and hold times are not
+characterised yet. Q is unknown after power-up until the first read.
 
 ## Getting started
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy and
-pytest, GNU make, and `signoff`, the project's sign-off command. Only a last line of
-`SIGNOFF PASS` from `signoff run signoff/leotap.toml` is signed off. `SIGNOFF OPEN` means
-that everything that failed is listed in `signoff/pending`.
-
-Two commands do all the set-up and work on a fresh machine with those tools:
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Magic, Python 3 with NumPy
+and pytest, GNU make, and `signoff`, the project's sign-off command. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`.
 
 ```
-make setup demo     # writes four words and reads them at tt, about ten minutes
+make setup demo     # builds the core's layout, writes four words and reads them at tt
 make setup test     # netlist rules and the pytest suite
+make signoff        # the core's own sign-off, then the macro's
 ```
 
-`make demo` prints what it read, the access time and the read energy. `make test` is the
-command that CI runs before `signoff run`.
+`make demo` prints what it read, the access time and its breakdown, and the read energy.
+`make test` is the command that CI runs before `signoff run`. `make layout` builds the
+core into build/layout/core.gds, and `make layout-plot` redraws doc/core_layout.png from it.
 
 ## Benches
 
 | Bench | Circuit | Prints |
 |---|---|---|
-| macro | whole macro, one run per corner | first_code, errors, access_ns, read_energy_pj, trim_errors, trim_cycle_ns, strobe_lead_ps |
+| macro | whole macro, one run per corner | first_code, map_check_errors, errors, access_ns, read_energy_pj, trim_errors, trim_cycle_ns, strobe_lead_ps |
 | ripple | whole macro at tt, 100 mV peak-to-peak, 10 MHz ripple around 1.75 V | the same |
-| column | ctrl, decoder, core, both bit-0 columns and one write driver, one run per mismatch sample | low_margin_mv, high_margin_mv, flip_ns, wwl_fall_ns, halfsel_mv, hold_ps, trip_v, first_code |
-| demo | whole macro, four writes and four reads | errors, access_ns, read_energy_pj |
+| column | ctrl, decoder, core, both bit-0 columns and one write driver, one run per mismatch sample | first_code, low_margin_mv, high_margin_mv, guard_errors, flip_ns, wwl_fall_ns, halfsel_mv, hold_ps, trip_v |
+| startup | plain deck, whole macro powered up with ACTIVE and WE high | active_clear_ns, startup_errors |
+| demo | whole macro, four writes and four reads | errors, access_ns, clk_to_rwl_ns, rwl_to_sae_ns, sae_to_q_ns, read_energy_pj |
+| core_reset | plain deck, the drawn core alone (signoff/core.toml) | reset_ns |
 
-The macro bench works in two phases. The trim phase runs at 1.8 V and 27 C on the
-corner's process. It writes a checkerboard, reads it with code 15, writes the complement
-and reads that too. The delay line runs to its last tap in every read, so the sense
-outputs sampled at each tap's instant (plus the fixed delay from tap to STROBE) give the
-pass and fail map of all sixteen codes in one pass. `python -m leotap.trim MAP.csv` turns
-the map into the trimmed code, the first code at which both patterns pass plus two. The
-pattern phase then writes and reads the checkerboard, its complement and address-in-data
-at the corner's supply and temperature with that code. Errors are counted at the next CLK
-edge, access is CLK to the slowest Q crossing, and read energy is the macro supply's
-energy over each read cycle.
+Every command bench also prints cpu_min, the CPU time of its simulations, and
+sec_per_cycle, the transient analysis time per simulated 5 ns cycle. Each deck includes a
+model file cut at run time to the size bins that its devices select, and tests/test_models.py
+shows every parameter of the cut file identical to the kit's at tt, ss and ff.
 
-The checkerboard is physical: cell (row, column) holds (row + column) mod 2, so the
-words are 0x00 and 0xFF. Address-in-data puts the address in bits 4 to 0 and its low
-three bits inverted in bits 7 to 5.
+The macro bench works in two phases. The trim phase runs at 1.8 V and 27 C on the corner's
+process. It writes a checkerboard, reads it with code 15, writes the complement and reads
+that too. The delay line runs to its last stage in every read, so tap k rises where code k
+would fire. The pass and fail map of all sixteen codes is built from each output latch's
+master node, sampled where the latch would close if that tap had fired and judged against
+the master inverter's switching point at VDD/2. `python -m leotap.trim MAP.csv` turns the
+map into the trimmed code, the first code at which both patterns pass plus two. A short
+second deck then reads the three slowest words of each pattern for real at the first
+passing code and one code below, from cells preset to the patterns, and prints how many
+bits disagree with the map. The pattern phase writes and reads the checkerboard, its
+complement and address-in-data at the corner's supply and temperature with the trimmed
+code. Errors are counted at the next CLK edge after every read and every write (Q must
+hold the last word read through writes), access is CLK to the slowest Q crossing, and a
+read whose data changed but whose Q never crosses fails the bench.
 
-The column bench treats each mismatch sample as a die. It reads a stored 1 and a stored 0
-with code 15 at 1.8 V and 27 C and trims on that map. At the corner it writes rows 13 and
-14 beside a half-selected 0 and 1 and row 15 back to 0, then reads a discharging cell and
-the held row 15, whose fifteen neighbours store 1. Margins are taken at the 50% point of
-STROBE, on the bitline and on the sense node, against the sample's own sense-inverter trip
-point from a dc sweep, and the worse node is printed.
+The checkerboard is physical: cell (row, column) holds (row + column) mod 2, so the words
+are 0x00 and 0xFF. Address-in-data puts the address in bits 4 to 0 and its low three bits
+inverted in bits 7 to 5.
+
+The column bench treats each mismatch sample as a die. At 1.8 V and 27 C it sweeps the code
+from 0 to 15 with real reads of a stored 1 and a stored 0, one idle cycle after every TRIM
+change, and trims on what Q returned. At the corner it writes rows 13 and 14 beside a
+half-selected 0 and 1 and row 15 back to 0 (a write counts only if the storage nodes cross
+once and stay apart to the end of the cycle), then reads a discharging cell and the held
+row 15, whose fifteen neighbours store 1, and reads both again at the trimmed code minus
+one. Margins are taken where the latch's clock STB falls through VDD/2, on the bitline and
+on the sense node, against the sample's own sense-inverter trip point from a slow ramp, and
+the worse node is printed.
+
+The startup deck holds the core's replica bitline precharged and ACTIVE and the registered
+WE high at power-up, so a whole self-timed write cycle must run to clear ACTIVE, and then
+reads a preset word on the first CLK edge. The code is held at 5, the trimmed code on the
+ss process.
+
+### Crossings
+
+The column bench, the shortest bench that holds every block, was run once on its nominal
+sample at each crossing of the specification's ranges, on the extracted core, by
+`signoff sim signoff/leotap.toml column --corner CORNER --samples 0 --at ...` during
+bring-up (these runs predate the last change to the delay line's output gates, which made
+the taps about 6% faster). No block stopped working and no row was missed at any of them.
+
+| Crossing | first code | low margin (mV) | high margin (mV) | guard errors | flip (ns) | half-select (mV) | hold (ps) |
+|---|---|---|---|---|---|---|---|
+| ss, 1.98 V, -20 C | 3 | 773 | 1087 | 0 | 0.13 | 1764 | 382 |
+| ff, 1.62 V, 85 C | 2 | 503 | 838 | 0 | 0.14 | 1398 | 378 |
+| sf, 1.98 V, -20 C | 2 | 720 | 1170 | 0 | 0.09 | 1732 | 398 |
+| sf, 1.62 V, 85 C | 2 | 517 | 896 | 0 | 0.15 | 1396 | 454 |
+| sf, 1.98 V, 85 C | 2 | 505 | 1158 | 0 | 0.10 | 1695 | 364 |
+| fs, 1.62 V, 85 C | 3 | 514 | 758 | 0 | 0.20 | 1437 | 448 |
+| fs, 1.98 V, -20 C | 3 | 789 | 1041 | 0 | 0.13 | 1764 | 379 |
+| fs, 1.62 V, -20 C | 3 | 768 | 763 | 0 | 0.19 | 1464 | 447 |
+
+The crossings of resistance and capacitance (ff with high, ss with low) were not run. No
+netlist of the macro holds a kit resistor or capacitor, and Magic's extracted capacitance
+does not follow the kit's rescap corner, so those runs would repeat ff_hot and ss_cold. The
+two crossings with the smallest margins, ff and fs at 1.62 V and 85 C, became the project
+rows guard_crossed, sense_low_crossed and sense_high_crossed, with 8 mismatch samples each.
+
+
+## The drawn core
+
+The core (replica column, delay line and the bit-0 column slice) is drawn by layout/core.tcl
+from Magic's device generators: one drawn bitcell placed sixteen times in the array's
+orientation for the replica column, the replica's mux, sense and latch copies drawn as the
+slice's own cells in the same orientation, and sixteen identical delay-line stages abutted
+in a row. `signoff run signoff/core.toml` checks it with the kit's KLayout DRC deck and
+Magic's full rules, matches it against cells/core.sp in Netgen, extracts its capacitance
+and simulates it alone. The macro's benches then simulate the extracted core while the
+rest of the macro stays schematic.
+
+![Drawn core](doc/core_layout.png)
+
+| Figure (signoff/core.toml, CI run of this landing) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| DRC (KLayout deck and Magic's full rules) | clean | | |
+| LVS against cells/core.sp | match | | |
+| Area | 15,041 um² | | |
+| Extracted wiring capacitance | 719 fF | | |
+| Every tap low after ACTIVE falls, code 15 (budget 0.5 ns) | 0.270 ns | 0.390 ns | 0.211 ns |
+
+The planted fault tests/faults/keeper_length.patch draws the long keeper devices at 0.2 um
+instead of 2 um, and LVS catches it.
+
+The floorplan is L-shaped and mostly empty: the delay line is 190 um long and the replica
+column 51 um tall, and the drawn bitcell is 3.215 by 8.30 um, because every generator
+device has its own diffusion and contacts. The array's estimated wire loads use the same
+pitch. The macro as a whole is not drawn, so its area is an estimate that we have not made
+yet.
+
 
 ## Run time
 
-CPU time comes from the same CI run on this 8-core machine. Each bench prints the CPU
-time of its own simulations as cpu_min.
+CPU time comes from the same CI run on this 8-core machine. Every command bench prints the
+CPU time of its own simulations (cpu_min) and the transient analysis time per simulated
+5 ns cycle (sec_per_cycle).
 
 | Bench | Plan's budget | Measured |
 |---|---|---|
-| macro, one corner | 45 CPU-minutes | 57 to 60 CPU-minutes (two expansions of about 5 minutes, 320 cycles at about 10 s) |
-| ripple | 45 CPU-minutes | 59 CPU-minutes |
-| column, one sample | 3 CPU-minutes | 2.7 to 3.2 CPU-minutes |
-| whole CI run | about 450 CPU-minutes, 75 minutes on 8 cores | 505 CPU-minutes, 86 minutes |
+| macro, one corner | 45 CPU-minutes | 34 to 37 CPU-minutes, 5.8 to 6.3 s a cycle |
+| ripple | 45 CPU-minutes | 36 CPU-minutes |
+| column, one sample | 3 CPU-minutes | 3.0 to 3.6 CPU-minutes, 1.8 to 2.2 s a cycle |
+| startup deck, two corners, and the planted fault's two reruns | | 122 s for the fault check |
+| signoff/core.toml, whole | | about 30 s, of which 16 s of simulation |
+| whole CI run | 60 minutes on 8 cores | 421 CPU-minutes, 56 minutes |
 
-A whole-macro run holds 3.7 GB, so CI runs `signoff run` on at most six cores to keep the
-six whole-macro runs (five corners and the ripple run) inside the machine's 24 GB. The
-column runs start as those finish. The model and startup benches are not built yet and
-will add to these figures.
+The cut model file holds a whole-macro run at about 0.5 GB, so CI runs as many jobs as
+cores (8 here). The six whole-macro runs (five corners and ripple) set the floor of the
+wall time, and the 68 column samples fill the other cores around them. The specification
+aims CI at 30 minutes, which one whole-macro run alone exceeds, so that aim stands open.
+
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit per file; leotap.sp is the top level |
-| leotap/ | benches, trim procedure, measurement code, raw-file reader, netlist rules |
-| signoff/ | leotap.toml, the locked limits and the pending list |
-| tests/ | pytest suite; tests/cases holds the inputs it writes |
-| doc/ | design review table and design failures |
+| layout/ | core.tcl, the Magic script that draws the core; plot.py, which draws its picture |
+| benches/ | plain ngspice decks: startup and the core's reset bench |
+| leotap/ | command benches, trim procedure, measurement code, model-file cut, raw-file reader, netlist rules |
+| signoff/ | leotap.toml and core.toml, the locked limits and the pending list |
+| tests/ | pytest suite; tests/cases holds the inputs it writes, tests/faults the planted faults |
+| doc/ | design review table, design failures and the core's layout picture |
