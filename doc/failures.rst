@@ -1,9 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure met while bringing the macro up at tt, with its cause and the fix
-that went in. The figures come from the debugging decks and single column-bench runs that
-were run by hand on the schematic during bring-up, at tt unless stated, not from CI.
+Each entry is a failure met while bringing the macro up, with its cause and the fix that
+went in. The figures come from debugging decks and single bench runs made by hand during
+bring-up, at tt unless stated, and each names its run. Up to "The address latch missed the
+next edge" they simulate the schematic. From "Slow taps in the extracted core" on, the core
+is its extracted layout and the rest of the macro schematic, and a figure from CI says so.
 
 Precharge on during the access
 ------------------------------
