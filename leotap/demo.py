@@ -11,6 +11,21 @@ from . import macro, measure, spice
 
 WORDS = [(0, 0x3C), (1, 0xA5), (6, 0x5A), (31, 0xC3)]
 
+# Read path, in order: name, node, and the edge that carries the read
+PATH = [
+    ("active", "active", "rise"),
+    ("rden", "rden", "rise"),
+    ("rwl_r", "rwl_r", "rise"),
+    ("rbl_r", "rbl_r", "fall"),
+    ("replica_sense", "core:xrep.rsout", "rise"),
+    ("start", "core:start", "rise"),
+    ("tap15", "core:xdly.t15", "rise"),
+    ("sae", "sae", "rise"),
+    ("strobe", "strobe", "rise"),
+    ("slave", "core:xcs.sb", "either"),
+    ("q_buffer", "core:xcs.qx", "either"),
+]
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m leotap.demo")
@@ -24,7 +39,10 @@ def main(argv=None):
     first = len(ops)
     ops += [spice.Op(False, address) for address, _ in WORDS]
     rows = sorted({address >> 1 for address, _ in WORDS})
-    saves = ["v(clk)", "v(vdd)", "i(vdd)", "v(xdut.sae)"] + [f"v(xdut.rwl{row})" for row in rows] + macro.QS
+    path = [(name, macro.core(node[5:]) if node.startswith("core:") else f"v(xdut.{node})", edge)
+            for name, node, edge in PATH]
+    saves = ["v(clk)", "v(vdd)", "i(vdd)"] + [f"v(xdut.rwl{row})" for row in rows] + macro.QS
+    saves += [node for _, node, _ in path]
     try:
         usage = macro.Usage()
         edges, data = macro.build(workdir, "demo", ops, vdd, args.code, saves, usage=usage)
@@ -51,16 +69,22 @@ def main(argv=None):
         slow, row, edge = slowest
         clk = measure.first_crossing(t, data["v(clk)"], vdd / 2, "rise", edge - macro.PERIOD / 2, edge + macro.PERIOD / 2)
         rwl = measure.first_crossing(t, data[f"v(xdut.rwl{row})"], vdd / 2, "rise", clk, clk + macro.PERIOD)
-        sae = measure.first_crossing(t, data["v(xdut.sae)"], vdd / 2, "rise", rwl, clk + macro.PERIOD)
+        points = []
+        for name, node, direction in path:
+            when = measure.first_crossing(t, data[node], vdd / 2, direction, clk, clk + macro.PERIOD)
+            points.append((name, when - clk))
+        points.insert(3, ("rwl", rwl - clk))
+        sae = clk + dict(points)["sae"]
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"demo failed: {error}", file=sys.stderr)
         return 1
     print(f"errors = {errors}")
     print(f"access_ns = {access * 1e9:.4f}")
     print(f"read_energy_pj = {float(numpy.mean(energy)) * 1e12:.4f}")
-    print(f"clk_to_rwl_ns = {(rwl - clk) * 1e9:.4f}")
     print(f"rwl_to_sae_ns = {(sae - rwl) * 1e9:.4f}")
     print(f"sae_to_q_ns = {(clk + slow - sae) * 1e9:.4f}")
+    for name, delay in points:
+        print(f"clk_to_{name}_ns = {delay * 1e9:.4f}")
     print(f"sec_per_cycle = {usage.per_cycle():.2f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
     return 0
