@@ -58,7 +58,8 @@ XL7 Q7 VSS VSS VDDIO VDDIO QL7 sky130_fd_sc_hd__inv_2
 * 0xA5 (bit b in column 2b+1 of row 2).
 .ic v(xdut.xctl.act)={vdd} v(xdut.xctl.hold)=0 v(xdut.rbl_r)={vdd}
 .ic v(xdut.xdec.xlwe.y)=0
-.ic v(xdut.xdec.xla0.y)={vdd} v(xdut.xdec.xla1.y)={vdd} v(xdut.xdec.xla2.y)={vdd} v(xdut.xdec.xla3.y)={vdd} v(xdut.xdec.xla4.y)={vdd}
+.ic v(xdut.xdec.xla0.y)={vdd} v(xdut.xdec.xrl0.y)=0 v(xdut.xdec.xrl1.y)={vdd} v(xdut.xdec.xrl2.y)={vdd} v(xdut.xdec.xrl3.y)={vdd}
+.ic v(xdut.xdec.xrh0.y)=0 v(xdut.xdec.xrh1.y)={vdd} v(xdut.xdec.xrh2.y)={vdd} v(xdut.xdec.xrh3.y)={vdd}
 .ic v(xdut.xcol1.xc2.q)={vdd} v(xdut.xcol1.xc2.qb)=0
 .ic v(xdut.xcol3.xc2.q)=0 v(xdut.xcol3.xc2.qb)={vdd}
 .ic v(xdut.xcol5.xc2.q)={vdd} v(xdut.xcol5.xc2.qb)=0

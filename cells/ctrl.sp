@@ -6,18 +6,14 @@
 XD1 CLK CD1 VDD VSS ctl_inv wn=0.42 wp=0.84 l=0.5
 XD2 CD1 CD2 VDD VSS ctl_inv wn=0.42 wp=0.84 l=0.5
 XD3 CD2 CDB VDD VSS ctl_inv wn=0.42 wp=0.84 l=0.5
-XSET CLK CDB CEQ SETB VDD VSS ctl_nand3 wn=0.84 wp=0.42
+XSET CLK CDB CEQ SETB VDD VSS ctl_nand3 wn=1.68 wp=0.42  ; a 3.36 um latch gate
 
 * ACTIVE LATCH
 XRST SAE RSTB VDD VSS ctl_inv wn=0.42 wp=0.84
-XSR1 SETB HOLD ACT VDD VSS ctl_nand2 wn=1.68 wp=1.68
+XSR1 SETB HOLD ACT VDD VSS ctl_nand2 wn=3.36 wp=3.36  ; the three enable gates hang on ACT
 XSR2 ACT RSTB HOLD VDD VSS ctl_nand2 wn=0.84 wp=0.84
 XAB ACT ACTB VDD VSS ctl_inv wn=2.52 wp=5.04
 XAO ACTB ACTIVE VDD VSS ctl_inv wn=5.04 wp=10.08  ; 32 delay-line gates and 57 fF of core wiring
-
-* The enables take ACTIVE from a light buffer of their own, so the delay line's load does
-* not sit in the path from CLK to the wordlines.
-XAQ ACTB ACTQ VDD VSS ctl_inv wn=2.52 wp=5.04
 
 * PRECHARGE
 * Two extra stages hold precharge off until STROBE has closed the output latches.
@@ -28,15 +24,15 @@ XP4 PB3 PRE_B VDD VSS ctl_inv wn=2.52 wp=5.04  ; 45 fF of precharge gates and wi
 
 * READ AND WRITE ENABLES
 XWI WEQ WEN VDD VSS ctl_inv wn=0.42 wp=0.84
-XRE ACTQ WEN SAEBF RDB VDD VSS ctl_nand3 wn=2.52 wp=1.68  ; SAE drops the wordlines at once, ACTIVE clears later
+XRE ACT WEN SAEBF RDB VDD VSS ctl_nand3 wn=2.52 wp=1.68  ; SAE drops the wordlines at once, ACTIVE clears later
 XREI RDB RDEN VDD VSS ctl_inv wn=2.52 wp=5.04  ; sixteen NAND3 inputs and 40 um
-XWE ACTQ WEQ SAEBF WRB VDD VSS ctl_nand3 wn=2.52 wp=1.68
+XWE ACT WEQ SAEBF WRB VDD VSS ctl_nand3 wn=2.52 wp=1.68
 XWEI WRB WREN VDD VSS ctl_inv wn=2.52 wp=5.04
 
 * REPLICA WORDLINE
 * A copy of the read wordline path, gate for gate: the read enable NAND3 and inverter with
 * RDEN's load, the row NAND3 with the enable at the same stack position, and the row driver.
-XRR1 ACTQ VDD SAEBF RRB VDD VSS ctl_nand3 wn=2.52 wp=1.68
+XRR1 ACT VDD SAEBF RRB VDD VSS ctl_nand3 wn=2.52 wp=1.68
 XRR2 RRB RR VDD VSS ctl_inv wn=2.52 wp=5.04
 XRLN VSS RR VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=16 m=16  ; the sixteen row NAND3 inputs on RDEN
 XRLP VDD RR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=16 m=16
@@ -45,8 +41,8 @@ XRR4 RRW RWL_R VDD VSS ctl_inv wn=1.26 wp=2.52
 
 * INPUT REGISTER CLOCKS
 * LE opens the masters while CLK is low, LEB the slaves while it is high.
-XLE CLK LE VDD VSS ctl_inv wn=1.26 wp=2.52
-XLEB LE LEB VDD VSS ctl_inv wn=1.26 wp=2.52
+XLE CLK LE VDD VSS ctl_inv wn=2.52 wp=5.04  ; twenty-one registers, about 80 fF
+XLEB LE LEB VDD VSS ctl_inv wn=2.52 wp=5.04
 
 * READ HOLD FOR STROBE
 * RDEN is held while SAE is high, because RDEN itself falls with ACTIVE a few gates after

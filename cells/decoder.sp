@@ -1,32 +1,34 @@
 .subckt decoder A0 A1 A2 A3 A4 WE CE LE LEB RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ CEQ VDD VSS
 
+* ADDRESS PREDECODE
+* The row address is predecoded ahead of its registers, so after the edge each wordline
+* NAND3 sees a register output through a single inverter.
+XAI1 A1 A1B VDD VSS dec_inv wn=0.42 wp=0.84
+XAI2 A2 A2B VDD VSS dec_inv wn=0.42 wp=0.84
+XAI3 A3 A3B VDD VSS dec_inv wn=0.42 wp=0.84
+XAI4 A4 A4B VDD VSS dec_inv wn=0.42 wp=0.84
+XDL0 A1 A2 DL0 VDD VSS dec_nor2
+XDL1 A1B A2 DL1 VDD VSS dec_nor2
+XDL2 A1 A2B DL2 VDD VSS dec_nor2
+XDL3 A1B A2B DL3 VDD VSS dec_nor2
+XDH0 A3 A4 DH0 VDD VSS dec_nor2
+XDH1 A3B A4 DH1 VDD VSS dec_nor2
+XDH2 A3 A4B DH2 VDD VSS dec_nor2
+XDH3 A3B A4B DH3 VDD VSS dec_nor2
+
 * INPUT REGISTERS
 * CE only gates the set pulse while CLK is high, so a latch serves it.
 XLA0 A0 LE LEB A0Q A0N VDD VSS dec_flop
-XLA1 A1 LE LEB A1Q A1N VDD VSS dec_flop
-XLA2 A2 LE LEB A2Q A2N VDD VSS dec_flop
-XLA3 A3 LE LEB A3Q A3N VDD VSS dec_flop
-XLA4 A4 LE LEB A4Q A4N VDD VSS dec_flop
+XRL0 DL0 LE LEB PL0 VDD VSS dec_pflop
+XRL1 DL1 LE LEB PL1 VDD VSS dec_pflop
+XRL2 DL2 LE LEB PL2 VDD VSS dec_pflop
+XRL3 DL3 LE LEB PL3 VDD VSS dec_pflop
+XRH0 DH0 LE LEB PH0 VDD VSS dec_pflop
+XRH1 DH1 LE LEB PH1 VDD VSS dec_pflop
+XRH2 DH2 LE LEB PH2 VDD VSS dec_pflop
+XRH3 DH3 LE LEB PH3 VDD VSS dec_pflop
 XLWE WE LE LEB WEQ WEN VDD VSS dec_flop
 XLCE CE LE LEB CEQ CEN VDD VSS dec_latch
-
-* PREDECODE
-XPL0 A1N A2N PLB0 VDD VSS dec_nand2 wn=0.84 wp=0.84
-XPLI0 PLB0 PL0 VDD VSS dec_inv wn=0.84 wp=1.68  ; eight NAND3 gates
-XPL1 A1Q A2N PLB1 VDD VSS dec_nand2 wn=0.84 wp=0.84
-XPLI1 PLB1 PL1 VDD VSS dec_inv wn=0.84 wp=1.68  ; eight NAND3 gates
-XPL2 A1N A2Q PLB2 VDD VSS dec_nand2 wn=0.84 wp=0.84
-XPLI2 PLB2 PL2 VDD VSS dec_inv wn=0.84 wp=1.68  ; eight NAND3 gates
-XPL3 A1Q A2Q PLB3 VDD VSS dec_nand2 wn=0.84 wp=0.84
-XPLI3 PLB3 PL3 VDD VSS dec_inv wn=0.84 wp=1.68  ; eight NAND3 gates
-XPH0 A3N A4N PHB0 VDD VSS dec_nand2 wn=0.84 wp=0.84
-XPHI0 PHB0 PH0 VDD VSS dec_inv wn=0.84 wp=1.68
-XPH1 A3Q A4N PHB1 VDD VSS dec_nand2 wn=0.84 wp=0.84
-XPHI1 PHB1 PH1 VDD VSS dec_inv wn=0.84 wp=1.68
-XPH2 A3N A4Q PHB2 VDD VSS dec_nand2 wn=0.84 wp=0.84
-XPHI2 PHB2 PH2 VDD VSS dec_inv wn=0.84 wp=1.68
-XPH3 A3Q A4Q PHB3 VDD VSS dec_nand2 wn=0.84 wp=0.84
-XPHI3 PHB3 PH3 VDD VSS dec_inv wn=0.84 wp=1.68
 
 * READ WORDLINE DRIVERS
 XRN0 PL0 PH0 RDEN RWB0 VDD VSS dec_nand3 wn=1.26 wp=0.84
@@ -146,6 +148,16 @@ XSFN YF LE Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 XSFP YF LEB Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dec_flop
 
+.subckt dec_pflop D LE LEB Q VDD VSS
+XM D LE LEB MN VDD VSS dec_latch_core
+XSN MN LEB Y VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSP MN LE Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XQ Y Q VDD VSS dec_inv wn=1.68 wp=3.36  ; eight wordline NAND3 gates and 40 um
+XSF Q YF VDD VSS dec_inv wn=0.42 wp=0.42
+XSFN YF LE Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSFP YF LEB Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends dec_pflop
+
 .subckt dec_latch_core D LE LEB DN VDD VSS
 XTN D LE X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTP D LEB X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -159,6 +171,13 @@ XFP XF LE X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends dec_inv
+
+.subckt dec_nor2 A B Y VDD VSS
+XPA X A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1260 pd=2.26 ps=1.14
+XPB Y B X VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1260 as=0.2436 pd=1.14 ps=2.26
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends dec_nor2
 
 .subckt dec_nand2 A B Y VDD VSS wn=0.84 wp=0.84
 XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}

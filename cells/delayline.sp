@@ -40,8 +40,8 @@ XPH3 TRIM2 TRIM3 PHB3 VDD VSS dly_nand2
 * STROBE is gated here rather than behind SAE, which keeps two gates out of the read's
 * fixed delay. RDQ has settled long before the last tap rises.
 XST T15 RDQ STBN VDD VSS dly_nand2w
-XSTP STROBE STBN VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.4 ps=7.4  ; eight slices and 80 um
-XSTN STROBE STBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XSTP STROBE STBN VDD VDD sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.1924 as=2.1924 pd=15.7 ps=15.7  ; eight slices and 80 um, about 90 fF, within 0.15 ns
+XSTN STROBE STBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
 XO1 T15 ACTIVE SAEB VDD VSS dly_nand2s  ; SAE falls two gates after ACTIVE, ahead of the taps
 XO2P SAE SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  ; ctrl and 40 um of wire
 XO2N SAE SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1

@@ -13,16 +13,18 @@ set devices {
     PCS     p 0.42 0.15
     SP      p 0.84 0.15
     SN      n 1.26 0.15
-    BP      p 0.84 0.15
-    BN      n 0.42 0.15
+    BP      p 1.26 0.15
+    BN      n 1.26 0.15
+    LN      n 0.84 0.15
+    LP      p 0.84 0.15
     TN      n 0.42 0.15
     TP      p 0.42 0.15
     IP      p 0.84 0.15
     IN      n 0.42 0.15
     FP      p 0.42 0.15
     FN      n 0.42 0.15
-    QBP     p 0.84 0.15
-    QBN     n 0.42 0.15
+    MXP     p 2.52 0.15
+    MXN     n 1.26 0.15
     QP      p 2.52 0.15
     QN      n 1.26 0.15
     EP      p 2.52 0.15
@@ -38,8 +40,8 @@ set devices {
     DVN     n 0.84 0.15
     OP      p 2.52 0.15
     ON      n 1.26 0.15
-    STP     p 1.68 0.15
-    STN     n 0.84 0.15
+    STP     p 2.52 0.15
+    STN     n 1.26 0.15
 }
 set table $devices
 set devices [dict create]
@@ -386,8 +388,8 @@ row bitcell 0.64 0.42 {
 # SLICE CELLS
 # Every slice cell has the same rails, so cells abut into one row. Nets that cross from
 # cell to cell keep one track height all along the row:
-#   0.80 PRE_B   1.28 SOUT   1.76 SENSE   2.24 M, S   2.72 landings   3.20 QX
-#   3.68 MF, SF   4.16 STB   4.64 RBL, STROBE   5.12 MB, SB
+#   0.80 PRE_B   1.28 SOUT   1.76 SENSE   2.24 M, S   2.72 landings   3.20 DX, SB
+#   3.68 MF, SF   4.16 STB   4.64 RBL, STROBE   5.12 MB, MBX
 set wn 1.26
 set wp 2.52
 
@@ -448,31 +450,41 @@ row strobe $wn $wp {
     {MB 5.12 to {L R}}
 }
 
+# strong copy of MB for the slave
+row drive $wn $wp {
+    {{N IN MB VSS DX} {P IP MB VDD DX}}
+    {{N MXN DX MBX VSS} {P MXP DX MBX VDD}}
+} {
+    {MB 5.12 to L}
+    {DX 3.20}
+    {STB 4.16 to {L R}}
+    {STROBE 4.64 to {L R}}
+    {MBX 5.12 to R}
+}
+
 # latch slave, open while STB is high
 row slave $wn $wp {
-    {{N TN STROBE MB S}}
-    {{P TP STB MB S}}
-    {{N IN S SB VSS} {P IP S SB VDD}}
+    {{N LN STROBE MBX S}}
+    {{P LP STB MBX S}}
+    {{N FN S SB VSS} {P FP S SB VDD}}
     {{N FN SB VSS SF} {P FP SB VDD SF}}
     {{N TN STB SF S}}
     {{P TP STROBE S SF}}
 } {
-    {MB 5.12 to L}
-    {S 2.24}
+    {MBX 5.12 to L}
+    {S 2.24 to R}
+    {SB 3.20}
     {SF 3.68}
     {STB 4.16 to L}
     {STROBE 4.64 to L}
-    {SB 5.12 to R}
 }
 
-# Q buffer and driver
+# Q driver
 row qdrive $wn $wp {
-    {{N QBN SB QX VSS} {P QBP SB QX VDD}}
-    {{N QN QX Q VSS} {P QP QX Q VDD}}
+    {{N QN S Q VSS} {P QP S Q VDD}}
 } {
-    {SB 5.12 to L}
-    {QX 3.20}
-    {Q 4.16 up left:1}
+    {S 2.24 to L}
+    {Q 4.16 up left:0}
 }
 
 # replica entry buffer onto the delay line
@@ -509,13 +521,14 @@ row stage $wn $wp {
 }
 
 # STROBE gate and SAE buffer after the last stage
-# The STROBE inverter (3.36 and 1.68 um) is drawn as two halves in parallel, because the
+# The STROBE inverter (7.56 and 3.78 um) is drawn as three thirds in parallel, because the
 # row is 2.52 um high on the PMOS side.
 row saebuf $wn $wp {
     {{N D2N RDQ VSS Z} {P D2WP RDQ VDD STBN}}
     {{N D2N TAP Z STBN} {P D2WP TAP STBN VDD}}
     {{N STN STBN STROBE VSS} {P STP STBN STROBE VDD}}
     {{N STN STBN VSS STROBE} {P STP STBN VDD STROBE}}
+    {{N STN STBN STROBE VSS} {P STP STBN STROBE VDD}}
     {{N DVN ACTIVE VSS W} {P DVP ACTIVE VDD SAEB}}
     {{N DVN TAP W SAEB} {P DVP TAP SAEB VDD}}
     {{N ON SAEB SAE VSS} {P OP SAEB SAE VDD}}
@@ -651,8 +664,8 @@ proc slice_cells {names} {
 }
 
 load colslice
-lassign [slice_cells {head sense head master strobe slave qdrive}] csw csx
-lassign $csx cs_head0 cs_sense cs_head1 cs_master cs_strobe cs_slave cs_qdrive
+lassign [slice_cells {head sense head master strobe drive slave qdrive}] csw csx
+lassign $csx cs_head0 cs_sense cs_head1 cs_master cs_strobe cs_drive cs_slave cs_qdrive
 
 load reprow
 lassign [slice_cells {head sense head master}] rw rx
@@ -820,7 +833,7 @@ foreach {net cell x key y} {
     SEL1B sense $cs_sense lane:4 2.72
     SEL1 sense $cs_sense lane:5 2.72
     STROBE strobe $cs_strobe lane:0 4.64
-    Q qdrive $cs_qdrive left:1 4.16
+    Q qdrive $cs_qdrive left:0 4.16
 } {
     set px [expr {$xc + [set [string trimleft $x \$]] + [at $cell $key]}]
     set py [expr {$ycs + $y}]

@@ -22,8 +22,7 @@ PATH = [
     ("tap15", "core:xdly.t15", "rise"),
     ("sae", "sae", "rise"),
     ("strobe", "strobe", "rise"),
-    ("slave", "core:xcs.sb", "either"),
-    ("q_buffer", "core:xcs.qx", "either"),
+    ("slave", "core:xcs.s", "either"),
 ]
 
 

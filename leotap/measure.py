@@ -314,8 +314,11 @@ def latch_map(t, taps, masters, clocks, windows, expected, vdd):
                 raise MeasureError(f"latch {bit} does not close after the last tap in window {number}")
             offset = falls[0] - times[-1]
             wanted = bool(word >> bit & 1)
+            # The master's inverter decides the latch, so the node is judged against its
+            # switching point near VDD/2, not the undecided band of a logic output.
             for code, rise in enumerate(times):
-                results[number, code, bit] = _right(_sample(t, master, rise + offset), wanted, vdd)
+                level = _sample(t, master, rise + offset)
+                results[number, code, bit] = level > half if wanted else level < half
     return results
 
 

@@ -463,17 +463,31 @@ def test_latch_map_known_codes():
 
 
 def test_latch_map_mid_rail_fails():
-    # the master of a 1 sits at 1.0 V, above vdd/2 but inside the band, from
-    # 4.1 ns to 7 ns and reaches the rail at 7.1 ns; with closing at 3.025 +
-    # 0.5 k ns, codes 3 to 8 see it undecided and fail
+    # the master of a 1 sits exactly at vdd/2, the master inverter's switching
+    # point, from 4.1 ns to 7 ns and reaches the rail at 7.1 ns; with closing
+    # at 3.025 + 0.5 k ns, codes 3 to 7 see it undecided and fail, and code 8
+    # closes a quarter of the way up the last ramp
     t = grid(40)
-    master = pwl(t, [(0, 0), (4, 0), (4.1, 1.0), (7, 1.0), (7.1, VDD), (20, VDD), (20.1, 0), (40, 0)])
+    master = pwl(t, [(0, 0), (4, 0), (4.1, VDD / 2), (7, VDD / 2), (7.1, VDD), (20, VDD), (20.1, 0), (40, 0)])
     other = pwl(t, [(0, 0), (40, 0)])
     offsets = [[1.0, 1.0], [1.0, 1.0]]
     results = latch_map(t, delay_line(t), [master, other], latch_clocks(t, offsets), windows_in_seconds()[:1],
                         [0b01], VDD)
-    assert list(results[0, :, 0]) == [code >= 9 for code in range(16)]
+    assert list(results[0, :, 0]) == [code >= 8 for code in range(16)]
     assert list(results[0, :, 1]) == [True] * 16
+
+
+def test_latch_map_judges_the_master_at_half_supply():
+    # the same master held 50 mV above vdd/2 is a decided 1 for the latch, so
+    # codes 3 to 7 pass as well; 50 mV below it they fail
+    t = grid(40)
+    other = pwl(t, [(0, 0), (40, 0)])
+    offsets = [[1.0, 1.0], [1.0, 1.0]]
+    for level, first in ((VDD / 2 + 0.05, 3), (VDD / 2 - 0.05, 8)):
+        master = pwl(t, [(0, 0), (4, 0), (4.1, level), (7, level), (7.1, VDD), (20, VDD), (20.1, 0), (40, 0)])
+        results = latch_map(t, delay_line(t), [master, other], latch_clocks(t, offsets), windows_in_seconds()[:1],
+                            [0b01], VDD)
+        assert list(results[0, :, 0]) == [code >= first for code in range(16)]
 
 
 def test_latch_map_wrong_word_fails_everywhere():
