@@ -23,6 +23,10 @@ set devices {
     IN      n 0.42 0.15
     FP      p 0.42 0.15
     FN      n 0.42 0.15
+    GN      n 0.84 0.15
+    GP      p 0.84 0.15
+    DLN     n 0.42 0.5
+    DLP     p 0.42 0.5
     MXP     p 2.52 0.15
     MXN     n 1.26 0.15
     QP      p 2.52 0.15
@@ -388,8 +392,8 @@ row bitcell 0.64 0.42 {
 # SLICE CELLS
 # Every slice cell has the same rails, so cells abut into one row. Nets that cross from
 # cell to cell keep one track height all along the row:
-#   0.80 PRE_B   1.28 SOUT   1.76 SENSE   2.24 M, S   2.72 landings   3.20 DX, SB
-#   3.68 MF, SF   4.16 STB   4.64 RBL, STROBE   5.12 MB, MBX
+#   0.80 PRE_B   1.28 SOUT   1.76 SENSE   2.24 M, S   2.72 landings   3.20 STBB, DX, SB
+#   3.68 SF   4.16 STB   4.64 RBL, STROBE   5.12 MB, MBX
 set wn 1.26
 set wp 2.52
 
@@ -424,27 +428,29 @@ row sense $wn $wp {
     {RBL1 4.64 to R}
 }
 
-# latch master, open while STB is low
+# latch master, open while STB is high, with a clocked feedback inverter
 row master $wn $wp {
-    {{N TN STB SOUT M}}
-    {{P TP STROBE SOUT M}}
+    {{N GN STB SOUT M}}
+    {{P GP STROBE SOUT M}}
     {{N IN M MB VSS} {P IP M MB VDD}}
-    {{N FN MB VSS MF} {P FP MB VDD MF}}
-    {{N TN STROBE MF M}}
-    {{P TP STB M MF}}
+    {{N TN STBB M Y}}
+    {{N FN MB Y VSS} {P FP MB VDD X}}
+    {{P TP STB X M}}
 } {
     {SOUT 1.28 to L}
     {M 2.24}
-    {MF 3.68}
+    {STBB 3.20 to R}
     {STB 4.16 to R}
     {STROBE 4.64 to R}
     {MB 5.12 to R}
 }
 
-# strobe inverter
+# strobe inverters
 row strobe $wn $wp {
     {{N BN STROBE STB VSS} {P BP STROBE STB VDD}}
+    {{N DLN STB STBB VSS} {P DLP STB STBB VDD}}
 } {
+    {STBB 3.20 to L}
     {STB 4.16 to {L R}}
     {STROBE 4.64 to {L R} up lane:0}
     {MB 5.12 to {L R}}
@@ -676,7 +682,8 @@ put entry $rr_entry 0
 set rw [expr {$rr_entry + [lindex [size entry] 0]}]
 rect m1 0 0 $rw $rail
 rect m1 0 $yv $rw $rh
-# master input gate held open (STB to VDD, STROBE to VSS) and MB carried to the entry buffer
+# master input gate held open and its feedback off (STB to VDD, STROBE and STBB to VSS), and
+# MB carried to the entry buffer
 set xe [expr {$rr_entry - $gap}]
 rect m2 $xe [expr {4.16 - 0.13}] [expr {$xe + 0.46}] [expr {4.16 + 0.13}]
 via1 [expr {$xe + 0.3}] 4.16
@@ -684,6 +691,8 @@ rect m1 [expr {$xe + 0.185}] 4.16 [expr {$xe + 0.415}] [expr {$rh - 0.1}]
 rect m2 $xe [expr {4.64 - 0.13}] [expr {$xe + 1.06}] [expr {4.64 + 0.13}]
 via1 [expr {$xe + 0.9}] 4.64
 rect m1 [expr {$xe + 0.785}] 0.1 [expr {$xe + 1.015}] 4.64
+rect m2 $xe [expr {3.20 - 0.13}] [expr {$xe + 0.96}] [expr {3.20 + 0.13}]
+via1 [expr {$xe + 0.9}] 3.20
 rect m2 $xe [expr {5.12 - 0.13}] $rr_entry [expr {5.12 + 0.13}]
 # select gates: SEL0 and SEL1B to VDD, SEL0B and SEL1 to VSS
 foreach lane {0 1 4 5} net {VDD VSS VDD VSS} {
