@@ -33,7 +33,17 @@ def tap_nodes():
 
 
 def master_nodes():
-    return [core("xcs.m")] + [f"v({name}.m)" for name in SLICES]
+    return [core("xcs.mb")] + [f"v({name}.mb)" for name in SLICES]
+
+
+def decisions(data, nodes, vdd):
+    """Each latch's decision in the master's polarity, from the master inverter's output.
+
+    The latch keeps what its master inverter shows when STB shuts the input. Once MB has
+    switched, the clocked feedback holds M at the rail. Before that, the input gate's
+    charge as it turns off can pull M back below the inverter's switching point.
+    """
+    return [vdd - data[n] for n in nodes]
 
 
 def clock_nodes():
@@ -133,7 +143,7 @@ def trim_phase(workdir, usage):
     results = {}
     for name, starts in reads.items():
         windows = [(edge, edge + PERIOD) for edge in starts]
-        results[name] = measure.latch_map(t, [data[n] for n in taps_], [data[n] for n in masters_],
+        results[name] = measure.latch_map(t, [data[n] for n in taps_], decisions(data, masters_, vdd),
                                           [data[n] for n in clocks_], windows, expected[name], vdd)
     map_path = workdir / "map.csv"
     trim.write_map(map_path, measure.code_passes(results["checkerboard"]),
@@ -169,7 +179,7 @@ def trim_phase(workdir, usage):
 
 def slowest_words(t, data, starts, words):
     """Words ordered from the last to decide in the code-15 pass."""
-    masters = [data[n] for n in master_nodes()]
+    masters = decisions(data, master_nodes(), TRIM_VDD)
     clocks = [data[n] for n in clock_nodes()]
     margins = []
     for word, (edge, value) in enumerate(zip(starts, words)):

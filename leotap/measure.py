@@ -436,7 +436,10 @@ def latch_hold(t, clock, sense, wanted, vdd, start, stop):
     vdd = _positive(vdd, "vdd")
     start, stop = _span(t, start, stop)
     closing = first_crossing(t, clock, vdd / 2, "fall", start=start, stop=stop)
-    if not _right(_sample(t, sense, closing), bool(wanted), vdd):
+    # The master decides at its inverter's switching point, near vdd/2, so the sense output
+    # only has to be past that point when the latch closes.
+    level = _sample(t, sense, closing)
+    if (level > vdd / 2) != bool(wanted):
         raise MeasureError(f"sense output is not a decided {int(bool(wanted))} when the latch closes at {closing}")
     restored = first_crossing(t, sense, vdd / 2, "fall" if wanted else "rise", start=closing, stop=stop)
     return float(restored - closing)

@@ -770,7 +770,8 @@ def test_latch_hold_bad_input():
         latch_hold(t, clock, sense, 1, VDD, 0.0, 3 * NS)
     with pytest.raises(MeasureError, match="no fall crossing"):
         latch_hold(t, VDD - clock, sense, 1, VDD, 0.0, 3 * NS)
-    mid = pwl(t, [(0, 0), (1, 0), (1.1, 1.0), (10, 1.0)])
+    # a sense output that stalls 0.1 V below vdd/2 has not decided a 1
+    mid = pwl(t, [(0, 0), (1, 0), (1.1, 0.8), (10, 0.8)])
     with pytest.raises(MeasureError, match="not a decided 1"):
         latch_hold(t, clock, mid, 1, VDD, 0.0, 9 * NS)
     with pytest.raises(MeasureError):
@@ -836,3 +837,18 @@ def test_schedule_changes_trim_after_two_idle_ops():
 def test_schedule_refuses_trim_change_in_a_busy_cycle(ops):
     with pytest.raises(ValueError):
         spice.schedule(spice.Stimulus(1.0), ops, 5e-9, 10e-9, trim=9)
+
+
+# LATCH DECISIONS
+
+def test_decisions_follow_the_master_polarity():
+    # MB at 0.3 V is a master that has switched to 1, MB at 1.6 V one still at 0
+    t = grid(2)
+    data = {"v(a.mb)": pwl(t, [(0, 0.3), (2, 0.3)]), "v(b.mb)": pwl(t, [(0, 1.6), (2, 1.6)])}
+    high, low = macro.decisions(data, ["v(a.mb)", "v(b.mb)"], VDD)
+    assert high[0] == pytest.approx(1.5) and low[0] == pytest.approx(0.2)
+
+
+def test_decisions_missing_node():
+    with pytest.raises(KeyError):
+        macro.decisions({}, ["v(a.mb)"], VDD)
