@@ -57,7 +57,7 @@ XL7 Q7 VSS VSS VDDIO VDDIO QL7 sky130_fd_sc_hd__inv_2
 * registers hold word 0, so the stray write of that cycle lands away from word 5, which holds
 * 0xA5 (bit b in column 2b+1 of row 2).
 .ic v(xdut.xctl.act)={vdd} v(xdut.xctl.hold)=0 v(xdut.rbl_r)={vdd}
-.ic v(xdut.xdec.xlwe.y)=0
+.ic v(xdut.xdec.xlwe.y)=0 v(xdut.xdec.xlwn.y)={vdd}
 .ic v(xdut.xdec.xla0.y)={vdd} v(xdut.xdec.xrl0.y)=0 v(xdut.xdec.xrl1.y)={vdd} v(xdut.xdec.xrl2.y)={vdd} v(xdut.xdec.xrl3.y)={vdd}
 .ic v(xdut.xdec.xrh0.y)=0 v(xdut.xdec.xrh1.y)={vdd} v(xdut.xdec.xrh2.y)={vdd} v(xdut.xdec.xrh3.y)={vdd}
 .ic v(xdut.xcol1.xc2.q)={vdd} v(xdut.xcol1.xc2.qb)=0

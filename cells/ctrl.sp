@@ -1,4 +1,4 @@
-.subckt ctrl CLK CEQ WEQ SAE ACTIVE PRE_B RDEN WREN RDQ LE LEB RWL_R VDD VSS
+.subckt ctrl CLK CEQ WEQ WEN SAE ACTIVE PRE_B RDEN WREN RDQ LE LEB RWL_R VDD VSS
 
 * CLOCK EDGE PULSE
 * The pulse is three long-channel inverters wide, which sets ACTIVE at ss_cold and still
@@ -23,16 +23,15 @@ XP3 PB2 PB3 VDD VSS ctl_inv wn=0.84 wp=1.68
 XP4 PB3 PRE_B VDD VSS ctl_inv wn=2.52 wp=5.04  ; 45 fF of precharge gates and wire
 
 * READ AND WRITE ENABLES
-XWI WEQ WEN VDD VSS ctl_inv wn=0.42 wp=0.84
-XRE ACT WEN SAEBF RDB VDD VSS ctl_nand3 wn=2.52 wp=1.68  ; SAE drops the wordlines at once, ACTIVE clears later
+XRE WEN ACT SAEBF RDB VDD VSS ctl_nand3 wn=2.52 wp=1.68  ; SAE drops the wordlines at once, ACTIVE clears later
 XREI RDB RDEN VDD VSS ctl_inv wn=2.52 wp=5.04  ; sixteen NAND3 inputs and 40 um
-XWE ACT WEQ SAEBF WRB VDD VSS ctl_nand3 wn=2.52 wp=1.68
+XWE WEQ ACT SAEBF WRB VDD VSS ctl_nand3 wn=2.52 wp=1.68
 XWEI WRB WREN VDD VSS ctl_inv wn=2.52 wp=5.04
 
 * REPLICA WORDLINE
 * A copy of the read wordline path, gate for gate: the read enable NAND3 and inverter with
 * RDEN's load, the row NAND3 with the enable at the same stack position, and the row driver.
-XRR1 ACT VDD SAEBF RRB VDD VSS ctl_nand3 wn=2.52 wp=1.68
+XRR1 VDD ACT SAEBF RRB VDD VSS ctl_nand3 wn=2.52 wp=1.68
 XRR2 RRB RR VDD VSS ctl_inv wn=2.52 wp=5.04
 XRLN VSS RR VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=16 m=16  ; the sixteen row NAND3 inputs on RDEN
 XRLP VDD RR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=16 m=16

@@ -1,4 +1,4 @@
-.subckt decoder A0 A1 A2 A3 A4 WE CE LE LEB RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ CEQ VDD VSS
+.subckt decoder A0 A1 A2 A3 A4 WE CE LE LEB RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ WEN CEQ VDD VSS
 
 * ADDRESS PREDECODE
 * The row address is predecoded ahead of its registers, so after the edge each wordline
@@ -27,7 +27,9 @@ XRH0 DH0 LE LEB PH0 VDD VSS dec_pflop
 XRH1 DH1 LE LEB PH1 VDD VSS dec_pflop
 XRH2 DH2 LE LEB PH2 VDD VSS dec_pflop
 XRH3 DH3 LE LEB PH3 VDD VSS dec_pflop
-XLWE WE LE LEB WEQ WEN VDD VSS dec_flop
+XWB WE WEB VDD VSS dec_inv wn=0.42 wp=0.84
+XLWE WE LE LEB WEQ VDD VSS dec_pflop
+XLWN WEB LE LEB WEN VDD VSS dec_pflop  ; WE's complement has a register of its own, so RDEN waits one gate less after a write
 XLCE CE LE LEB CEQ CEN VDD VSS dec_latch
 
 * READ WORDLINE DRIVERS

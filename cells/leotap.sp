@@ -1,8 +1,8 @@
 .subckt leotap CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
 
 * DECODER AND CONTROL
-XDEC A0 A1 A2 A3 A4 WE CE LE LEB RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ CEQ VDD VSS decoder
-XCTL CLK CEQ WEQ SAE ACTIVE PRE_B RDEN WREN RDQ LE LEB RWL_R VDD VSS ctrl
+XDEC A0 A1 A2 A3 A4 WE CE LE LEB RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ WEN CEQ VDD VSS decoder
+XCTL CLK CEQ WEQ WEN SAE ACTIVE PRE_B RDEN WREN RDQ LE LEB RWL_R VDD VSS ctrl
 
 * ARRAY
 * Bit b of word w sits in column 2b + w[0].

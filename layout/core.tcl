@@ -493,9 +493,10 @@ row qdrive $wn $wp {
     {Q 4.16 up left:0}
 }
 
-# replica entry buffer onto the delay line
+# replica entry buffer onto the delay line, drawn as two halves in parallel
 row entry $wn $wp {
     {{N EN MB START VSS} {P EP MB START VDD}}
+    {{N EN MB VSS START} {P EP MB VDD START}}
 } {
     {MB 5.12 to L}
     {START 2.72 up left:0}

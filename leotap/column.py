@@ -35,8 +35,8 @@ def circuit(sense):
     rwl = " ".join(f"RWL{r}" for r in range(ROWS))
     wwl = " ".join(f"WWL{r}" for r in range(ROWS))
     lines = [
-        f"XDEC A0 A1 A2 A3 A4 WE CE LE LEB RDEN WREN {rwl} {wwl} SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ CEQ VDD VSS decoder",
-        "XCTL CLK CEQ WEQ SAE ACTIVE PRE_B RDEN WREN RDQ LE LEB RWL_R VDD VSS ctrl",
+        f"XDEC A0 A1 A2 A3 A4 WE CE LE LEB RDEN WREN {rwl} {wwl} SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ WEN CEQ VDD VSS decoder",
+        "XCTL CLK CEQ WEQ WEN SAE ACTIVE PRE_B RDEN WREN RDQ LE LEB RWL_R VDD VSS ctrl",
         f"XCOL0 RBL0 WBL0 WBLB0 {rwl} {wwl} VDD VSS column",
         f"XCOL1 RBL1 WBL1 WBLB1 {rwl} {wwl} VDD VSS column",
         "XCORE RWL_R RBL_R PRE_B ACTIVE RDQ TRIM0 TRIM1 TRIM2 TRIM3 SAE RBL0 RBL1 SEL0 SEL0B SEL1 SEL1B STROBE Q0 VDD VSS core",
