@@ -393,7 +393,7 @@ row bitcell 0.64 0.42 {
 # Every slice cell has the same rails, so cells abut into one row. Nets that cross from
 # cell to cell keep one track height all along the row:
 #   0.80 PRE_B   1.28 SOUT   1.76 SENSE   2.24 M, S   2.72 landings   3.20 STBB, DX, SB
-#   3.68 SF   4.16 STB   4.64 RBL, STROBE   5.12 MB, MBX
+#   3.68 STBF, SF   4.16 STB   4.64 RBL, STROBE   5.12 MB, MBX
 set wn 1.26
 set wp 2.52
 
@@ -431,7 +431,7 @@ row sense $wn $wp {
 # latch master, open while STB is high, with a clocked feedback inverter
 row master $wn $wp {
     {{N GN STB SOUT M}}
-    {{P GP STROBE SOUT M}}
+    {{P GP STBF SOUT M}}
     {{N IN M MB VSS} {P IP M MB VDD}}
     {{N TN STBB M Y}}
     {{N FN MB Y VSS} {P FP MB VDD X}}
@@ -440,19 +440,21 @@ row master $wn $wp {
     {SOUT 1.28 to L}
     {M 2.24}
     {STBB 3.20 to R}
+    {STBF 3.68 to R}
     {STB 4.16 to R}
-    {STROBE 4.64 to R}
     {MB 5.12 to R}
 }
 
 # strobe inverters
 row strobe $wn $wp {
     {{N BN STROBE STB VSS} {P BP STROBE STB VDD}}
+    {{N IN STB STBF VSS} {P IP STB STBF VDD}}
     {{N DLN STB STBB VSS} {P DLP STB STBB VDD}}
 } {
     {STBB 3.20 to L}
+    {STBF 3.68 to L}
     {STB 4.16 to {L R}}
-    {STROBE 4.64 to {L R} up lane:0}
+    {STROBE 4.64 to R up lane:0}
     {MB 5.12 to {L R}}
 }
 
@@ -683,17 +685,17 @@ put entry $rr_entry 0
 set rw [expr {$rr_entry + [lindex [size entry] 0]}]
 rect m1 0 0 $rw $rail
 rect m1 0 $yv $rw $rh
-# master input gate held open and its feedback off (STB to VDD, STROBE and STBB to VSS), and
+# master input gate held open and its feedback off (STB to VDD, STBF and STBB to VSS), and
 # MB carried to the entry buffer
 set xe [expr {$rr_entry - $gap}]
 rect m2 $xe [expr {4.16 - 0.13}] [expr {$xe + 0.46}] [expr {4.16 + 0.13}]
 via1 [expr {$xe + 0.3}] 4.16
 rect m1 [expr {$xe + 0.185}] 4.16 [expr {$xe + 0.415}] [expr {$rh - 0.1}]
-rect m2 $xe [expr {4.64 - 0.13}] [expr {$xe + 1.06}] [expr {4.64 + 0.13}]
-via1 [expr {$xe + 0.9}] 4.64
-rect m1 [expr {$xe + 0.785}] 0.1 [expr {$xe + 1.015}] 4.64
+rect m1 [expr {$xe + 0.785}] 0.1 [expr {$xe + 1.015}] 3.68
 rect m2 $xe [expr {3.20 - 0.13}] [expr {$xe + 0.96}] [expr {3.20 + 0.13}]
 via1 [expr {$xe + 0.9}] 3.20
+rect m2 $xe [expr {3.68 - 0.13}] [expr {$xe + 0.96}] [expr {3.68 + 0.13}]
+via1 [expr {$xe + 0.9}] 3.68
 rect m2 $xe [expr {5.12 - 0.13}] $rr_entry [expr {5.12 + 0.13}]
 # select gates: SEL0 and SEL1B to VDD, SEL0B and SEL1 to VSS
 foreach lane {0 1 4 5} net {VDD VSS VDD VSS} {

@@ -64,7 +64,7 @@ def circuit(sense):
         f"XLP1 VDD PRE_B VDD VDD {pfet} w=0.42 l=0.15 mult=7 m=7",
         f"XLT0 VDD STROBE VDD VDD {pfet} w=1.26 l=0.15 mult=7 m=7",
         f"XLT1 VSS STROBE VSS VSS {nfet} w=1.26 l=0.15 mult=7 m=7",
-        f"XLT2 VDD STROBE VDD VDD {pfet} w=1.26 l=0.15 mult=7 m=7",
+        f"XLT2 VDD STROBE VDD VDD {pfet} w=0.42 l=0.15 mult=7 m=7",
         f"XLT3 VSS STROBE VSS VSS {nfet} w=0.84 l=0.15 mult=7 m=7",
         f"XLW0P VDD WSEL0 VDD VDD {pfet} w=1.26 l=0.15 mult=14 m=14",
         f"XLW0N VSS WSEL0 VSS VSS {nfet} w=2.52 l=0.15 mult=14 m=14",
