@@ -176,8 +176,8 @@ def corner_phase(workdir, vdd, code, usage):
     guard_read = len(ops)
     ops += [spice.Op(False, word(row)) for row, _ in reads]
 
-    sense, sout, stb = (f"v({core(name)})" for name in ("xcs.sense", "xcs.sout", "xcs.stb"))
-    saves = ["v(clk)", stb, "v(rbl0)", sense, sout, "v(q0)"]
+    sense, sout, stbf = (f"v({core(name)})" for name in ("xcs.sense", "xcs.sout", "xcs.stbf"))
+    saves = ["v(clk)", stbf, "v(rbl0)", sense, sout, "v(q0)"]
     for row, _ in writes:
         saves += [f"v(wwl{row})", f"v({cell(0, row)}.q)", f"v({cell(0, row)}.qb)",
                   f"v({cell(1, row)}.q)", f"v({cell(1, row)}.qb)"]
@@ -205,10 +205,10 @@ def corner_phase(workdir, vdd, code, usage):
     margins = []
     for index, (_, bit) in enumerate(reads):
         edge = edges[first_read + index]
-        closing = measure.first_crossing(t, data[stb], half, "fall", edge, edge + PERIOD)
+        closing = measure.first_crossing(t, data[stbf], half, macro.CLOSING, edge, edge + PERIOD)
         margins.append(measure.sense_margin(t, nodes, trip, closing, falling=bool(bit)))
     edge = edges[first_read]
-    hold = measure.latch_hold(t, data[stb], data[sout], 1, vdd, edge, edge + PERIOD)
+    hold = measure.latch_hold(t, data[stbf], data[sout], 1, vdd, edge, edge + PERIOD, closing=macro.CLOSING)
 
     # GUARD, ONE CODE BELOW
     samples = [edges[guard_read + index] + PERIOD for index in range(len(reads))]

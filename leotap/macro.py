@@ -46,8 +46,13 @@ def decisions(data, nodes, vdd):
     return [vdd - data[n] for n in nodes]
 
 
+# A read only ever raises M, and the last input gate to shut on a rising M is the PMOS,
+# when STBF rises.
+CLOSING = "rise"
+
+
 def clock_nodes():
-    return [core("xcs.stb")] + [f"v({name}.stb)" for name in SLICES]
+    return [core("xcs.stbf")] + [f"v({name}.stbf)" for name in SLICES]
 
 QS = [f"v(q{b})" for b in range(8)]
 
@@ -144,7 +149,8 @@ def trim_phase(workdir, usage):
     for name, starts in reads.items():
         windows = [(edge, edge + PERIOD) for edge in starts]
         results[name] = measure.latch_map(t, [data[n] for n in taps_], decisions(data, masters_, vdd),
-                                          [data[n] for n in clocks_], windows, expected[name], vdd)
+                                          [data[n] for n in clocks_], windows, expected[name], vdd,
+                                          closing=CLOSING)
     map_path = workdir / "map.csv"
     trim.write_map(map_path, measure.code_passes(results["checkerboard"]),
                    measure.code_passes(results["complement"]))
@@ -183,7 +189,8 @@ def slowest_words(t, data, starts, words):
     clocks = [data[n] for n in clock_nodes()]
     margins = []
     for word, (edge, value) in enumerate(zip(starts, words)):
-        margins.append((measure.decision_margin(t, masters, clocks, value, TRIM_VDD, edge, edge + PERIOD), word))
+        margins.append((measure.decision_margin(t, masters, clocks, value, TRIM_VDD, edge, edge + PERIOD,
+                                                closing=CLOSING), word))
     return [word for _, word in sorted(margins)]
 
 
@@ -201,6 +208,8 @@ def map_check(workdir, results, slowest, first, usage):
     values = {word: patterns.checkerboard(word) for word in range(patterns.WORDS)}
     values.update({word: patterns.complement(word) for name, word in picks if name == "complement"})
 
+    # In the trim pass the first read of each pattern follows a write, which holds RDEN
+    # back, so that read is checked after a write of the value a cell already holds.
     codes = [first - 1, first] if first > 0 else [first]
     ops = [idle(), idle()]
     checked = []
@@ -208,6 +217,9 @@ def map_check(workdir, results, slowest, first, usage):
         if code != codes[0]:
             ops += [idle(), spice.Op(write=False, address=0, enable=False, trim=code)]
         for name, word in picks:
+            if word == 0:
+                last = patterns.WORDS - 1
+                ops.append(spice.Op(True, last, values[last]))
             checked.append((len(ops), name, word, code))
             ops.append(spice.Op(False, word))
 

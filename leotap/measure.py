@@ -270,8 +270,11 @@ def supply_energy(t, v, i, start, stop):
 
 # DELAY LINE
 
-def latch_map(t, taps, masters, clocks, windows, expected, vdd):
-    """Pass or fail by window, code and bit, from each output latch's master node."""
+def latch_map(t, taps, masters, clocks, windows, expected, vdd, closing="fall"):
+    """Pass or fail by window, code and bit, from each output latch's master node.
+
+    Each latch closes on the given edge of its clock.
+    """
     taps = _waves(taps, "taps")
     masters = _waves(masters, "masters")
     clocks = _waves(clocks, "latch clocks")
@@ -291,7 +294,9 @@ def latch_map(t, taps, masters, clocks, windows, expected, vdd):
     half = vdd / 2
 
     fired = [_crossings(t, tap, half, "rise") for tap in taps]
-    closings = [_crossings(t, clock, half, "fall") for clock in clocks]
+    if closing not in ("rise", "fall"):
+        raise MeasureError(f"closing edge must be rise or fall, not {closing!r}")
+    closings = [_crossings(t, clock, half, closing) for clock in clocks]
     results = numpy.zeros((len(windows), TAPS, len(masters)), dtype=bool)
     for number, (window, word) in enumerate(zip(windows, expected)):
         if len(window) != 2:
@@ -345,7 +350,7 @@ def settle_time(t, v, wanted, vdd, start, stop):
     return float(entries[-1])
 
 
-def decision_margin(t, masters, clocks, word, vdd, start, stop):
+def decision_margin(t, masters, clocks, word, vdd, start, stop, closing="fall"):
     """Least time by which a bit's master settles before its own latch closes."""
     masters = _waves(masters, "masters")
     clocks = _waves(clocks, "latch clocks")
@@ -354,9 +359,9 @@ def decision_margin(t, masters, clocks, word, vdd, start, stop):
     word = _word(word, len(masters), "expected word")
     margin = None
     for bit, (master, clock) in enumerate(zip(masters, clocks)):
-        closing = first_crossing(t, clock, vdd / 2, "fall", start=start, stop=stop)
-        settled = settle_time(t, master, word >> bit & 1, vdd, start, closing)
-        margin = closing - settled if margin is None else min(margin, closing - settled)
+        shut = first_crossing(t, clock, vdd / 2, closing, start=start, stop=stop)
+        settled = settle_time(t, master, word >> bit & 1, vdd, start, shut)
+        margin = shut - settled if margin is None else min(margin, shut - settled)
     return margin
 
 
@@ -430,19 +435,19 @@ def sense_margin(t, nodes, trip, when, falling):
     return float(min(trip - value if falling else value - trip for value in values))
 
 
-def latch_hold(t, clock, sense, wanted, vdd, start, stop):
+def latch_hold(t, clock, sense, wanted, vdd, start, stop, closing="fall"):
     """Time from the latch's closing edge to the sense output's return past vdd/2."""
     t, clock, sense = _series(t, clock, sense)
     vdd = _positive(vdd, "vdd")
     start, stop = _span(t, start, stop)
-    closing = first_crossing(t, clock, vdd / 2, "fall", start=start, stop=stop)
+    shut = first_crossing(t, clock, vdd / 2, closing, start=start, stop=stop)
     # The master decides at its inverter's switching point, near vdd/2, so the sense output
     # only has to be past that point when the latch closes.
-    level = _sample(t, sense, closing)
+    level = _sample(t, sense, shut)
     if (level > vdd / 2) != bool(wanted):
-        raise MeasureError(f"sense output is not a decided {int(bool(wanted))} when the latch closes at {closing}")
-    restored = first_crossing(t, sense, vdd / 2, "fall" if wanted else "rise", start=closing, stop=stop)
-    return float(restored - closing)
+        raise MeasureError(f"sense output is not a decided {int(bool(wanted))} when the latch closes at {shut}")
+    restored = first_crossing(t, sense, vdd / 2, "fall" if wanted else "rise", start=shut, stop=stop)
+    return float(restored - shut)
 
 
 # SIMULATOR LOG

@@ -852,3 +852,35 @@ def test_decisions_follow_the_master_polarity():
 def test_decisions_missing_node():
     with pytest.raises(KeyError):
         macro.decisions({}, ["v(a.mb)"], VDD)
+
+
+# CLOSING ON A RISING EDGE
+
+def test_latch_map_rising_clock():
+    # the complement of each clock rises where the clock falls, so the map is the same;
+    # read on its rise, 0.6 ns after its fall, bit 0 of window 0 (resolved at 6.08 ns)
+    # closes at 3.625 + 0.5 k ns and first passes at code 5 instead of 7
+    t = grid(40)
+    expected = [0b01, 0b10]
+    masters = master_nodes(t, expected, [(6.0, 3.0), (5.2, 7.2)])
+    falling = latch_map(t, delay_line(t), masters, latch_clocks(t), windows_in_seconds(), expected, VDD)
+    rising = latch_map(t, delay_line(t), masters, [VDD - c for c in latch_clocks(t)], windows_in_seconds(),
+                       expected, VDD, closing="rise")
+    assert (rising == falling).all()
+    late = latch_map(t, delay_line(t), masters, latch_clocks(t), windows_in_seconds(), expected, VDD,
+                     closing="rise")
+    assert list(late[0, :, 0]).index(True) == 5
+    with pytest.raises(MeasureError, match="rise or fall"):
+        latch_map(t, delay_line(t), masters, latch_clocks(t), windows_in_seconds(), expected, VDD, closing="both")
+
+
+def test_decision_margin_rising_clock():
+    t, masters, clocks = decision_case((3.0, 5.0))
+    falling = decision_margin(t, masters, clocks, 0b01, VDD, 0.0, 11 * NS)
+    assert decision_margin(t, masters, [VDD - c for c in clocks], 0b01, VDD, 0.0, 11 * NS,
+                           closing="rise") == pytest.approx(falling, rel=1e-9)
+
+
+def test_latch_hold_rising_clock():
+    t, clock, sense = hold_case()
+    assert latch_hold(t, VDD - clock, sense, 1, VDD, 0.0, 9 * NS, closing="rise") == pytest.approx(1.5 * NS, rel=1e-6)
