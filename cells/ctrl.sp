@@ -23,7 +23,10 @@ XP3 PB2 PB3 VDD VSS ctl_inv wn=0.84 wp=1.68
 XP4 PB3 PRE_B VDD VSS ctl_inv wn=2.52 wp=5.04  ; 45 fF of precharge gates and wire
 
 * READ AND WRITE ENABLES
-XRE WEN ACT SAEBF RDB VDD VSS ctl_nand3 wn=2.52 wp=1.68  ; SAE drops the wordlines at once, ACTIVE clears later
+* The read wordline rises in every cycle, writes included, which the 8T cell's separate
+* read port allows. RDEN then never waits for the WE register after a write, and it is the
+* replica wordline's path exactly. STROBE alone is kept to reads, by RDQ.
+XRE VDD ACT SAEBF RDB VDD VSS ctl_nand3 wn=2.52 wp=1.68  ; SAE drops the wordlines at once, ACTIVE clears later
 XREI RDB RDEN VDD VSS ctl_inv wn=2.52 wp=5.04  ; sixteen NAND3 inputs and 40 um
 XWE WEQ ACT SAEBF WRB VDD VSS ctl_nand3 wn=2.52 wp=1.68
 XWEI WRB WREN VDD VSS ctl_inv wn=2.52 wp=5.04
@@ -43,18 +46,13 @@ XRR4 RRW RWL_R VDD VSS ctl_inv wn=1.26 wp=2.52
 XLE CLK LE VDD VSS ctl_inv wn=2.52 wp=5.04  ; twenty-one registers, about 80 fF
 XLEB LE LEB VDD VSS ctl_inv wn=2.52 wp=5.04
 
-* READ HOLD FOR STROBE
-* RDEN is held while SAE is high, because RDEN itself falls with ACTIVE a few gates after
-* SAE rises and would cut STROBE short.
-XSAB SAE SAEB VDD VSS ctl_inv wn=0.42 wp=0.84
+* SAE TO THE ENABLES
 XSAF SAE SAEBF VDD VSS ctl_inv wn=1.26 wp=2.52  ; three enable gates
-XRHN RDEN SAEB RDH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRHP RDEN SAE RDH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRHI RDH RDHB VDD VSS ctl_inv wn=0.42 wp=0.84
-XRHF RDHB RDHF VDD VSS ctl_inv wn=0.42 wp=0.42
-XRFN RDHF SAE RDH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRFP RDHF SAEB RDH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRHO RDHB RDQ VDD VSS ctl_inv wn=0.42 wp=0.84  ; gates the last tap into STROBE in the delay line
+
+* READ QUALIFIER FOR STROBE
+* The registered WE holds for the whole cycle and settles long before the last tap rises.
+XRQ1 WEN RQB VDD VSS ctl_inv wn=0.42 wp=0.84
+XRQ2 RQB RDQ VDD VSS ctl_inv wn=0.84 wp=1.68  ; gates the last tap into STROBE in the delay line
 
 * WIRE LOADS
 CACT ACTIVE VSS 4f  ; 20 um to the core, whose extraction holds the rest
