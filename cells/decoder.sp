@@ -29,7 +29,7 @@ XRH2 DH2 LE LEB PH2 VDD VSS dec_pflop
 XRH3 DH3 LE LEB PH3 VDD VSS dec_pflop
 XWB WE WEB VDD VSS dec_inv wn=0.42 wp=0.84
 XLWE WE LE LEB WEQ VDD VSS dec_pflop
-XLWN WEB LE LEB WEN VDD VSS dec_pflop  ; WE's complement has a register of its own, so RDEN waits one gate less after a write
+XLWN WEB LE LEB WEN VDD VSS dec_pflop  ; read qualifier for STROBE
 XLCE CE LE LEB CEQ CEN VDD VSS dec_latch
 
 * READ WORDLINE DRIVERS

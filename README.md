@@ -91,9 +91,12 @@ late map was kept.
 | TRIM[3:0] | in | tap code; it changes only while the macro is idle, at least one cycle before the next CLK edge with CE high |
 | VDD, VSS | supply | one supply, 1.62 to 1.98 V |
 
-A, WE and D pass through master-slave registers, so the array sees them change only at the
-rising CLK edge, however late a cycle's wordlines fall. CE is latched while CLK is low,
-because it only gates the set pulse. Inputs must be stable from before the CLK edge until
+A[0], WE and D pass through master-slave registers, and A[4:1] is predecoded ahead of its
+registers, so the array sees them change only at the rising CLK edge, however late a
+cycle's wordlines fall. CE is latched while CLK is low, because it only gates the set pulse.
+The addressed read wordline rises in every cycle, writes included, which the 8T cell's
+separate read port allows, so the read enable never waits for the WE register. Only STROBE,
+and with it Q, is kept to reads. Inputs must be stable from before the CLK edge until
 after it, and the benches change them at the falling edge. The setup and hold times are not
 characterised yet. Q is unknown after power-up until the first read.
 
@@ -122,7 +125,7 @@ core into build/layout/core.gds, and `make layout-plot` redraws doc/core_layout.
 | ripple | whole macro at tt, 100 mV peak-to-peak, 10 MHz ripple around 1.75 V | the same |
 | column | ctrl, decoder, core, both bit-0 columns and one write driver, one run per mismatch sample | first_code, low_margin_mv, high_margin_mv, guard_errors, flip_ns, wwl_fall_ns, halfsel_mv, hold_ps, trip_v |
 | startup | plain deck, whole macro powered up with ACTIVE and WE high | active_clear_ns, startup_errors |
-| demo | whole macro, four writes and four reads | errors, access_ns, clk_to_rwl_ns, rwl_to_sae_ns, sae_to_q_ns, read_energy_pj |
+| demo | whole macro, four writes and four reads | errors, access_ns, read_energy_pj, rwl_to_sae_ns, sae_to_q_ns, and CLK to each stage of the slowest read (clk_to_*_ns) |
 | core_reset | plain deck, the drawn core alone (signoff/core.toml) | reset_ns |
 
 Every command bench also prints cpu_min, the CPU time of its simulations, and
@@ -134,12 +137,12 @@ The macro bench works in two phases. The trim phase runs at 1.8 V and 27 C on th
 process. It writes a checkerboard, reads it with code 15, writes the complement and reads
 that too. The delay line runs to its last stage in every read, so tap k rises where code k
 would fire. The pass and fail map of all sixteen codes is built from each output latch's
-master node, sampled where the latch would close if that tap had fired and judged against
-the master inverter's switching point at VDD/2. `python -m leotap.trim MAP.csv` turns the
+master inverter output MB, sampled where the latch would close if that tap had fired (STBF
+rising, which shuts the master's PMOS input) and judged against VDD/2. `python -m leotap.trim MAP.csv` turns the
 map into the trimmed code, the first code at which both patterns pass plus two. A short
 second deck then reads the three slowest words of each pattern for real at the first
 passing code and one code below, from cells preset to the patterns, and prints how many
-bits disagree with the map. The pattern phase writes and reads the checkerboard, its
+bits disagree with the map. Word 0 is read right after a write there, as in the trim pass. The pattern phase writes and reads the checkerboard, its
 complement and address-in-data at the corner's supply and temperature with the trimmed
 code. Errors are counted at the next CLK edge after every read and every write (Q must
 hold the last word read through writes), access is CLK to the slowest Q crossing, and a
@@ -155,8 +158,8 @@ change, and trims on what Q returned. At the corner it writes rows 13 and 14 bes
 half-selected 0 and 1 and row 15 back to 0 (a write counts only if the storage nodes cross
 once and stay apart to the end of the cycle), then reads a discharging cell and the held
 row 15, whose fifteen neighbours store 1, and reads both again at the trimmed code minus
-one. Margins are taken where the latch's clock STB falls through VDD/2, on the bitline and
-on the sense node, against the sample's own sense-inverter trip point from a slow ramp, and
+one. Margins are taken where STBF, which shuts the latch master's PMOS input, rises through
+VDD/2, on the bitline and on the sense node, against the sample's own sense-inverter trip point from a slow ramp, and
 the worse node is printed.
 
 The startup deck holds the core's replica bitline precharged and ACTIVE and the registered
