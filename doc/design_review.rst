@@ -122,16 +122,20 @@ that would run it is not built yet and stands in ``signoff/pending``.
      - The trim map came from the sense output at STROBE's midpoint, up to 90 ps before the
        latch decides, so the inferred first code could be one low.
      - serious
-     - The macro bench builds its map from each output latch's master node at the instant
-       the latch would close, then reads the slowest words for real at the first passing
-       code and one code below. The column bench sweeps the code upward with real reads.
-     - Project row map_check at every corner (runs now, open: the map is one code late
-       against real reads), pytest cases of the latch map.
+     - The macro bench builds its map from each output latch's master inverter output at the
+       instant the latch would close (STBF rising, which shuts the master's PMOS input), then
+       reads the slowest words for real at the first passing code and one code below. The
+       master's feedback is a clocked inverter that turns on only after the input has shut.
+       The column bench sweeps the code upward with real reads.
+     - Project row map_check at every corner (runs now, open: one code late for bit 0 at
+       ss_cold and fs_hot, doc/failures.rst), pytest cases of the latch map on either
+       closing edge.
    * - 14
      - Margins and latch hold were taken at STROBE's midpoint, where the sense node falls
        about 1.2 mV/ps, so the low margin read 75 to 100 mV high.
      - moderate
-     - Margins and hold are taken where the latch's clock STB falls through VDD/2.
+     - Margins and hold are taken where STBF, the last clock to shut the latch's input,
+       rises through VDD/2.
      - Rows sense_low, sense_high and latch_hold (run now), pytest cases of the sense edge.
    * - 15
      - A flip counted at the first storage-node crossing, and Q was never sampled after a
@@ -167,10 +171,12 @@ that would run it is not built yet and stands in ``signoff/pending``.
      - Access at ss_cold was 2.94 ns against the 2.5 ns stretch, with CLK to RWL at 0.83 ns
        and SAE to Q at 0.60 ns.
      - moderate
-     - Keeper and trip-point fix, a buffer ahead of the Q driver, STROBE from the last tap,
-       and the enables taken from a light ACTIVE buffer.
-     - Rows access and access_stretch at ss_cold on the extracted core (run now; access is
-       open at about 4 ns, doc/failures.rst). The demo bench prints the breakdown.
+     - Keeper and trip-point fix, STROBE from the last tap, a slave fed by a strong copy of
+       the master that drives the Q driver directly, a 7.56/3.78 um STROBE inverter, the row
+       address predecoded ahead of its registers, the enables on the ACTIVE latch itself,
+       and a read wordline in every cycle, so that no read waits for the WE register.
+     - Rows access and access_stretch at ss_cold on the extracted core (run now). The demo
+       bench prints CLK to each stage of the slowest read.
    * - 20
      - The area report, the CI aim and the inference behind the map were not written down.
      - moderate

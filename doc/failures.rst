@@ -130,38 +130,107 @@ did not trace which node was late. Code 15 is not an operating point at ss_cold,
 trim gives 5, so the deck now holds TRIM at 5. ACTIVE then clears at 2.73 ns and the read is
 right (run st5_ss_cold).
 
-Open: the inferred map is one code off
+Slow output latch and STROBE
+----------------------------
+
+With the extracted core the demo deck read in 4.08 ns at ss_cold at code 5 (run brk0).
+STROBE reached VDD/2 3.32 ns after CLK and the slowest Q, always bit 0, came 0.77 ns later,
+against 0.40 to 0.47 ns for the schematic slices. STROBE rose in 0.42 ns (10 to 90%) from a
+3.36 um PMOS over about 90 fF. In bit 0 the slave took MB through 0.42 um gates while its own
+feedback, still enabled by the slow STB with its 6 fF of extracted wire, held the slave node
+at 0, so the slave node rose only once STB had fallen, and Q followed through two more gates.
+The slave now takes a strong copy of MB, two inverters that settle before STROBE, and drives
+the Q driver directly. The STB inverter is 1.26/1.26 um and the STROBE inverter 7.56/3.78 um.
+STROBE to Q became 0.32 ns, and the same deck read in 3.60 ns (run va4).
+
+Late wordlines
+--------------
+
+In the same run RWL rose 1.00 ns after CLK, 0.19 ns after the replica wordline. The row
+address passed two register clocks, the slave, two output inverters, a predecode NAND2 and
+its inverter before the row NAND3, and the register clocks were 1.26/2.52 um inverters over
+about 80 fF of register gates. The row address is now predecoded ahead of its registers,
+whose outputs drive the row NAND3 gates through one inverter, the register clocks are
+2.52/5.04 um, and the enables take the ACTIVE latch's own output instead of two buffer
+stages. RWL then rose 0.72 ns after CLK, 35 ps after RWL_R, and the demo deck read in
+3.48 ns at code 5 (runs vb3 and vc).
+
+The first read after a write still raised RDEN 0.66 ns after CLK instead of 0.41 ns,
+because RDEN waited for the WE register and an inverter behind it (run d4_ss). A register
+for WE's complement brought that to 0.57 ns (run d5_ss). A register whose closed master
+drives its output while CLK is high was tried next and was no better (0.60 ns, run d7_ss),
+because its extra gates slowed LE. The read wordline now rises in every cycle, writes
+included, which the 8T cell's separate read port allows, and only STROBE is kept to reads.
+RDEN then rose 0.415 ns after CLK in every read of the demo deck (run d8_ss).
+
+The latch decided later than the map said
+-----------------------------------------
+
+Judged against VDD/2, the map of the extracted core said a code passed where real reads
+returned bit 0 wrong. At tt, 1.8 V and code 2 (run dbg_c2) the master node M had reached
+1.02 V when STB began to fall, and then fell to 0. The master's feedback gate turned on with
+STROBE, before STB shut the input, while MF, two gates behind M, still held the previous 0,
+so the feedback pulled the rising M back and shared its charge with it. A long feedback
+inverter alone did not help (run dbg2_c2). The feedback is now a clocked inverter that turns
+on only after STB has fallen, with its pull-down enabled later still by a slow STBB, and the
+same read was then right (run dbg3_c2).
+
+The map still passed first code minus one for most words while their real reads failed bit
+0, judged on M against VDD/2 (five bits at ss_cold and at fs_hot, runs m2_ss_cold and
+m2_fs_hot) and judged on the master inverter's output MB (runs m4_ss_cold and m4_fs_hot).
+In a real read at code 2 on the ss process at 1.8 V and 27 C (run dbg4_c2), M stalled at 0.9
+to 0.98 V while SOUT rose to 1.65 V. STROBE had already shut the PMOS input gate, and the
+NMOS gate cannot pass a 1 much above VDD less its threshold, which on that process sits at
+the master inverter's switching point. In the code-15 read, where STROBE had not fired, M
+went on rising. The PMOS input gate is now shut by STBF, one gate after STB, so a rising M
+follows SOUT until the latch has closed. The map and the sense margins are taken where STBF
+rises, from MB, and the map check reads word 0 of each pattern after a write, as the trim
+pass does.
+
+Access after these changes
+--------------------------
+
+The macro bench of the CI run read in 3.38 ns at ss_cold on the extracted core at code 5
+(run ci3), against the specification's 3.5 ns, and in 2.22 ns at tt. Read energy at tt rose
+from 5.39 to 5.81 pJ against the 6 pJ limit, and the whole-macro runs went from about 6 s to
+7.4 to 8.0 s of CPU per cycle, so CI took 70 minutes instead of 56.
+
+A power-up write over the preset cells
 --------------------------------------
 
-With the master node judged against the undecided band, the trim map at tt said code 3
-failed where real reads of the six slowest words passed, so the map was one code late
-(48 disagreeing bits, run macro_tt on the schematic before the sense-path changes). Judged
-against VDD/2, the master inverter's switching point, the map of the extracted core at tt
-gave a first code of 1, while real reads at code 1 returned bit 0, the slice inside the
-drawn core, wrong in all six reads (27 disagreeing bits, run mchk). Moving the sample from
-STB at VDD/2 to STB at 65% and 80% of VDD changed no code. In the first CI run of this
-landing the early map left ff_hot and fs_hot one code short: a read at the trimmed code
-returned bit 0 wrong and the macro bench stopped, so the function row had no value there.
-We went back to the band, which errs one code late and costs access rather than data, and
-the map_check row stands open. We have not found why neither threshold matches the latch.
+In that CI run three column samples (sf_cold samples 5 and 8, fs_hot sample 5) stopped at
+their first write: the cell to be written already held the new value. The ACTIVE latch had
+come out of the initial operating point set, with a write enabled, and WWL13 was high at
+time 0 and wrote row 13 before the first edge. The predecode registers that replaced the
+address registers changed that operating point. The column and map-check decks, which preset
+their cells, now also start the ACTIVE latch cleared, and the startup deck alone runs a
+power-up cycle. Rerun that way (runs fix_sf and fix_fs, the same samples), sf_cold samples 5
+and 8 read with low margins of 692 and 632 mV, high margins of 879 and 929 mV and no wrong
+bit at the trimmed code minus one, flipped in 0.18 and 0.19 ns and kept at least 1418 mV
+on the half-selected cell, and fs_hot sample 5 gave 448 and 1018 mV, 365 ps of latch hold
+and no wrong bit.
 
-Open: read access at ss_cold on the extracted core
---------------------------------------------------
+Open: the map at the boundary code
+----------------------------------
 
-On the schematic the macro read in 2.98 ns at ss_cold (demo deck at code 5). With the
-extracted core it reads in 4.17 ns (run demo3_ss): CLK to RWL 1.00 ns, RWL to SAE 2.31 ns
-and SAE to Q 0.87 ns, against the specification's 3.5 ns. The drawn core carries 46 fF on
-the entry bus, 57 fF on ACTIVE and 22.5 fF of STROBE inside it, the taps run at about
-190 ps at ss_cold, and the replica path, mostly gates after sixteen fast replica cells,
-slows more from 1.8 V and 27 C to 1.62 V and -20 C than the real bitline does. In the
-column bench at ss_cold the latch closes at code 5 about 0.84 ns after the real master has
-switched (run tdbg), of which the two-code guard is about 0.38 ns.
+The map has now been judged four ways: the master node against the undecided band (one
+code late), the master node against VDD/2 (one code early, before the clocked feedback and
+again after it), the master inverter's output where STB falls (one code early), and the
+master inverter's output where STBF rises (one code late for bit 0 at ss_cold and fs_hot,
+three and five bits, exact at tt, runs m8_ss_cold, m8_fs_hot and m8_tt). In the last of
+these, three checkerboard words whose code-15 waveforms were the same to the millivolt read
+differently at code 2 at fs_hot, two right and one wrong, so the real read depends on
+something the code-15 pass does not show. The row read before each word differs between the
+trim pass and the check, and a change of row raises RWL about 50 ps later than a repeat of
+the same row (run d8_ss), which is a third of a tap. The check does not yet reproduce that
+order, and the map_check row stays open.
 
-We tried a second set of sizes: the slave of the address registers opened on CLK with the
-slave node as the inverted output, a sense inverter of 1.26/0.84 um, and a larger STROBE
-inverter and Q buffer in the slice, as a trial that did not land. The demo deck then read in
-4.02 ns at ss_cold (CLK to RWL 0.92 ns, SAE to Q 0.80 ns), and the column bench's slow-ramp
-trip measurement at ss_cold found the sense inverter's output crossing its input three
-times, so that set was set aside. The next step is the floorplan: a folded delay line with
-the entry bus and STROBE driver beside the slices, and a replica path with fewer gates after
-the replica bitline so that fewer replica cells can carry more of its delay.
+Open: guard at the trimmed code minus one
+-----------------------------------------
+
+A read at the trimmed code minus one fails where the replica path speeds up against the
+bitline from the trim condition. On the nominal sample the crossings of the final design
+(runs cross3) read right everywhere except sf at 1.98 V and 85 C, one wrong bit. The
+replica path is still mostly gates after sixteen fast replica cells, so it follows the
+logic more than the bitline. Fewer replica cells with a faster fixed path were planned but
+not tried.

@@ -84,7 +84,9 @@ def circuit(sense):
 
 
 def presets(values, vdd):
-    lines = []
+    # The ACTIVE latch starts cleared, so that no power-up cycle writes over the preset
+    # cells. The startup deck runs the power-up cycle on its own.
+    lines = [f".ic v(xctl.act)=0 v(xctl.hold)={vdd:.3f}"]
     for (column, row), bit in sorted(values.items()):
         name = cell(column, row)
         lines.append(f".ic v({name}.q)={vdd * bit:.3f} v({name}.qb)={vdd * (1 - bit):.3f}")

@@ -246,7 +246,9 @@ def _bits(values):
 
 
 def cell_presets(values, vdd):
-    lines = []
+    # The ACTIVE latch starts cleared, so that no power-up cycle writes over the preset
+    # cells. The startup deck runs the power-up cycle on its own.
+    lines = [f".ic v(xdut.xctl.act)=0 v(xdut.xctl.hold)={vdd:.3f}"]
     for word, value in sorted(values.items()):
         for bit in range(patterns.BITS):
             name = f"xdut.xcol{patterns.column(word, bit)}.xc{patterns.row(word)}"

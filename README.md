@@ -35,47 +35,55 @@ the core, which is drawn in Magic and simulated from its extracted netlist.
 
 ## Results
 
-Every figure below comes from the CI run of this landing (`bash .ci/run` on a clean clone,
-2026-12-20, 56 minutes on 8 cores), which ended `SIGNOFF OPEN`. Macro and column figures
-simulate the extracted core with the rest of the macro as schematic; the startup deck does
-the same. Column figures are the worst of 8 mismatch samples (20 at ss_cold). The
-specification's limits are in the second column; rows marked open stand in signoff/pending.
+The figures below come from `bash .ci/run` on a clean clone of this landing's circuits
+(2026-12-20, run ci3, 70 minutes on 8 cores), which ended `SIGNOFF FAIL`: three of the 68
+column samples (sf_cold samples 5 and 8, fs_hot sample 5) stopped because their power-up
+cycle wrote over a preset cell, so rows on those samples had no value. The benches now start
+the ACTIVE latch cleared, and those samples were rerun by hand (runs fix_sf and fix_fs,
+figures in doc/failures.rst). Macro and column figures simulate the extracted core with the
+rest of the macro as schematic; the startup deck does the same. Column figures are the worst
+of the samples that ran (8 per corner, 20 at ss_cold, 6 at sf_cold and 7 at fs_hot). Rows
+marked open stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | Pattern errors, reads and writes (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Ripple pattern errors, 1.75 V ± 50 mV (bits) | 0, stretch | 0 | | | | |
-| Read access, CLK to Q (ns) | 3.5 at ss_cold (2.5 stretch); open | 2.73 | 4.12 | 2.02 | 3.49 | 2.45 |
-| First passing code at 1.8 V, 27 C, macro map | 1 to 13 | 3 | 3 | 2 | 3 | 3 |
-| Read energy per access (pJ) | 6 at tt | 5.39 | 4.19 | 7.06 | 4.14 | 7.09 |
-| Discharging bitline below trip at the latch edge (mV) | at least 200 | 623 | 721 | 398 | 664 | 411 |
-| Held bitline above trip at the latch edge (mV) | at least 200 | 957 | 789 | 1092 | 887 | 1017 |
-| Write flip after WWL (ns) | 1.2 at ss_cold | 0.15 | 0.24 | 0.11 | 0.16 | 0.17 |
-| Half-selected cell separation (mV) | at least 500 | 1545 | 1405 | 1660 | 1396 | 1696 |
-| Latch hold against precharge (ps) | 100 at ff_hot, fs_hot | 364 | 543 | 256 | 525 | 308 |
+| Read access, CLK to Q (ns) | 3.5 at ss_cold (2.5 stretch) | 2.22 | 3.38 | 1.64 | 2.67 | 2.10 |
+| First passing code at 1.8 V, 27 C, macro map | 1 to 13 | 2 | 3 | 1 | 1 | 3 |
+| Read energy per access (pJ) | 6 at tt | 5.81 | 4.58 | 7.55 | 4.39 | 7.69 |
+| Discharging bitline below trip at the latch edge (mV) | at least 200 | 571 | 687 | 396 | 659 | 389 |
+| Held bitline above trip at the latch edge (mV) | at least 200 | 957 | 789 | 1091 | 898 | 1031 |
+| Write flip after WWL (ns) | 1.2 at ss_cold | 0.17 | 0.27 | 0.13 | 0.19 | 0.18 |
+| Half-selected cell separation (mV) | at least 500 | 1560 | 1430 | 1675 | 1408 | 1711 |
+| Latch hold against precharge (ps) | 100 at ff_hot, fs_hot | 421 | 649 | 311 | 578 | 315 |
 | Wrong bits at trimmed code minus one | 0; open | 0 | 0 | 1 | 0 | 0 |
-| Map check, bits disagreeing with real reads | 0; open | 8 | 7 | 6 | 4 | 6 |
+| Map check, bits disagreeing with real reads | 0; open | 0 | 3 | 0 | 2 | 5 |
 | Model access error (%) | 10; open | not built | | | | |
 
 At the two worst crossings (ff and fs at 1.62 V and 85 C, 8 samples each) the low margins
-were at least 441 mV, the high margins at least 754 mV, and one sample at each read one bit
-wrong at the trimmed code minus one (row guard_crossed, open). The code-15 pass of the trim
-phase returned every bit at every process. Its cycle (SAE low and the sense node restored)
-ended 4.16 ns after the CLK edge at tt and 5.01 ns on the ss process, where it overruns the
-cycle by 10 ps, and STROBE rose at least 249 ps before precharge began. Read energy rose
-from 3.75 pJ on the schematic of the previous landing to 5.39 pJ at tt. We have not broken
-that rise down yet.
+were at least 443 and 402 mV, the high margins at least 824 and 754 mV, and one fs sample
+read one bit wrong at the trimmed code minus one (row guard_crossed, open). The code-15 pass
+of the trim phase returned every bit at every process, its cycle (SAE low and the sense
+node restored) ended 4.02 ns after the CLK edge at tt and 4.85 ns on the ss process, and
+STROBE rose at least 292 ps before precharge began. The startup deck cleared ACTIVE 2.55 ns
+after power-up at ss_cold and 1.31 ns at ff_hot and read the preset word on the first edge.
 
-Access at ss_cold breaks down (demo deck at code 5 on the extracted core, run demo3_ss
-during bring-up, before the last change to the delay line) as 1.00 ns from CLK to RWL,
-2.31 ns from RWL to SAE and 0.87 ns from SAE to Q, against the plan's 0.6, 1.5 and 0.4 ns.
-doc/failures.rst gives the cause as we understand it and the attempts so far.
+The slowest read of the demo deck at ss_cold, code 5 (run d8_ss during bring-up, extracted
+core) passes the read path's stages at these times after CLK:
 
-The trim map is built from the output latches' master nodes and judged against the
-undecided band of 20% to 80% of the supply. It then comes out one code later than real
-reads of the slowest words, which is why the map check stands open. Judged against VDD/2 it
-came out one code early, and ff_hot and fs_hot then read wrong at the trimmed code, so the
-late map was kept.
+| ACTIVE | RDEN | RWL_R | RWL | RBL_R | replica sense | START | tap 15 | SAE | STROBE | slave | Q |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.43 | 0.41 | 0.69 | 0.72 | 0.86 | 1.17 | 1.75 | 2.76 | 2.95 | 3.03 | 3.24 | 3.36 |
+
+That is 0.72 ns from CLK to RWL, 2.22 ns from RWL to SAE and 0.42 ns from SAE to Q,
+against the plan's 0.6, 1.5 and 0.4 ns. Most of the RWL to SAE time is the replica's fixed
+path (0.88 ns from RBL_R to START) and five taps of about 0.2 ns. doc/failures.rst records
+how the access came down from 4.08 ns in the same deck.
+
+The trim map is built from each output latch's master inverter output where STBF rises. It
+agrees with real reads at tt and ff_hot and is one code late for bit 0 at ss_cold, sf_cold
+and fs_hot, which costs a tap of access there but no data.
 
 
 ## Pins
@@ -170,27 +178,29 @@ ss process.
 ### Crossings
 
 The column bench, the shortest bench that holds every block, was run once on its nominal
-sample at each crossing of the specification's ranges, on the extracted core, by
-`signoff sim signoff/leotap.toml column --corner CORNER --samples 0 --at ...` during
-bring-up (these runs predate the last change to the delay line's output gates, which made
-the taps about 6% faster). No block stopped working and no row was missed at any of them.
+sample at each crossing of the specification's ranges, on the extracted core of this
+landing, by `signoff sim signoff/leotap.toml column --corner CORNER --samples 0 --at ...`
+(runs cross3 during bring-up). Every block worked at every crossing. One row was missed:
+at sf, 1.98 V and 85 C the read at the trimmed code minus one returned one wrong bit, the
+same replica drift as the open guard rows, and that crossing is listed in signoff/pending.
 
 | Crossing | first code | low margin (mV) | high margin (mV) | guard errors | flip (ns) | half-select (mV) | hold (ps) |
 |---|---|---|---|---|---|---|---|
-| ss, 1.98 V, -20 C | 3 | 773 | 1087 | 0 | 0.13 | 1764 | 382 |
-| ff, 1.62 V, 85 C | 2 | 503 | 838 | 0 | 0.14 | 1398 | 378 |
-| sf, 1.98 V, -20 C | 2 | 720 | 1170 | 0 | 0.09 | 1732 | 398 |
-| sf, 1.62 V, 85 C | 2 | 517 | 896 | 0 | 0.15 | 1396 | 454 |
-| sf, 1.98 V, 85 C | 2 | 505 | 1158 | 0 | 0.10 | 1695 | 364 |
-| fs, 1.62 V, 85 C | 3 | 514 | 758 | 0 | 0.20 | 1437 | 448 |
-| fs, 1.98 V, -20 C | 3 | 789 | 1041 | 0 | 0.13 | 1764 | 379 |
-| fs, 1.62 V, -20 C | 3 | 768 | 763 | 0 | 0.19 | 1464 | 447 |
+| ss, 1.98 V, -20 C | 2 | 739 | 1097 | 0 | 0.17 | 1763 | 448 |
+| ff, 1.62 V, 85 C | 1 | 445 | 847 | 0 | 0.17 | 1398 | 428 |
+| sf, 1.98 V, -20 C | 1 | 660 | 1181 | 0 | 0.13 | 1727 | 404 |
+| sf, 1.62 V, 85 C | 1 | 460 | 904 | 0 | 0.18 | 1395 | 515 |
+| sf, 1.98 V, 85 C | 1 | 399 | 1169 | 1 | 0.14 | 1691 | 370 |
+| fs, 1.62 V, 85 C | 2 | 443 | 776 | 0 | 0.24 | 1437 | 462 |
+| fs, 1.98 V, -20 C | 2 | 733 | 1052 | 0 | 0.15 | 1764 | 358 |
+| fs, 1.62 V, -20 C | 2 | 707 | 782 | 0 | 0.23 | 1462 | 508 |
 
 The crossings of resistance and capacitance (ff with high, ss with low) were not run. No
 netlist of the macro holds a kit resistor or capacitor, and Magic's extracted capacitance
 does not follow the kit's rescap corner, so those runs would repeat ff_hot and ss_cold. The
-two crossings with the smallest margins, ff and fs at 1.62 V and 85 C, became the project
-rows guard_crossed, sense_low_crossed and sense_high_crossed, with 8 mismatch samples each.
+project rows guard_crossed, sense_low_crossed and sense_high_crossed hold ff and fs at 1.62 V
+and 85 C, the two crossings with the smallest margins in the first round of these runs,
+with 8 mismatch samples each.
 
 
 ## The drawn core
@@ -206,13 +216,13 @@ rest of the macro stays schematic.
 
 ![Drawn core](doc/core_layout.png)
 
-| Figure (signoff/core.toml, CI run of this landing) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| DRC (KLayout deck and Magic's full rules) | clean | | |
-| LVS against cells/core.sp | match | | |
-| Area | 15,041 um² | | |
-| Extracted wiring capacitance | 719 fF | | |
-| Every tap low after ACTIVE falls, code 15 (budget 0.5 ns) | 0.270 ns | 0.390 ns | 0.211 ns |
+| Figure (signoff/core.toml, run ci3) | tt, ss_cold, ff_hot |
+|---|---|
+| DRC (KLayout deck and Magic's full rules) | clean |
+| LVS against cells/core.sp | match |
+| Area | 15,137 um² |
+| Extracted wiring capacitance | 729 fF |
+| Every tap low after ACTIVE falls, code 15 (budget 0.5 ns) | 0.211 to 0.391 ns, worst at ss_cold |
 
 The planted fault tests/faults/keeper_length.patch draws the long keeper devices at 0.2 um
 instead of 2 um, and LVS catches it.
@@ -232,17 +242,19 @@ CPU time of its own simulations (cpu_min) and the transient analysis time per si
 
 | Bench | Plan's budget | Measured |
 |---|---|---|
-| macro, one corner | 45 CPU-minutes | 34 to 37 CPU-minutes, 5.8 to 6.3 s a cycle |
-| ripple | 45 CPU-minutes | 36 CPU-minutes |
-| column, one sample | 3 CPU-minutes | 3.0 to 3.6 CPU-minutes, 1.8 to 2.2 s a cycle |
-| startup deck, two corners, and the planted fault's two reruns | | 122 s for the fault check |
-| signoff/core.toml, whole | | about 30 s, of which 16 s of simulation |
-| whole CI run | 60 minutes on 8 cores | 421 CPU-minutes, 56 minutes |
+| macro, one corner | 45 CPU-minutes | 44 to 47 CPU-minutes, 7.4 to 8.0 s a cycle |
+| ripple | 45 CPU-minutes | 46 CPU-minutes |
+| column, one sample | 3 CPU-minutes | 3.2 to 4.5 CPU-minutes, 2.3 to 2.8 s a cycle |
+| startup deck, two corners, and the planted fault's two reruns | | 92 s for the fault check |
+| signoff/core.toml, whole | | about 30 s |
+| whole CI run | 60 minutes on 8 cores | 516 CPU-minutes in the benches, 70 minutes |
 
 The cut model file holds a whole-macro run at about 0.5 GB, so CI runs as many jobs as
 cores (8 here). The six whole-macro runs (five corners and ripple) set the floor of the
-wall time, and the 68 column samples fill the other cores around them. The specification
-aims CI at 30 minutes, which one whole-macro run alone exceeds, so that aim stands open.
+wall time, and the 68 column samples fill the other cores around them. The circuits of
+this landing (the predecode registers, the new latch and the read wordline on writes) cost
+about a quarter more CPU per cycle than the last landing's 6 s, which took CI from 56 to 70
+minutes, past the plan's 60. That and the specification's 30-minute aim stand open.
 
 
 ## Files
