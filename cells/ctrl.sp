@@ -6,7 +6,7 @@
 XD1 CLK CD1 VDD VSS ctl_inv wn=0.42 wp=0.84 l=0.5
 XD2 CD1 CD2 VDD VSS ctl_inv wn=0.42 wp=0.84 l=0.5
 XD3 CD2 CDB VDD VSS ctl_inv wn=0.42 wp=0.84 l=0.5
-XSET CLK CDB CEQ SETB VDD VSS ctl_nand3 wn=1.68 wp=0.42  ; a 3.36 um latch gate
+XSET CLK CDB CEQ SETB VDD VSS ctl_nand3 wn=1.68 wp=0.42  ; drives the 3.36 um latch gates
 
 * ACTIVE LATCH
 XRST SAE RSTB VDD VSS ctl_inv wn=0.42 wp=0.84

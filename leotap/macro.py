@@ -39,7 +39,7 @@ def master_nodes():
 def decisions(data, nodes, vdd):
     """Each latch's decision in the master's polarity, from the master inverter's output.
 
-    The latch keeps what its master inverter shows when STB shuts the input. Once MB has
+    The latch keeps what its master inverter shows when the input shuts. Once MB has
     switched, the clocked feedback holds M at the rail. Before that, the input gate's
     charge as it turns off can pull M back below the inverter's switching point.
     """
@@ -208,8 +208,8 @@ def map_check(workdir, results, slowest, first, usage):
     values = {word: patterns.checkerboard(word) for word in range(patterns.WORDS)}
     values.update({word: patterns.complement(word) for name, word in picks if name == "complement"})
 
-    # In the trim pass the first read of each pattern follows a write, which holds RDEN
-    # back, so that read is checked after a write of the value a cell already holds.
+    # In the trim pass the first read of each pattern follows a write, so that read is
+    # checked after a write too, of the value a cell already holds.
     codes = [first - 1, first] if first > 0 else [first]
     ops = [idle(), idle()]
     checked = []
