@@ -14,6 +14,9 @@ TRIM_TEMP = 27
 CODE_TRIM = 15
 ROWS = 16
 RAMP = 40e-9  # trip-point ramp, slow against the sense inverter
+# Trim sweep stages: codes 0 to 5 hold the guard band of a first pass up to 3, which every
+# sample has shown at 1.8 V and 27 C; a later first pass runs the rest of the codes.
+SWEEP = (range(0, 6), range(6, trim.CODES))
 
 
 
@@ -128,28 +131,33 @@ def idle():
 
 def trim_phase(workdir, usage):
     # The stored 1 of row 0 stands for the checkerboard and the stored 0 of row 15
-    # for its complement. The cells are preset, so the sweep needs no write.
+    # for its complement. The cells are preset, so the sweep needs no write. Like the
+    # production trim, the sweep stops at the top of the first pass's guard band: it runs
+    # in stages, each a deck from two idle cycles, until the codes read decide the trim.
     stored = {(0, r): 1 for r in range(ROWS)}
     stored[(0, ROWS - 1)] = 0
     stored.update({(1, r): 1 for r in range(ROWS)})
-    ops = [idle(), idle()]
-    reads = []
-    for code in range(trim.CODES):
-        if code:
-            ops += [idle(), spice.Op(write=False, address=0, enable=False, trim=code)]
-        reads.append(len(ops))
-        ops += [spice.Op(False, word(0)), spice.Op(False, word(ROWS - 1))]
-
-    saves = ["v(q0)"]
-    edges, data, _ = build(workdir, "trim", ops, TRIM_VDD, 0, stored, saves, usage, temp=TRIM_TEMP)
-    t = data["time"]
-    q = [data["v(q0)"]]
-
     ones = []
     zeros = []
-    for index in reads:
-        ones.append(measure.read_bits(t, q, edges[index] + PERIOD, 1, TRIM_VDD)[0])
-        zeros.append(measure.read_bits(t, q, edges[index + 1] + PERIOD, 0, TRIM_VDD)[0])
+    for stage, codes in enumerate(SWEEP):
+        ops = [idle(), idle()]
+        reads = []
+        for code in codes:
+            if code != codes[0]:
+                ops += [idle(), spice.Op(write=False, address=0, enable=False, trim=code)]
+            reads.append(len(ops))
+            ops += [spice.Op(False, word(0)), spice.Op(False, word(ROWS - 1))]
+
+        saves = ["v(q0)"]
+        name = "trim" if stage == 0 else f"trim{stage}"
+        edges, data, _ = build(workdir, name, ops, TRIM_VDD, codes[0], stored, saves, usage, temp=TRIM_TEMP)
+        t = data["time"]
+        q = [data["v(q0)"]]
+        for index in reads:
+            ones.append(measure.read_bits(t, q, edges[index] + PERIOD, 1, TRIM_VDD)[0])
+            zeros.append(measure.read_bits(t, q, edges[index + 1] + PERIOD, 0, TRIM_VDD)[0])
+        if trim.sweep_decided(dict(enumerate(zip(ones, zeros)))):
+            break
     map_path = workdir / "map.csv"
     trim.write_map(map_path, ones, zeros)
     return trim.trim_code(trim.read_map(map_path))

@@ -323,11 +323,17 @@ def main(argv=None):
         print(f"first_code = {first}")
         print(f"code = {code}")
 
-        if first == 0:
-            print("map check: code 0 passes, so no code below it is read", file=sys.stderr)
-        map_errors, checked = map_check(workdir, results, slowest, first, usage)
-        print(f"map_check_errors = {map_errors}")
-        print(f"map check: {checked} reads of the slowest words", file=sys.stderr)
+        map_errors = 0
+        if args.ripple:
+            # The ripple run trims as the typical corner's macro run does, which checks the map.
+            print("map check: not run with ripple; the macro run at the same corner checks this map",
+                  file=sys.stderr)
+        else:
+            if first == 0:
+                print("map check: code 0 passes, so no code below it is read", file=sys.stderr)
+            map_errors, checked = map_check(workdir, results, slowest, first, usage)
+            print(f"map_check_errors = {map_errors}")
+            print(f"map check: {checked} reads of the slowest words", file=sys.stderr)
 
         if args.ripple:
             vdd = RIPPLE_MEAN

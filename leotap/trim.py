@@ -63,14 +63,16 @@ def _parse_row(line, where):
 
 
 def write_map(path, checkerboard, complement):
+    """The codes swept so far, from 0 upward: all sixteen, or the first ones of a sweep that stopped."""
+    if not 0 < len(checkerboard) == len(complement) <= CODES:
+        raise TrimError(f"checkerboard has {len(checkerboard)} results and complement {len(complement)}, "
+                        f"expected as many, from 1 to {CODES}")
     for name, results in (("checkerboard", checkerboard), ("complement", complement)):
-        if len(results) != CODES:
-            raise TrimError(f"{name} has {len(results)} results, expected {CODES}")
         if not all(isinstance(result, (bool, numpy.bool_)) for result in results):
             raise TrimError(f"{name} results must be booleans")
 
     lines = [",".join(HEADER)]
-    for code in range(CODES):
+    for code in range(len(checkerboard)):
         lines.append(f"{code},{_word(checkerboard[code])},{_word(complement[code])}")
     try:
         with open(path, "w", encoding="utf-8") as handle:
@@ -113,6 +115,23 @@ def trim_code(rows):
         if not all(rows[code]):
             raise TrimError(f"code {code} inside the guard band {first}..{trimmed} fails")
     return trimmed
+
+
+def sweep_decided(rows):
+    """True once an upward sweep has read every code that trim_code needs.
+
+    The sweep stops at the top of the first pass's guard band, as production does, or at
+    code 15. The rows must hold every code from 0 to the highest one read.
+    """
+    if not rows:
+        return False
+    highest = max(rows)
+    if sorted(rows) != list(range(highest + 1)):
+        raise TrimError(f"a sweep from code 0 reads every code up to {highest}")
+    passing = [code for code, results in rows.items() if all(results)]
+    if not passing:
+        return highest == CODES - 1
+    return highest >= min(min(passing) + GUARD, CODES - 1)
 
 
 def _listed(codes):

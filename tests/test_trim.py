@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from leotap.trim import GUARD, TrimError, main, read_map, trim_code, write_map
+from leotap.trim import GUARD, TrimError, main, read_map, sweep_decided, trim_code, write_map
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -199,7 +199,54 @@ def test_trim_code_checks_rows():
 def test_write_map_checks_length():
     with pytest.raises(TrimError, match="15 results"):
         write_map(CASES / "trim_never_written.csv", [True] * 15, [True] * 16)
+    with pytest.raises(TrimError, match="17 results"):
+        write_map(CASES / "trim_never_written.csv", [True] * 17, [True] * 17)
+    with pytest.raises(TrimError, match="0 results"):
+        write_map(CASES / "trim_never_written.csv", [], [])
     assert not (CASES / "trim_never_written.csv").exists()
+
+
+# STOPPED SWEEP
+
+def rows_of(checkerboard, complement, read):
+    return {code: (checkerboard[code], complement[code]) for code in range(read)}
+
+
+def test_stopped_sweep_writes_and_trims():
+    checkerboard, complement = monotonic(3)
+    path = CASES / "trim_swept_0_5.csv"
+    write_map(path, checkerboard[:6], complement[:6])
+    rows = read_map(path)
+    assert sorted(rows) == list(range(6))
+    assert sweep_decided(rows)
+    assert trim_code(rows) == 5
+
+
+@pytest.mark.parametrize("first, needed", [(0, 3), (3, 6), (4, 7), (13, 16), (14, 16), (15, 16)])
+def test_sweep_decided_at_guard_band_top(first, needed):
+    checkerboard, complement = monotonic(first)
+    assert not sweep_decided(rows_of(checkerboard, complement, needed - 1))
+    assert sweep_decided(rows_of(checkerboard, complement, needed))
+
+
+def test_sweep_decided_either_pattern_later():
+    # The first pass is where both patterns pass, in either order.
+    for firsts in ((2, 5), (5, 2)):
+        checkerboard, complement = monotonic(*firsts)
+        assert not sweep_decided(rows_of(checkerboard, complement, 7))
+        assert sweep_decided(rows_of(checkerboard, complement, 8))
+
+
+def test_sweep_without_pass_runs_to_15():
+    checkerboard, complement = monotonic(99)
+    assert not sweep_decided(rows_of(checkerboard, complement, 15))
+    assert sweep_decided(rows_of(checkerboard, complement, 16))
+
+
+def test_sweep_decided_checks_rows():
+    assert not sweep_decided({})
+    with pytest.raises(TrimError, match="every code"):
+        sweep_decided({0: (False, False), 2: (True, True)})
 
 
 # COMMAND LINE
