@@ -233,8 +233,63 @@ these, three checkerboard words whose code-15 waveforms were the same to the mil
 differently at code 2 at fs_hot, two right and one wrong, so the real read depends on
 something the code-15 pass does not show. The row read before each word differs between the
 trim pass and the check, and a change of row raises RWL about 50 ps later than a repeat of
-the same row (run d8_ss), which is a third of a tap. The check does not yet reproduce that
-order, and the map_check row stays open.
+the same row (run d8_ss), which is a third of a tap. The two sections below record what
+the read before does, why the latch itself defeats a rule on one node, and a fifth attempt,
+a sampling master, that was not kept. The check now reproduces the trim pass's read order;
+the map_check row stays open.
+
+A race inside the latch
+-----------------------
+
+Real reads on the fs process at 1.8 V and 27 C, in the read order of the trim pass (run
+ctx_fs, a short deck outside signoff), showed why no rule on one node at one edge follows
+the clocked-feedback master. A read decided 1 where M had reached 1.18 to 1.26 V when STBF
+rose and 0 where it had reached 1.03 to 1.09 V, although the master inverter switches at
+0.99 V there (a DC sweep of the slice, run diag_fs). After the input shut, M floated for the
+100 ps until the slow STBB enabled the feedback's pull-down, and MB, driven by an M only
+just past the inverter's switching point, fell at about 3 mV/ps; where MB was still above
+about 1.2 V when STBB rose, the pull-down took M back to 0. The latch decides on a race
+between MB and STBB.
+
+A sampling master was tried in its place, in four versions on the schematic slices (runs
+latch/*, decks outside signoff that read eight words at code 15 and again at codes 0, 1 or
+2): the two sides of a cross-coupled pair follow SOUT and its complement through input
+gates that STB shuts, and the pair turns on only afterwards, so the latch would keep
+whichever of M and MB was higher. PMOS input gates let M start a read at 0 after a 0 and at
+|Vtp| after a 1 (runs latch/c0 and c1). Full transmission gates shut their halves a gate
+apart, and in between MB could not fall while M still rose (runs latch/t0, t1 and tss1).
+NMOS gates alone left MB at 1.9 V after a 0 and at 1.03 V after a 1 (runs latch/n0 and n1);
+with MB lifted to VDD between reads, every read at codes 0 and 1 decided as M minus MB at
+the falling STB of the code-15 pass said, on the fs, ss and ff processes (runs latch/r0,
+r1, rss1 and rff0). Drawn into the core (DRC clean, LVS match), that version failed
+elsewhere. Its NMOS gates hold M below VDD minus a threshold, so the pair decides only once
+MB, a complement inverter behind, has come down to that level: at ff_hot and 1.98 V a read
+at the trimmed code minus one lost a fully switched SOUT because MB was still at 1.5 to
+1.8 V when STB fell (run g5), and the guard row failed in two of eight ff_hot samples and
+two of the first three fs samples at 1.62 V (runs n_colmc_ff and n_colmc_fs162). The whole
+macro at sf_cold still found three bits at the boundary code on bit 0 (run n_mac_sf_cold),
+and at tt, ss_cold and fs_hot the bench stopped ranking the slowest words because the
+decision level never left the middle band (runs n_mac_*). A fifth version with the PMOS
+halves on STROBE and the NMOS halves on STB kept M at that same level in between and read
+450 to 650 mV short of the code-15 pass (runs latch/s0, s1 and sss1). The clocked-feedback
+master stays, and the map check stays open.
+
+Reads that depend on the read before
+------------------------------------
+
+Two effects of the read before move a real read by 10 to 40 ps, a third of a tap. A change
+of column switches the mux selects after precharge has ended; SEL0B and SEL1 fall one
+inverter after SEL0 and SEL1B rise, and that late coupling pulls the sense node down, so on
+the fs process the same word's sense node crossed VDD/2 at 1.37 ns after a read of the other
+column and at 1.41 ns after a read of the same column (run ctx_fs). The trim pass reads in
+address order and so always changes column. After a code-15 read the replica's entry buffer
+still held START at 0.3 to 0.4 V at the next edge and the replica bitline at 1.77 V (run
+latch/rssx, ss process at 1.8 V), and the taps of back-to-back code-15 reads came 10 to 30 ps
+earlier than those of a code-15 read after an idle cycle. The map check now reads each
+checked word right after the word that the trim pass read before it, with that word preset
+to its pattern, so the read switches from the column and row that it switched from in the
+trim pass. The select skew and the replica's recovery after a code-15 read are not mended;
+the guard band covers them in use.
 
 Open: guard at the trimmed code minus one
 -----------------------------------------

@@ -207,9 +207,15 @@ def map_check(workdir, results, slowest, first, usage):
     picks += [("complement", word) for word in slowest["complement"] if word not in taken][:CHECKED]
     values = {word: patterns.checkerboard(word) for word in range(patterns.WORDS)}
     values.update({word: patterns.complement(word) for name, word in picks if name == "complement"})
+    # The word read before each pick in the trim pass holds what it held there, unless it
+    # is a pick of the other pattern.
+    for name, word in picks:
+        before = word - 1
+        if word and before not in {w for n, w in picks if n != name}:
+            values[before] = patterns.PATTERNS[name](before)
 
-    # In the trim pass the first read of each pattern follows a write, so that read is
-    # checked after a write too, of the value a cell already holds.
+    # Each pick is read as the trim pass read it: after the word before it, which sets the
+    # column and row that the read switches from, or for word 0 after the write of word 31.
     codes = [first - 1, first] if first > 0 else [first]
     ops = [idle(), idle()]
     checked = []
@@ -220,6 +226,8 @@ def map_check(workdir, results, slowest, first, usage):
             if word == 0:
                 last = patterns.WORDS - 1
                 ops.append(spice.Op(True, last, values[last]))
+            else:
+                ops.append(spice.Op(False, word - 1))
             checked.append((len(ops), name, word, code))
             ops.append(spice.Op(False, word))
 

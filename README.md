@@ -130,7 +130,7 @@ core into build/layout/core.gds, and `make layout-plot` redraws doc/core_layout.
 | Bench | Circuit | Prints |
 |---|---|---|
 | macro | whole macro, one run per corner | first_code, map_check_errors, errors, access_ns, read_energy_pj, trim_errors, trim_cycle_ns, strobe_lead_ps |
-| ripple | whole macro at tt, 100 mV peak-to-peak, 10 MHz ripple around 1.75 V | the same |
+| ripple | whole macro at tt, 100 mV peak-to-peak, 10 MHz ripple around 1.75 V | the same but map_check_errors: its trim is the tt macro run's, whose map that run checks |
 | column | ctrl, decoder, core, both bit-0 columns and one write driver, one run per mismatch sample | first_code, low_margin_mv, high_margin_mv, guard_errors, flip_ns, wwl_fall_ns, halfsel_mv, hold_ps, trip_v |
 | startup | plain deck, whole macro powered up with ACTIVE and WE high | active_clear_ns, startup_errors |
 | demo | whole macro, four writes and four reads | errors, access_ns, read_energy_pj, rwl_to_sae_ns, sae_to_q_ns, and CLK to each stage of the slowest read (clk_to_*_ns) |
@@ -150,7 +150,9 @@ rising, which shuts the master's PMOS input) and judged against VDD/2. `python -
 map into the trimmed code, the first code at which both patterns pass plus two. A short
 second deck then reads the three slowest words of each pattern for real at the first
 passing code and one code below, from cells preset to the patterns, and prints how many
-bits disagree with the map. Word 0 is read right after a write there, as in the trim pass. The pattern phase writes and reads the checkerboard, its
+bits disagree with the map. Each of those words is read right after the word that the trim
+pass read before it, word 0 after a write of word 31, so that the read switches from the
+same column and row as in the trim pass. The pattern phase writes and reads the checkerboard, its
 complement and address-in-data at the corner's supply and temperature with the trimmed
 code. Errors are counted at the next CLK edge after every read and every write (Q must
 hold the last word read through writes), access is CLK to the slowest Q crossing, and a
@@ -161,8 +163,10 @@ are 0x00 and 0xFF. Address-in-data puts the address in bits 4 to 0 and its low t
 inverted in bits 7 to 5.
 
 The column bench treats each mismatch sample as a die. At 1.8 V and 27 C it sweeps the code
-from 0 to 15 with real reads of a stored 1 and a stored 0, one idle cycle after every TRIM
-change, and trims on what Q returned. At the corner it writes rows 13 and 14 beside a
+upward from 0 with real reads of a stored 1 and a stored 0, one idle cycle after every TRIM
+change, stops as production does at the top of the first passing code's guard band (codes
+0 to 5 in a first deck, the rest in a second only if that band lies higher), and trims on
+what Q returned. At the corner it writes rows 13 and 14 beside a
 half-selected 0 and 1 and row 15 back to 0 (a write counts only if the storage nodes cross
 once and stay apart to the end of the cycle), then reads a discharging cell and the held
 row 15, whose fifteen neighbours store 1, and reads both again at the trimmed code minus
