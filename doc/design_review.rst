@@ -126,10 +126,13 @@ that would run it is not built yet and stands in ``signoff/pending``.
        instant the latch would close (STBF rising, which shuts the master's PMOS input), then
        reads the slowest words for real at the first passing code and one code below. The
        master's feedback is a clocked inverter that turns on only after the input has shut.
-       The column bench sweeps the code upward with real reads.
-     - Project row map_check at every corner (runs now, open: one code late for bit 0 at
-       ss_cold and fs_hot, doc/failures.rst), pytest cases of the latch map on either
-       closing edge.
+       Each checked word is read after the word that the trim pass read before it. The
+       column bench sweeps the code upward with real reads and stops at the top of the
+       first pass's guard band.
+     - Project row map_check at every corner (runs now, open: the latch decides on a race
+       between its inverter and the feedback's pull-down, and a sampling master tried in
+       its place was not kept; doc/failures.rst), pytest cases of the latch map on either
+       closing edge and of the stopped sweep.
    * - 14
      - Margins and latch hold were taken at STROBE's midpoint, where the sense node falls
        about 1.2 mV/ps, so the low margin read 75 to 100 mV high.

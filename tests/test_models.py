@@ -28,6 +28,12 @@ def combined():
     return folder
 
 
+def kit_scripts():
+    folder = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "ngspice"
+    assert (folder / "spinit").is_file(), f"the kit's ngspice start-up file is missing under {folder}"
+    return folder
+
+
 def ngspice():
     path = shutil.which("ngspice")
     assert path, "ngspice is not on PATH"
@@ -88,8 +94,6 @@ def device_lines(sizes):
 def probe(folder, header, temp, devices, names, outputs=()):
     """ngspice's own dump of every model and instance parameter after an operating point."""
     folder.mkdir(exist_ok=True)
-    # The kit's compatibility mode must be set before the deck is read, as signoff's init does.
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     prints = [f"print @{name}[{key}]" for name in names for key in ("id", "vth", "gm", "gds", "cgg")]
     prints += [f"print {node}" for node in outputs]
     deck = [
@@ -102,6 +106,7 @@ def probe(folder, header, temp, devices, names, outputs=()):
         "VIN in 0 0.9",
         *devices,
         ".control",
+        "set num_threads=1",
         "set numdgt=15",
         "op",
         "showmod all",
@@ -112,11 +117,14 @@ def probe(folder, header, temp, devices, names, outputs=()):
     ]
     path = folder / "probe.sp"
     path.write_text("\n".join(deck) + "\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    # The kit's compatibility mode must be set before the deck is read. The kit's own
+    # ngspice start-up file sets it, as signoff's does for the benches; the user start-up
+    # folder is this empty one, so no other file can change it.
+    environment = dict(os.environ, SPICE_SCRIPTS=str(kit_scripts()), SPICE_USERINIT_DIR=str(folder))
     result = subprocess.run([ngspice(), "-b", path.name], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=300)
     text = result.stdout + result.stderr
-    failed = result.returncode != 0 or any(
+    failed = result.returncode != 0 or "No compatibility mode selected" in text or any(
         line.lower().startswith("error") or "could not find" in line.lower()
         for line in text.splitlines())
     dump = text[text.find("No. of Data Rows"):] if "No. of Data Rows" in text else ""
