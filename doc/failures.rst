@@ -221,6 +221,20 @@ bit at the trimmed code minus one, flipped in 0.18 and 0.19 ns and kept at least
 on the half-selected cell, and fs_hot sample 5 gave 448 and 1018 mV, 365 ps of latch hold
 and no wrong bit.
 
+CI time
+-------
+
+The last landing's CI took 70 minutes on 8 cores (run ci3), 516 CPU-minutes of benches:
+44 to 47 for each of the five macro runs and the ripple run, and 3.2 to 4.5 for each of the
+68 column samples, about four fifths of which went into sweeping all sixteen codes (161 of
+194 s of transient in ss_cold sample 1). The column bench now
+stops its sweep where the production trim does, at the top of the first passing code's
+guard band: a first deck reads codes 0 to 5, which holds the guard band of every first code
+seen at 1.8 V and 27 C (1 to 3), and a second deck reads the rest only if needed. The
+ripple run, whose trim phase is the tt macro run's, no longer repeats the map check. In
+run ci4 the column samples took 1.2 to 2.2 CPU-minutes, none needed the second deck, the
+benches took 374 CPU-minutes and CI 51 minutes.
+
 Open: the map at the boundary code
 ----------------------------------
 
@@ -291,6 +305,14 @@ to its pattern, so the read switches from the column and row that it switched fr
 trim pass. The select skew and the replica's recovery after a code-15 read are not mended;
 the guard band covers them in use.
 
+Read in that order (run ci4), the real reads agreed with the map on bits 1 to 7 at every
+corner and on bit 0 at ff_hot and sf_cold, but bit 0 of the slowest words read right one
+code below the map's first pass at tt (4 bits), ss_cold (3) and fs_hot (6). Before the
+change (run ci3) the count was 0, 3, 0, 2 and 5 bits at tt, ss_cold, ff_hot, sf_cold and
+fs_hot. The map is now late in one direction only, and only on bit 0, whose slice is the
+drawn one with its wiring extracted. The map reads MB where STBF rises, while the latch,
+deciding in the race above, still takes a 1 whose MB falls before STBB rises.
+
 Open: guard at the trimmed code minus one
 -----------------------------------------
 
@@ -298,5 +320,8 @@ A read at the trimmed code minus one fails where the replica path speeds up agai
 bitline from the trim condition. On the nominal sample the crossings of the final design
 (runs cross3) read right everywhere except sf at 1.98 V and 85 C, one wrong bit. The
 replica path is still mostly gates after sixteen fast replica cells, so it follows the
-logic more than the bitline. Fewer replica cells with a faster fixed path were planned but
-not tried.
+logic more than the bitline. Eight replica cells storing 1 and eight storing 0 (drawn with
+the upper half's write bitlines swapped, DRC clean and LVS match) slowed the replica bitline
+so much that the first passing code fell by one everywhere, to 0 at ff_hot and sf_cold
+(column bench, nominal samples, runs r8_col_* against b_col_*), below the row's 1; it was
+not kept. Fewer replica cells need a faster fixed path with them, which was not tried.

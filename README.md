@@ -35,15 +35,14 @@ the core, which is drawn in Magic and simulated from its extracted netlist.
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of this landing's circuits
-(2026-12-20, run ci3, 70 minutes on 8 cores), which ended `SIGNOFF FAIL`: three of the 68
-column samples (sf_cold samples 5 and 8, fs_hot sample 5) stopped because their power-up
-cycle wrote over a preset cell, so rows on those samples had no value. The benches now start
-the ACTIVE latch cleared, and those samples were rerun by hand (runs fix_sf and fix_fs,
-figures in doc/failures.rst). Macro and column figures simulate the extracted core with the
-rest of the macro as schematic; the startup deck does the same. Column figures are the worst
-of the samples that ran (8 per corner, 20 at ss_cold, 6 at sf_cold and 7 at fs_hot). Rows
-marked open stand in signoff/pending.
+The figures below come from `bash .ci/run` on a clean clone of this landing (2026-12-20, run
+ci4, 51 minutes on 8 cores), which ended `SIGNOFF PASS core` and `SIGNOFF OPEN leotap`, open
+only on the rows of signoff/pending. The circuits are those of the run before (ci3); the
+figures that changed are the map check's, because the check now reads each word in the
+trim pass's order, and the run times. Macro and column figures simulate the extracted core
+with the rest of the macro as schematic; the startup deck does the same. Column figures are
+the worst of the mismatch samples (8 per corner, 20 at ss_cold). Rows marked open stand in
+signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -58,7 +57,7 @@ marked open stand in signoff/pending.
 | Half-selected cell separation (mV) | at least 500 | 1560 | 1430 | 1675 | 1408 | 1711 |
 | Latch hold against precharge (ps) | 100 at ff_hot, fs_hot | 421 | 649 | 311 | 578 | 315 |
 | Wrong bits at trimmed code minus one | 0; open | 0 | 0 | 1 | 0 | 0 |
-| Map check, bits disagreeing with real reads | 0; open | 0 | 3 | 0 | 2 | 5 |
+| Map check, bits disagreeing with real reads | 0; open | 4 | 3 | 0 | 0 | 6 |
 | Model access error (%) | 10; open | not built | | | | |
 
 At the two worst crossings (ff and fs at 1.62 V and 85 C, 8 samples each) the low margins
@@ -81,9 +80,12 @@ against the plan's 0.6, 1.5 and 0.4 ns. Most of the RWL to SAE time is the repli
 path (0.88 ns from RBL_R to START) and five taps of about 0.2 ns. doc/failures.rst records
 how the access came down from 4.08 ns in the same deck.
 
-The trim map is built from each output latch's master inverter output where STBF rises. It
-agrees with real reads at tt and ff_hot and is one code late for bit 0 at ss_cold, sf_cold
-and fs_hot, which costs a tap of access there but no data.
+The trim map is built from each output latch's master inverter output where STBF rises. Read
+in the trim pass's order, the real reads agree with it on bits 1 to 7 everywhere and on
+bit 0 at ff_hot and sf_cold; at tt, ss_cold and fs_hot bit 0 of the slowest words already
+reads right one code below the map's first pass (run ci4). The map is thus a code late
+there, which costs a tap of access but no data. doc/failures.rst records why: the latch
+decides on a race inside its master, which no node at one edge follows.
 
 
 ## Pins
@@ -220,7 +222,7 @@ rest of the macro stays schematic.
 
 ![Drawn core](doc/core_layout.png)
 
-| Figure (signoff/core.toml, run ci3) | tt, ss_cold, ff_hot |
+| Figure (signoff/core.toml, run ci4) | tt, ss_cold, ff_hot |
 |---|---|
 | DRC (KLayout deck and Magic's full rules) | clean |
 | LVS against cells/core.sp | match |
@@ -246,19 +248,22 @@ CPU time of its own simulations (cpu_min) and the transient analysis time per si
 
 | Bench | Plan's budget | Measured |
 |---|---|---|
-| macro, one corner | 45 CPU-minutes | 44 to 47 CPU-minutes, 7.4 to 8.0 s a cycle |
-| ripple | 45 CPU-minutes | 46 CPU-minutes |
-| column, one sample | 3 CPU-minutes | 3.2 to 4.5 CPU-minutes, 2.3 to 2.8 s a cycle |
-| startup deck, two corners, and the planted fault's two reruns | | 92 s for the fault check |
-| signoff/core.toml, whole | | about 30 s |
-| whole CI run | 60 minutes on 8 cores | 516 CPU-minutes in the benches, 70 minutes |
+| macro, one corner | 45 CPU-minutes | 41 to 44 CPU-minutes, 6.8 to 7.2 s a cycle |
+| ripple | 45 CPU-minutes | 39 CPU-minutes, 7.1 s a cycle |
+| column, one sample | 3 CPU-minutes | 1.2 to 2.2 CPU-minutes, 1.2 to 2.3 s a cycle |
+| startup deck, two corners, and the planted fault's two reruns | | 109 s for the fault check |
+| signoff/core.toml, whole | | about 40 s |
+| whole CI run | 60 minutes on 8 cores | 374 CPU-minutes in the benches, 51 minutes |
 
 The cut model file holds a whole-macro run at about 0.5 GB, so CI runs as many jobs as
 cores (8 here). The six whole-macro runs (five corners and ripple) set the floor of the
-wall time, and the 68 column samples fill the other cores around them. The circuits of
-this landing (the predecode registers, the new latch and the read wordline on writes) cost
-about a quarter more CPU per cycle than the last landing's 6 s, which took CI from 56 to 70
-minutes, past the plan's 60. That and the specification's 30-minute aim stand open.
+wall time, and the 68 column samples fill the other cores around them. The last landing's
+CI took 70 minutes (run ci3, 516 CPU-minutes). Two cuts brought it to 51 without fewer
+patterns, corners, samples or rows: the column bench's trim sweep stops at the top of the
+first passing code's guard band, as the production trim does, so that its first deck reads
+codes 0 to 5 instead of all sixteen (no sample of run ci4 needed the second deck), and the
+ripple run, whose trim is the tt macro run's, leaves the map check to that run. The
+specification's 30-minute aim stands open.
 
 
 ## Files
