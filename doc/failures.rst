@@ -256,10 +256,10 @@ A race inside the latch
 -----------------------
 
 Real reads on the fs process at 1.8 V and 27 C, in the read order of the trim pass (run
-ctx_fs, a short deck outside signoff), showed why no rule on one node at one edge follows
+ctx_fs, a short deck outside signoff on the extracted core), showed why no rule on one node at one edge follows
 the clocked-feedback master. A read decided 1 where M had reached 1.18 to 1.26 V when STBF
 rose and 0 where it had reached 1.03 to 1.09 V, although the master inverter switches at
-0.99 V there (a DC sweep of the slice, run diag_fs). After the input shut, M floated for the
+0.99 V there (a DC sweep of the slice's schematic, run diag_fs). After the input shut, M floated for the
 100 ps until the slow STBB enabled the feedback's pull-down, and MB, driven by an M only
 just past the inverter's switching point, fell at about 3 mV/ps; where MB was still above
 about 1.2 V when STBB rose, the pull-down took M back to 0. The latch decides on a race
@@ -295,17 +295,17 @@ Two effects of the read before move a real read by 10 to 40 ps, a third of a tap
 of column switches the mux selects after precharge has ended; SEL0B and SEL1 fall one
 inverter after SEL0 and SEL1B rise, and that late coupling pulls the sense node down, so on
 the fs process the same word's sense node crossed VDD/2 at 1.37 ns after a read of the other
-column and at 1.41 ns after a read of the same column (run ctx_fs). The trim pass reads in
+column and at 1.41 ns after a read of the same column (run ctx_fs, extracted core). The trim pass reads in
 address order and so always changes column. After a code-15 read the replica's entry buffer
 still held START at 0.3 to 0.4 V at the next edge and the replica bitline at 1.77 V (run
-latch/rssx, ss process at 1.8 V), and the taps of back-to-back code-15 reads came 10 to 30 ps
+latch/rssx, ss process at 1.8 V, extracted core), and the taps of back-to-back code-15 reads came 10 to 30 ps
 earlier than those of a code-15 read after an idle cycle. The map check now reads each
 checked word right after the word that the trim pass read before it, with that word preset
 to its pattern, so the read switches from the column and row that it switched from in the
 trim pass. The select skew and the replica's recovery after a code-15 read are not mended;
 the guard band covers them in use.
 
-Read in that order (run ci4), the real reads agreed with the map on bits 1 to 7 at every
+Read in that order (run ci4, extracted core), the real reads agreed with the map on bits 1 to 7 at every
 corner and on bit 0 at ff_hot and sf_cold, but bit 0 of the slowest words read right one
 code below the map's first pass at tt (4 bits), ss_cold (3) and fs_hot (6). Before the
 change (run ci3) the count was 0, 3, 0, 2 and 5 bits at tt, ss_cold, ff_hot, sf_cold and
@@ -323,5 +323,5 @@ replica path is still mostly gates after sixteen fast replica cells, so it follo
 logic more than the bitline. Eight replica cells storing 1 and eight storing 0 (drawn with
 the upper half's write bitlines swapped, DRC clean and LVS match) slowed the replica bitline
 so much that the first passing code fell by one everywhere, to 0 at ff_hot and sf_cold
-(column bench, nominal samples, runs r8_col_* against b_col_*), below the row's 1; it was
+(column bench on the extracted core, nominal samples, runs r8_col_* against b_col_*), below the row's 1; it was
 not kept. Fewer replica cells need a faster fixed path with them, which was not tried.
