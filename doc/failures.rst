@@ -313,6 +313,14 @@ fs_hot. The map is now late in one direction only, and only on bit 0, whose slic
 drawn one with its wiring extracted. The map reads MB where STBF rises, while the latch,
 deciding in the race above, still takes a 1 whose MB falls before STBB rises.
 
+The waveforms of that run also show that no later instant would do. Reading MB at STBF's
+rise plus a fixed delay, from 0 to 120 ps, for the twelve checked reads of each corner
+(an analysis of the run's own trim-phase waveforms, outside signoff): ss_cold and fs_hot
+agree from 20 and 40 ps on, ff_hot and sf_cold only up to 60 ps, and tt disagrees in 4
+bits up to 55 ps, in 1 at 60 ps and in 3 at 65 ps and later. No one instant agrees at all
+five corners, and a delay fitted to them would be a calibration, not the latch's closing
+edge.
+
 Open: guard at the trimmed code minus one
 -----------------------------------------
 
