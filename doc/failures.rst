@@ -328,7 +328,7 @@ Slices 1 to 7 are simulated from cells/colslice.sp, which holds devices only, wh
 is the drawn slice with its extracted wiring: 6.0 fF on SOUT, 4.0 fF on MB, 3.1 fF on STBF
 and 8.5 fF on STB (run ci4's extracted core). In the decks of the sampling-master trials
 (runs latch/L0 to Lss3, schematic slices, a variant whose feedback turns on late) bit 1
-had M 0.36 to 0.72 V past the master inverter's switching point when STBF rose even at
+had M 0.36 to 0.81 V past the master inverter's switching point when STBF rose even at
 code 0, while in the CI run's map check bit 0 was the only bit that failed at the first
 passing code minus one. The first passing code of the macro is thus set by bit 0 alone,
 and the other seven slices read as if they had no wires. Their wire loads belong in a
