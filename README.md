@@ -85,7 +85,9 @@ in the trim pass's order, the real reads agree with it on bits 1 to 7 everywhere
 bit 0 at ff_hot and sf_cold; at tt, ss_cold and fs_hot bit 0 of the slowest words already
 reads right one code below the map's first pass (run ci4). The map is thus a code late
 there, which costs a tap of access but no data. doc/failures.rst records why: the latch
-decides on a race inside its master, which no node at one edge follows.
+decides on a race inside its master, which no node at one edge follows. Slices 1 to 7 are
+simulated without wire loads (signoff/pending), so bit 0, the drawn slice, is the slowest
+and alone sets the first passing code.
 
 
 ## Pins
