@@ -25,24 +25,30 @@ XSN SOUT SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654
 * STROBE INVERTERS
 * STROBE drives the gates that want it true. STB shuts the master's NMOS input and STBF,
 * one gate later, its PMOS input, so a rising M follows SOUT through the PMOS until the
-* latch closes. STBB follows STB slowly and only enables the master's pull-down.
+* latch closes. STBB and STBFD follow STB and STBF slowly and enable the master's
+* pull-down and pull-up, both well after the input has shut.
 XBP0 STB STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XBN0 STB STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XBP2 STBF STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XBN2 STBF STB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBP1 STBB STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; rises about two gates after STB falls
 XBN1 STBB STB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBP4 STBFD STBF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; falls about as late after STBF as STBB rises after STB
+XBN4 STBFD STBF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * MASTER, OPEN WHILE STB IS HIGH
-* The feedback is a clocked inverter that turns on only after STB has shut the input, and
-* its pull-down only once STBB has risen. M then keeps the level it had when the input
-* shut, the master inverter decides it, and no stale feedback node shares its charge with M.
+* The feedback is a clocked inverter whose two halves turn on only well after the input
+* has shut, the pull-down when STBB rises and the pull-up when STBFD falls. M meanwhile
+* keeps the level it had when STBF shut the input, MB settles to the master inverter's
+* answer to it, and the feedback then holds that answer, so the latch keeps 1 exactly where
+* M was past the inverter's switching point, and no stale feedback node shares its charge
+* with M.
 XM1N SOUT STB M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; M follows a slow SOUT closely
 XM1P SOUT STBF M VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIP MB M VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIN MB M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMFP MX MB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM2P M STB MX VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2P M STBFD MX VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2N M STBB MY VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMFN MY MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -105,8 +105,8 @@ that would run it is not built yet and stands in ``signoff/pending``.
        keeper switches and the output latch's input gate and master, and the margins are
        taken when the latch closes.
      - Project row guard (column bench, reads at the trimmed code minus one, every corner,
-       8 samples) and guard_crossed at the two worst crossings (run now; both open, one
-       wrong bit in some ff_hot samples, listed in signoff/pending).
+       8 samples) and guard_crossed at the two worst crossings (run now; met since the
+       master's feedback turns on late, doc/failures.rst).
    * - 12
      - The replica wordline skipped the enable gate and carried under half a real
        wordline's load, and most of the replica path was taps and tap select, so the
@@ -116,8 +116,8 @@ that would run it is not built yet and stands in ``signoff/pending``.
        load, sixteen read gates and a wordline's wire. The code picks the stage that the
        replica edge enters, and STROBE is gated from the last tap inside the delay line,
        so the fixed part of the path is one stage and two gates.
-     - Project row guard at every corner and the crossings (run now, open at ff_hot). The
-       model bench's drift figure (planned).
+     - Project row guard at every corner and the crossings (run now, met). The model
+       bench's drift figure (planned).
    * - 13
      - The trim map came from the sense output at STROBE's midpoint, up to 90 ps before the
        latch decides, so the inferred first code could be one low.
@@ -125,14 +125,15 @@ that would run it is not built yet and stands in ``signoff/pending``.
      - The macro bench builds its map from each output latch's master inverter output at the
        instant the latch would close (STBF rising, which shuts the master's PMOS input), then
        reads the slowest words for real at the first passing code and one code below. The
-       master's feedback is a clocked inverter that turns on only after the input has shut.
+       master's feedback is a clocked inverter whose two halves turn on well after the
+       input has shut, so M holds its level until MB has answered it.
        Each checked word is read after the word that the trim pass read before it. The
        column bench sweeps the code upward with real reads and stops at the top of the
        first pass's guard band.
-     - Project row map_check at every corner (runs now, open: the latch decides on a race
-       between its inverter and the feedback's pull-down, and a sampling master tried in
-       its place was not kept; doc/failures.rst), pytest cases of the latch map on either
-       closing edge and of the stopped sweep.
+     - Project row map_check at every corner (runs now, open: the latch's answer lies
+       between MB where STBF rises and M against the inverter's switching point, and a
+       sampling master tried in its place was not kept; doc/failures.rst), pytest cases of
+       the latch map on either closing edge and of the stopped sweep.
    * - 14
      - Margins and latch hold were taken at STROBE's midpoint, where the sense node falls
        about 1.2 mV/ps, so the low margin read 75 to 100 mV high.

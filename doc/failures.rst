@@ -288,6 +288,35 @@ halves on STROBE and the NMOS halves on STB kept M at that same level in between
 450 to 650 mV short of the code-15 pass (runs latch/s0, s1 and sss1). The clocked-feedback
 master stays, and the map check stays open.
 
+Feedback turned on late
+-----------------------
+
+The race above came from the pull-up half of the master's feedback, which turned on with
+STB, before the input had shut, while the pull-down waited for the slow STBB. The pull-up
+now waits as well, for STBFD, a slow inverter from STBF, so both halves turn on 40 to 90 ps
+after the input has shut (runs latch/L0 to Lss3, schematic slices) and M keeps its level
+meanwhile. On the extracted core this removed the guard misses: no wrong bit at the
+trimmed code minus one in eight ff_hot samples, eight ff samples at 1.62 V and eight fs
+samples at 1.62 V (runs L_col_ff and L_col_fs162, which hold ff_hot sample 1 and fs
+sample 2 that missed before), and none at any of the eight crossings of supply and
+temperature, sf at 1.98 V and 85 C included (runs cross4 and L_cross_sf, nominal sample).
+
+With M held, the latch should keep 1 exactly where M was past the master inverter's
+switching point, so a map from M at STBF's rise against that point, taken from a DC sweep
+of a slice at the trim condition (0.78 to 0.99 V over the five processes), was tried (runs
+L_mac_*). It agreed at tt, but bit 0 of the slowest words failed one code above where that
+map first passed at ss_cold, ff_hot, sf_cold and fs_hot, and the map's first code fell to 0
+at ff_hot and sf_cold, below the row's 1. In 40 to 90 ps MB does not settle to the
+inverter's answer when M is near the switching point, most of all on the drawn slice's
+loaded MB, so the latch wants M further past it. The map stays on MB where STBF rises.
+
+Kept on MB (runs LM_mac_*), the map gave the same first codes as before, 2, 3, 1, 1 and 3
+at tt, ss_cold, ff_hot, sf_cold and fs_hot, and the check found 6, 0, 0, 0 and 5 bits, all
+bit 0 of words that read right one code below the map's first pass. The latch's answer
+lies between the two readings: M against the switching point was exact at tt and a code
+early elsewhere, MB at STBF exact at ss_cold, ff_hot and sf_cold and a code late at tt and
+fs_hot. The map check stays open; the late feedback stays for the guard.
+
 Reads that depend on the read before
 ------------------------------------
 
@@ -334,15 +363,17 @@ passing code minus one. The first passing code of the macro is thus set by bit 0
 and the other seven slices read as if they had no wires. Their wire loads belong in a
 wrapper of the slice, as the core's are, and are not added yet.
 
-Open: guard at the trimmed code minus one
------------------------------------------
+Guard at the trimmed code minus one
+-----------------------------------
 
-A read at the trimmed code minus one fails where the replica path speeds up against the
-bitline from the trim condition. On the nominal sample the crossings of the final design
-(runs cross3) read right everywhere except sf at 1.98 V and 85 C, one wrong bit. The
-replica path is still mostly gates after sixteen fast replica cells, so it follows the
-logic more than the bitline. Eight replica cells storing 1 and eight storing 0 (drawn with
-the upper half's write bitlines swapped, DRC clean and LVS match) slowed the replica bitline
-so much that the first passing code fell by one everywhere, to 0 at ff_hot and sf_cold
-(column bench on the extracted core, nominal samples, runs r8_col_* against b_col_*), below the row's 1; it was
-not kept. Fewer replica cells need a faster fixed path with them, which was not tried.
+A read at the trimmed code minus one failed in single samples (ff_hot sample 1, fs at 1.62 V
+sample 2, runs ci3 and ci4) and on the nominal sample at sf, 1.98 V and 85 C (runs cross3).
+That looked like the replica path speeding up against the bitline from the trim condition:
+it is mostly gates after sixteen fast replica cells, so it follows the logic more than the
+bitline. Eight replica cells storing 1 and eight storing 0 (drawn with
+the upper half's write bitlines swapped, DRC clean and LVS match) slowed the replica
+bitline so much that the first passing code fell by one everywhere, to 0 at ff_hot and
+sf_cold (column bench on the extracted core, nominal samples, runs r8_col_* against
+b_col_*), below the row's 1; it was not kept. Fewer replica cells need a faster fixed path
+with them, which was not tried. The misses came from the latch rather than the replica:
+with the master's feedback turned on late (above) no sample missed.

@@ -392,7 +392,7 @@ row bitcell 0.64 0.42 {
 # SLICE CELLS
 # Every slice cell has the same rails, so cells abut into one row. Nets that cross from
 # cell to cell keep one track height all along the row:
-#   0.80 PRE_B   1.28 SOUT   1.76 SENSE   2.24 M, S   2.72 landings   3.20 STBB, DX, SB
+#   0.80 PRE_B   1.28 SOUT   1.76 SENSE   2.24 M, S   2.72 landings, STBFD   3.20 STBB, DX, SB
 #   3.68 STBF, SF   4.16 STB   4.64 RBL, STROBE   5.12 MB, MBX
 set wn 1.26
 set wp 2.52
@@ -435,10 +435,11 @@ row master $wn $wp {
     {{N IN M MB VSS} {P IP M MB VDD}}
     {{N TN STBB M Y}}
     {{N FN MB Y VSS} {P FP MB VDD X}}
-    {{P TP STB X M}}
+    {{P TP STBFD X M}}
 } {
     {SOUT 1.28 to L}
     {M 2.24}
+    {STBFD 2.72 to R}
     {STBB 3.20 to R}
     {STBF 3.68 to R}
     {STB 4.16 to R}
@@ -450,7 +451,9 @@ row strobe $wn $wp {
     {{N BN STROBE STB VSS} {P BP STROBE STB VDD}}
     {{N IN STB STBF VSS} {P IP STB STBF VDD}}
     {{N DLN STB STBB VSS} {P DLP STB STBB VDD}}
+    {{N DLN STBF STBFD VSS} {P DLP STBF STBFD VDD}}
 } {
+    {STBFD 2.72 to L}
     {STBB 3.20 to L}
     {STBF 3.68 to L}
     {STB 4.16 to {L R}}
@@ -685,12 +688,14 @@ put entry $rr_entry 0
 set rw [expr {$rr_entry + [lindex [size entry] 0]}]
 rect m1 0 0 $rw $rail
 rect m1 0 $yv $rw $rh
-# master input gate held open and its feedback off (STB to VDD, STBF and STBB to VSS), and
-# MB carried to the entry buffer
+# master input gate held open and its feedback off (STB and STBFD to VDD, STBF and STBB to
+# VSS), and MB carried to the entry buffer
 set xe [expr {$rr_entry - $gap}]
 rect m2 $xe [expr {4.16 - 0.13}] [expr {$xe + 0.46}] [expr {4.16 + 0.13}]
 via1 [expr {$xe + 0.3}] 4.16
-rect m1 [expr {$xe + 0.185}] 4.16 [expr {$xe + 0.415}] [expr {$rh - 0.1}]
+rect m2 $xe [expr {2.72 - 0.13}] [expr {$xe + 0.46}] [expr {2.72 + 0.13}]
+via1 [expr {$xe + 0.3}] 2.72
+rect m1 [expr {$xe + 0.185}] 2.72 [expr {$xe + 0.415}] [expr {$rh - 0.1}]
 rect m1 [expr {$xe + 0.785}] 0.1 [expr {$xe + 1.015}] 3.68
 rect m2 $xe [expr {3.20 - 0.13}] [expr {$xe + 0.96}] [expr {3.20 + 0.13}]
 via1 [expr {$xe + 0.9}] 3.20

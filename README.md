@@ -188,20 +188,21 @@ ss process.
 The column bench, the shortest bench that holds every block, was run once on its nominal
 sample at each crossing of the specification's ranges, on the extracted core of this
 landing, by `signoff sim signoff/leotap.toml column --corner CORNER --samples 0 --at ...`
-(runs cross3 during bring-up). Every block worked at every crossing. One row was missed:
-at sf, 1.98 V and 85 C the read at the trimmed code minus one returned one wrong bit, the
-same replica drift as the open guard rows, and that crossing is listed in signoff/pending.
+(runs cross4 and, for sf at 1.98 V and 85 C, L_cross_sf, during bring-up). Every block
+worked and every row was met at every crossing. Before the master's feedback was turned on
+late, the read at the trimmed code minus one at sf, 1.98 V and 85 C returned one wrong bit
+(run cross3).
 
 | Crossing | first code | low margin (mV) | high margin (mV) | guard errors | flip (ns) | half-select (mV) | hold (ps) |
 |---|---|---|---|---|---|---|---|
-| ss, 1.98 V, -20 C | 2 | 739 | 1097 | 0 | 0.17 | 1763 | 448 |
-| ff, 1.62 V, 85 C | 1 | 445 | 847 | 0 | 0.17 | 1398 | 428 |
-| sf, 1.98 V, -20 C | 1 | 660 | 1181 | 0 | 0.13 | 1727 | 404 |
-| sf, 1.62 V, 85 C | 1 | 460 | 904 | 0 | 0.18 | 1395 | 515 |
-| sf, 1.98 V, 85 C | 1 | 399 | 1169 | 1 | 0.14 | 1691 | 370 |
-| fs, 1.62 V, 85 C | 2 | 443 | 776 | 0 | 0.24 | 1437 | 462 |
-| fs, 1.98 V, -20 C | 2 | 733 | 1052 | 0 | 0.15 | 1764 | 358 |
-| fs, 1.62 V, -20 C | 2 | 707 | 782 | 0 | 0.23 | 1462 | 508 |
+| ss, 1.98 V, -20 C | 2 | 752 | 1097 | 0 | 0.17 | 1763 | 417 |
+| ff, 1.62 V, 85 C | 1 | 458 | 847 | 0 | 0.17 | 1398 | 399 |
+| sf, 1.98 V, -20 C | 1 | 671 | 1181 | 0 | 0.13 | 1727 | 381 |
+| sf, 1.62 V, 85 C | 1 | 475 | 904 | 0 | 0.18 | 1395 | 482 |
+| sf, 1.98 V, 85 C | 1 | 418 | 1169 | 0 | 0.14 | 1691 | 345 |
+| fs, 1.62 V, 85 C | 2 | 451 | 776 | 0 | 0.24 | 1438 | 441 |
+| fs, 1.98 V, -20 C | 2 | 747 | 1052 | 0 | 0.15 | 1764 | 334 |
+| fs, 1.62 V, -20 C | 2 | 715 | 782 | 0 | 0.23 | 1462 | 481 |
 
 The crossings of resistance and capacitance (ff with high, ss with low) were not run. No
 netlist of the macro holds a kit resistor or capacitor, and Magic's extracted capacitance
