@@ -233,7 +233,8 @@ guard band: a first deck reads codes 0 to 5, which holds the guard band of every
 seen at 1.8 V and 27 C (1 to 3), and a second deck reads the rest only if needed. The
 ripple run, whose trim phase is the tt macro run's, no longer repeats the map check. In
 run ci4 the column samples took 1.2 to 2.2 CPU-minutes, none needed the second deck, the
-benches took 374 CPU-minutes and CI 51 minutes.
+benches took 374 CPU-minutes and CI 51 minutes. With the latch's slow STBFD inverter the
+next run (ci5) took 388 CPU-minutes and 53 minutes.
 
 Open: the map at the boundary code
 ----------------------------------
@@ -300,6 +301,8 @@ trimmed code minus one in eight ff_hot samples, eight ff samples at 1.62 V and e
 samples at 1.62 V (runs L_col_ff and L_col_fs162, which hold ff_hot sample 1 and fs
 sample 2 that missed before), and none at any of the eight crossings of supply and
 temperature, sf at 1.98 V and 85 C included (runs cross4 and L_cross_sf, nominal sample).
+In run ci5 no sample of any corner read a wrong bit at the trimmed code minus one, and the
+read energy at tt rose from 5.81 to 5.95 pJ against the 6 pJ limit.
 
 With M held, the latch should keep 1 exactly where M was past the master inverter's
 switching point, so a map from M at STBF's rise against that point, taken from a DC sweep
@@ -310,12 +313,13 @@ at ff_hot and sf_cold, below the row's 1. In 40 to 90 ps MB does not settle to t
 inverter's answer when M is near the switching point, most of all on the drawn slice's
 loaded MB, so the latch wants M further past it. The map stays on MB where STBF rises.
 
-Kept on MB (runs LM_mac_*), the map gave the same first codes as before, 2, 3, 1, 1 and 3
-at tt, ss_cold, ff_hot, sf_cold and fs_hot, and the check found 6, 0, 0, 0 and 5 bits, all
-bit 0 of words that read right one code below the map's first pass. The latch's answer
-lies between the two readings: M against the switching point was exact at tt and a code
-early elsewhere, MB at STBF exact at ss_cold, ff_hot and sf_cold and a code late at tt and
-fs_hot. The map check stays open; the late feedback stays for the guard.
+Kept on MB (runs LM_mac_* during bring-up, and run ci5 alike), the map gave the same first
+codes as before, 2, 3, 1, 1 and 3 at tt, ss_cold, ff_hot, sf_cold and fs_hot, and the check
+found 6, 0, 0, 0 and 5 bits, all bit 0 of words that read right one code below the map's
+first pass. The latch's answer lies between the two readings: M against the switching point
+was exact at tt and a code early elsewhere, MB at STBF exact at ss_cold, ff_hot and sf_cold
+and a code late at tt and fs_hot. The map check stays open; the late feedback stays for the
+guard.
 
 Reads that depend on the read before
 ------------------------------------

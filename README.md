@@ -35,11 +35,9 @@ the core, which is drawn in Magic and simulated from its extracted netlist.
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of this landing (2026-12-20, run
-ci4, 51 minutes on 8 cores), which ended `SIGNOFF PASS core` and `SIGNOFF OPEN leotap`, open
-only on the rows of signoff/pending. The circuits are those of the run before (ci3); the
-figures that changed are the map check's, because the check now reads each word in the
-trim pass's order, and the run times. Macro and column figures simulate the extracted core
+The figures below come from `bash .ci/run` on a clean clone of this landing (2026-12-21, run
+ci5, 53 minutes on 8 cores), which ended `SIGNOFF PASS core` and `SIGNOFF OPEN leotap`, open
+only on the rows of signoff/pending. Macro and column figures simulate the extracted core
 with the rest of the macro as schematic; the startup deck does the same. Column figures are
 the worst of the mismatch samples (8 per corner, 20 at ss_cold). Rows marked open stand in
 signoff/pending.
@@ -48,28 +46,29 @@ signoff/pending.
 |---|---|---|---|---|---|---|
 | Pattern errors, reads and writes (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Ripple pattern errors, 1.75 V ± 50 mV (bits) | 0, stretch | 0 | | | | |
-| Read access, CLK to Q (ns) | 3.5 at ss_cold (2.5 stretch) | 2.22 | 3.38 | 1.64 | 2.67 | 2.10 |
+| Read access, CLK to Q (ns) | 3.5 at ss_cold (2.5 stretch) | 2.22 | 3.38 | 1.65 | 2.67 | 2.10 |
 | First passing code at 1.8 V, 27 C, macro map | 1 to 13 | 2 | 3 | 1 | 1 | 3 |
-| Read energy per access (pJ) | 6 at tt | 5.81 | 4.58 | 7.55 | 4.39 | 7.69 |
-| Discharging bitline below trip at the latch edge (mV) | at least 200 | 571 | 687 | 396 | 659 | 389 |
-| Held bitline above trip at the latch edge (mV) | at least 200 | 957 | 789 | 1091 | 898 | 1031 |
-| Write flip after WWL (ns) | 1.2 at ss_cold | 0.17 | 0.27 | 0.13 | 0.19 | 0.18 |
-| Half-selected cell separation (mV) | at least 500 | 1560 | 1430 | 1675 | 1408 | 1711 |
-| Latch hold against precharge (ps) | 100 at ff_hot, fs_hot | 421 | 649 | 311 | 578 | 315 |
-| Wrong bits at trimmed code minus one | 0; open | 0 | 0 | 1 | 0 | 0 |
-| Map check, bits disagreeing with real reads | 0; open | 4 | 3 | 0 | 0 | 6 |
+| Read energy per access (pJ) | 6 at tt | 5.95 | 4.68 | 7.72 | 4.49 | 7.87 |
+| Discharging bitline below trip at the latch edge (mV) | at least 200 | 586 | 719 | 403 | 664 | 405 |
+| Held bitline above trip at the latch edge (mV) | at least 200 | 969 | 810 | 1105 | 897 | 1031 |
+| Write flip after WWL (ns) | 1.2 at ss_cold | 0.18 | 0.27 | 0.13 | 0.19 | 0.18 |
+| Half-selected cell separation (mV) | at least 500 | 1562 | 1443 | 1675 | 1409 | 1711 |
+| Latch hold against precharge (ps) | 100 at ff_hot, fs_hot | 391 | 603 | 258 | 514 | 292 |
+| Wrong bits at trimmed code minus one | 0 | 0 | 0 | 0 | 0 | 0 |
+| Map check, bits disagreeing with real reads | 0; open | 6 | 0 | 0 | 0 | 5 |
 | Model access error (%) | 10; open | not built | | | | |
 
 At the two worst crossings (ff and fs at 1.62 V and 85 C, 8 samples each) the low margins
-were at least 443 and 402 mV, the high margins at least 824 and 754 mV, and one fs sample
-read one bit wrong at the trimmed code minus one (row guard_crossed, open). The code-15 pass
+were at least 439 and 417 mV, the high margins at least 837 and 766 mV, and no sample read
+a wrong bit at the trimmed code minus one (row guard_crossed). The code-15 pass
 of the trim phase returned every bit at every process, its cycle (SAE low and the sense
 node restored) ended 4.02 ns after the CLK edge at tt and 4.85 ns on the ss process, and
 STROBE rose at least 292 ps before precharge began. The startup deck cleared ACTIVE 2.55 ns
 after power-up at ss_cold and 1.31 ns at ff_hot and read the preset word on the first edge.
 
 The slowest read of the demo deck at ss_cold, code 5 (run d8_ss during bring-up, extracted
-core) passes the read path's stages at these times after CLK:
+core, before the master's feedback was turned on late, which the access of run ci5 matches
+within 1 ps) passes the read path's stages at these times after CLK:
 
 | ACTIVE | RDEN | RWL_R | RWL | RBL_R | replica sense | START | tap 15 | SAE | STROBE | slave | Q |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -80,14 +79,15 @@ against the plan's 0.6, 1.5 and 0.4 ns. Most of the RWL to SAE time is the repli
 path (0.88 ns from RBL_R to START) and five taps of about 0.2 ns. doc/failures.rst records
 how the access came down from 4.08 ns in the same deck.
 
-The trim map is built from each output latch's master inverter output where STBF rises. Read
-in the trim pass's order, the real reads agree with it on bits 1 to 7 everywhere and on
-bit 0 at ff_hot and sf_cold; at tt, ss_cold and fs_hot bit 0 of the slowest words already
-reads right one code below the map's first pass (run ci4). The map is thus a code late
-there, which costs a tap of access but no data. doc/failures.rst records why: the latch
-decides on a race inside its master, which no node at one edge follows. Slices 1 to 7 are
-simulated without wire loads (signoff/pending), so bit 0, the drawn slice, is the slowest
-and alone sets the first passing code.
+The trim map is built from each output latch's master inverter output where STBF rises. Both
+halves of the master's feedback turn on well after the input has shut, the pull-down on
+STBB and the pull-up on STBFD, slow inverters from STB and STBF, so M holds its level until
+MB has answered it. Read in the trim pass's order, the real reads agree with the map on
+bits 1 to 7 everywhere and on bit 0 at ss_cold, ff_hot and sf_cold; at tt and fs_hot bit 0
+of the slowest words already reads right one code below the map's first pass (run ci5), so
+the map is a code late there, which costs a tap of access but no data. doc/failures.rst
+records the rules tried. Slices 1 to 7 are simulated without wire loads (signoff/pending),
+so bit 0, the drawn slice, is the slowest and alone sets the first passing code.
 
 
 ## Pins
@@ -251,22 +251,23 @@ CPU time of its own simulations (cpu_min) and the transient analysis time per si
 
 | Bench | Plan's budget | Measured |
 |---|---|---|
-| macro, one corner | 45 CPU-minutes | 41 to 44 CPU-minutes, 6.8 to 7.2 s a cycle |
-| ripple | 45 CPU-minutes | 39 CPU-minutes, 7.1 s a cycle |
-| column, one sample | 3 CPU-minutes | 1.2 to 2.2 CPU-minutes, 1.2 to 2.3 s a cycle |
-| startup deck, two corners, and the planted fault's two reruns | | 109 s for the fault check |
+| macro, one corner | 45 CPU-minutes | 43 to 46 CPU-minutes, 7.1 to 7.6 s a cycle |
+| ripple | 45 CPU-minutes | 41 CPU-minutes, 7.4 s a cycle |
+| column, one sample | 3 CPU-minutes | 1.4 to 2.4 CPU-minutes, 1.3 to 2.5 s a cycle |
+| startup deck, two corners, and the planted fault's two reruns | | 105 s for the fault check |
 | signoff/core.toml, whole | | about 40 s |
-| whole CI run | 60 minutes on 8 cores | 374 CPU-minutes in the benches, 51 minutes |
+| whole CI run | 60 minutes on 8 cores | 388 CPU-minutes in the benches, 53 minutes |
 
 The cut model file holds a whole-macro run at about 0.5 GB, so CI runs as many jobs as
 cores (8 here). The six whole-macro runs (five corners and ripple) set the floor of the
 wall time, and the 68 column samples fill the other cores around them. The last landing's
-CI took 70 minutes (run ci3, 516 CPU-minutes). Two cuts brought it to 51 without fewer
+CI took 70 minutes (run ci3, 516 CPU-minutes). Two cuts brought it to 51 (run ci4) without fewer
 patterns, corners, samples or rows: the column bench's trim sweep stops at the top of the
 first passing code's guard band, as the production trim does, so that its first deck reads
 codes 0 to 5 instead of all sixteen (no sample of run ci4 needed the second deck), and the
-ripple run, whose trim is the tt macro run's, leaves the map check to that run. The
-specification's 30-minute aim stands open.
+ripple run, whose trim is the tt macro run's, leaves the map check to that run. The latch's
+slow inverter for STBFD then added about 5% to a whole-macro cycle (run ci5, 53 minutes).
+The specification's 30-minute aim stands open.
 
 
 ## Files
