@@ -225,12 +225,12 @@ rest of the macro stays schematic.
 
 ![Drawn core](doc/core_layout.png)
 
-| Figure (signoff/core.toml, run ci4) | tt, ss_cold, ff_hot |
+| Figure (signoff/core.toml, run ci5) | tt, ss_cold, ff_hot |
 |---|---|
 | DRC (KLayout deck and Magic's full rules) | clean |
 | LVS against cells/core.sp | match |
 | Area | 15,137 um² |
-| Extracted wiring capacitance | 729 fF |
+| Extracted wiring capacitance | 733 fF |
 | Every tap low after ACTIVE falls, code 15 (budget 0.5 ns) | 0.211 to 0.391 ns, worst at ss_cold |
 
 The planted fault tests/faults/keeper_length.patch draws the long keeper devices at 0.2 um
