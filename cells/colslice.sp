@@ -39,9 +39,10 @@ XBN4 STBFD STBF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 * MASTER, OPEN WHILE STB IS HIGH
 * The feedback is a clocked inverter whose two halves turn on only well after the input
 * has shut, the pull-down when STBB rises and the pull-up when STBFD falls. M meanwhile
-* keeps the level it had when STBF shut the input, MB settles to the master inverter's
-* answer to it, and the feedback then holds that answer, so the latch keeps 1 exactly where
-* M was past the inverter's switching point, and no stale feedback node shares its charge
+* keeps the level it had when STBF shut the input, MB moves toward the master inverter's
+* answer to it, and the feedback then holds what MB shows: the latch keeps 1 where M was
+* far enough past the inverter's switching point for MB to have fallen by then. Neither
+* half acts while the input is still open, and no stale feedback node shares its charge
 * with M.
 XM1N SOUT STB M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; M follows a slow SOUT closely
 XM1P SOUT STBF M VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
