@@ -29,7 +29,7 @@ def combined():
 
 
 def kit_scripts():
-    folder = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "ngspice"
+    folder = combined().parent / "ngspice"
     assert (folder / "spinit").is_file(), f"the kit's ngspice start-up file is missing under {folder}"
     return folder
 
