@@ -56,7 +56,7 @@ XRQ2 RQB RDQ VDD VSS ctl_inv wn=0.84 wp=1.68  ; gates the last tap into STROBE i
 
 * WIRE LOADS
 CACT ACTIVE VSS 4f  ; 20 um to the core, whose extraction holds the rest
-CPRE PRE_B VSS 12f  ; 60 um along the slices
+CPRE PRE_B VSS 41f  ; 133 um along the slices and 10 um into each of seven
 CRD RDEN VSS 8f
 CRR RR VSS 8f  ; as RDEN
 CRWLR RWL_R VSS 12f  ; with the replica column's own 15 fF, a wordline's 27 fF across sixteen cells

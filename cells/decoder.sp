@@ -111,12 +111,12 @@ XW2 WREN A0Q WSB1 VDD VSS dec_nand2 wn=1.26 wp=0.84
 XW3 WSB1 WSEL1 VDD VSS dec_inv wn=2.1 wp=4.2
 
 * WIRE LOADS
-CSEL0 SEL0 VSS 12f  ; 60 um along the slices
-CSEL0B SEL0B VSS 12f
-CSEL1 SEL1 VSS 12f
-CSEL1B SEL1B VSS 12f
-CWS0 WSEL0 VSS 12f
-CWS1 WSEL1 VSS 12f
+CSEL0 SEL0 VSS 41f  ; 133 um along the slices and 10 um into each of seven
+CSEL0B SEL0B VSS 41f
+CSEL1 SEL1 VSS 41f
+CSEL1B SEL1B VSS 41f
+CWS0 WSEL0 VSS 27f  ; 133 um along the write drivers
+CWS1 WSEL1 VSS 27f
 CPL0 PL0 VSS 8f  ; 40 um along the drivers
 CPH0 PH0 VSS 8f
 CPL1 PL1 VSS 8f  ; 40 um along the drivers

@@ -1,3 +1,4 @@
+.include slice.sp
 .subckt leotap CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
 
 * DECODER AND CONTROL
@@ -26,16 +27,40 @@ XCOL15 RBL15 WBL15 WBLB15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL1
 * TIMING CORE WITH BIT 0
 XCORE RWL_R RBL_R PRE_B ACTIVE RDQ TRIM0 TRIM1 TRIM2 TRIM3 SAE RBL0 RBL1 SEL0 SEL0B SEL1 SEL1B STROBE Q0 VDD VSS core
 CSAE SAE VSS 8f  ; to ctrl, 40 um
-CSTR STROBE VSS 26f  ; 60 um along the slices and 10 um across each one outside the core
 
 * COLUMN SLICES
-XCS1 RBL2 RBL3 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q1 VDD VSS colslice
-XCS2 RBL4 RBL5 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q2 VDD VSS colslice
-XCS3 RBL6 RBL7 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q3 VDD VSS colslice
-XCS4 RBL8 RBL9 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q4 VDD VSS colslice
-XCS5 RBL10 RBL11 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q5 VDD VSS colslice
-XCS6 RBL12 RBL13 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q6 VDD VSS colslice
-XCS7 RBL14 RBL15 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q7 VDD VSS colslice
+* Slices 1 to 7 carry the drawn slice's loads. STROBE runs 133 um along the eight column
+* pairs of 16.68 um and drops about 10 um into each schematic slice, at 0.2 fF/um; ctrl and
+* the decoder load PRE_B and the selects the same way.
+XCS1 RBL2 RBL3 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q1 VDD VSS slice
+XCS2 RBL4 RBL5 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q2 VDD VSS slice
+XCS3 RBL6 RBL7 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q3 VDD VSS slice
+XCS4 RBL8 RBL9 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q4 VDD VSS slice
+XCS5 RBL10 RBL11 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q5 VDD VSS slice
+XCS6 RBL12 RBL13 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q6 VDD VSS slice
+XCS7 RBL14 RBL15 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q7 VDD VSS slice
+
+CSTR STROBE VSS 41f
+
+* BITLINE JOGS
+* Each read bitline leaves the array at its own column and turns into its slice's mux,
+* up to half a column pair (8.3 um) away.
+CJ0 RBL0 VSS 1.7f
+CJ1 RBL1 VSS 1.7f
+CJ2 RBL2 VSS 1.7f
+CJ3 RBL3 VSS 1.7f
+CJ4 RBL4 VSS 1.7f
+CJ5 RBL5 VSS 1.7f
+CJ6 RBL6 VSS 1.7f
+CJ7 RBL7 VSS 1.7f
+CJ8 RBL8 VSS 1.7f
+CJ9 RBL9 VSS 1.7f
+CJ10 RBL10 VSS 1.7f
+CJ11 RBL11 VSS 1.7f
+CJ12 RBL12 VSS 1.7f
+CJ13 RBL13 VSS 1.7f
+CJ14 RBL14 VSS 1.7f
+CJ15 RBL15 VSS 1.7f
 
 * WRITE DRIVERS
 XWD0 D0 LE LEB WSEL0 WSEL1 WBL0 WBLB0 WBL1 WBLB1 VDD VSS wdrv

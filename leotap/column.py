@@ -13,6 +13,8 @@ TRIM_VDD = 1.8
 TRIM_TEMP = 27
 CODE_TRIM = 15
 ROWS = 16
+TAPS = 16
+MARGIN = 0.2  # the sense rows' distance from the trip point
 RAMP = 40e-9  # trip-point ramp, slow against the sense inverter
 # Trim sweep stages: codes 0 to 5 hold the guard band of a first pass up to 3, which every
 # sample has shown at 1.8 V and 27 C; a later first pass runs the rest of the codes.
@@ -45,7 +47,7 @@ def circuit(sense):
         "XCORE RWL_R RBL_R PRE_B ACTIVE RDQ TRIM0 TRIM1 TRIM2 TRIM3 SAE RBL0 RBL1 SEL0 SEL0B SEL1 SEL1B STROBE Q0 VDD VSS core",
         "XWD0 D0 LE LEB WSEL0 WSEL1 WBL0 WBLB0 WBL1 WBLB1 VDD VSS wdrv",
         "CSAE SAE VSS 8f",
-        "CSTR STROBE VSS 26f",
+        "CSTR STROBE VSS 41f",
         "CQ0 Q0 VSS 10f",
         "XLQ Q0 VSS VSS VDD VDD QL0 sky130_fd_sc_hd__inv_2",
     ]
@@ -77,8 +79,6 @@ def circuit(sense):
         f"XLLEP VDD LE VDD VDD {pfet} w=0.84 l=0.15 mult=7 m=7",
         f"XLLBN VSS LEB VSS VSS {nfet} w=0.84 l=0.15 mult=7 m=7",
         f"XLLBP VDD LEB VDD VDD {pfet} w=0.84 l=0.15 mult=7 m=7",
-        "CLSEL0 SEL0 VSS 10f",
-        "CLSEL1 SEL1 VSS 10f",
     ]
     # Sense trip point. The forcing resistor is open for the access transient and
     # closed for a second, slow ramp; a dc sweep needed gmin stepping at every point.
@@ -105,8 +105,11 @@ def build(workdir, name, ops, vdd, code, stored, saves, usage, temp=None, sweep=
     raw = workdir / f"{name}.raw"
     text = macro.timed(spice.deck(f"leotap column {name}", body, saves, stop, raw.name, temp=temp, top=False))
     if sweep:
+        # CE is held low while the ramp reruns the stimulus, so no cycle disturbs the
+        # sense inverter near its trip point.
         text = text.replace(".endc", "\n".join([
             "alter rforce = 1",
+            f"alter @vs_ce[pwl] = [ 0 0 {RAMP:.3e} 0 ]",
             f"tran 0.1n {RAMP}",
             f"write {name}_trip.raw v({core('xcs.sense')}) v({core('xcs.sout')})",
             ".endc"]))
@@ -139,6 +142,8 @@ def trim_phase(workdir, usage):
     stored.update({(1, r): 1 for r in range(ROWS)})
     ones = []
     zeros = []
+    discharging = {}
+    trim_trip = None
     for stage, codes in enumerate(SWEEP):
         ops = [idle(), idle()]
         reads = []
@@ -148,19 +153,40 @@ def trim_phase(workdir, usage):
             reads.append(len(ops))
             ops += [spice.Op(False, word(0)), spice.Op(False, word(ROWS - 1))]
 
-        saves = ["v(q0)"]
+        saves = ["v(q0)", f"v({core('xcs.sout')})"] + lead_nodes(codes)
         name = "trim" if stage == 0 else f"trim{stage}"
-        edges, data, _ = build(workdir, name, ops, TRIM_VDD, codes[0], stored, saves, usage, temp=TRIM_TEMP)
+        edges, data, trip = build(workdir, name, ops, TRIM_VDD, codes[0], stored, saves, usage, temp=TRIM_TEMP,
+                                  sweep=stage == 0)
+        if stage == 0:
+            trim_trip = trip
         t = data["time"]
         q = [data["v(q0)"]]
-        for index in reads:
+        for code, index in zip(codes, reads):
             ones.append(measure.read_bits(t, q, edges[index] + PERIOD, 1, TRIM_VDD)[0])
             zeros.append(measure.read_bits(t, q, edges[index + 1] + PERIOD, 0, TRIM_VDD)[0])
+            discharging[code] = (t, data, edges[index])
         if trim.sweep_decided(dict(enumerate(zip(ones, zeros)))):
             break
     map_path = workdir / "map.csv"
     trim.write_map(map_path, ones, zeros)
-    return trim.trim_code(trim.read_map(map_path))
+    code = trim.trim_code(trim.read_map(map_path))
+    t, data, edge = discharging[code]
+    return code, lead(t, data, code, trim_trip, TRIM_VDD, edge)
+
+
+def lead_nodes(codes):
+    """Nodes that time a discharging read's lead: sense node, latch clock and taps."""
+    taps = sorted({TAPS - 1 - code for code in codes} | {TAPS - 1})
+    return [f"v({core(name)})" for name in ["xcs.sense", "xcs.stbf"] + [f"xdly.t{k}" for k in taps]]
+
+
+def lead(t, data, code, trip, vdd, edge):
+    """The latch's lead over the sense node at trip minus the margin row, in taps."""
+    sense, stbf = (data[f"v({core(name)})"] for name in ("xcs.sense", "xcs.stbf"))
+    entry = data[f"v({core(f'xdly.t{TAPS - 1 - code}')})"]
+    last = data[f"v({core(f'xdly.t{TAPS - 1}')})"]
+    return measure.lead_taps(t, stbf, sense, entry, last, code, trip - MARGIN, vdd, edge, edge + PERIOD,
+                             closing=macro.CLOSING)
 
 
 # CORNER PHASE
@@ -175,9 +201,7 @@ def corner_phase(workdir, vdd, code, usage):
     stored[(1, 13)] = 0
     writes = [(13, 1), (14, 1), (15, 0)]
     reads = [(0, 1), (ROWS - 1, 0)]  # discharging cell, held cell
-    # The trip ramp reruns this stimulus, so the idle cycles must outlast it: a cycle that
-    # starts while the sense inverter sits near its trip kicks its output across again.
-    ops = [idle()] * (int(RAMP / PERIOD) + 1)
+    ops = [idle(), idle()]
     first_write = len(ops)
     ops += [spice.Op(True, word(row), bit) for row, bit in writes]
     first_read = len(ops)
@@ -187,7 +211,7 @@ def corner_phase(workdir, vdd, code, usage):
     ops += [spice.Op(False, word(row)) for row, _ in reads]
 
     sense, sout, stbf = (f"v({core(name)})" for name in ("xcs.sense", "xcs.sout", "xcs.stbf"))
-    saves = ["v(clk)", stbf, "v(rbl0)", sense, sout, "v(q0)"]
+    saves = ["v(clk)", "v(rbl0)", sout, "v(q0)"] + lead_nodes([code])
     for row, _ in writes:
         saves += [f"v(wwl{row})", f"v({cell(0, row)}.q)", f"v({cell(0, row)}.qb)",
                   f"v({cell(1, row)}.q)", f"v({cell(1, row)}.qb)"]
@@ -220,10 +244,13 @@ def corner_phase(workdir, vdd, code, usage):
     edge = edges[first_read]
     hold = measure.latch_hold(t, data[stbf], data[sout], 1, vdd, edge, edge + PERIOD, closing=macro.CLOSING)
 
+    edge = edges[first_read]
+    corner_lead = lead(t, data, code, trip, vdd, edge)
+
     # GUARD, ONE CODE BELOW
     samples = [edges[guard_read + index] + PERIOD for index in range(len(reads))]
     guard_errors = measure.count_errors(t, [data["v(q0)"]], samples, [bit for _, bit in reads], vdd)
-    return margins[0], margins[1], flip, wwl_fall, separation, trip, hold, guard_errors
+    return margins[0], margins[1], flip, wwl_fall, separation, trip, hold, guard_errors, corner_lead
 
 
 def main(argv=None):
@@ -231,10 +258,11 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     usage = macro.Usage()
     try:
-        code = trim_phase(workdir, usage)
+        code, trim_lead = trim_phase(workdir, usage)
         print(f"first_code = {code - trim.GUARD}")
         print(f"code = {code}")
-        low, high, flip, wwl_fall, separation, trip, hold, guard_errors = corner_phase(workdir, vdd, code, usage)
+        low, high, flip, wwl_fall, separation, trip, hold, guard_errors, corner_lead = corner_phase(
+            workdir, vdd, code, usage)
         per_cycle = usage.per_cycle()
     except (spice.SimulationError, measure.MeasureError, trim.TrimError) as error:
         print(f"column bench failed: {error}", file=sys.stderr)
@@ -247,6 +275,9 @@ def main(argv=None):
     print(f"halfsel_mv = {separation * 1e3:.1f}")
     print(f"hold_ps = {hold * 1e12:.1f}")
     print(f"guard_errors = {guard_errors}")
+    print(f"lead_taps = {corner_lead:.3f}")
+    print(f"trim_lead_taps = {trim_lead:.3f}")
+    print(f"drift_taps = {corner_lead - trim_lead:.3f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
     print(f"sec_per_cycle = {per_cycle:.3f}")
     return 0

@@ -21,7 +21,7 @@ CODE_TRIM = 15
 
 CHECKED = 3  # slowest words of each pattern read again in the map check
 
-SLICES = [f"xdut.xcs{b}" for b in range(1, 8)]
+SLICES = [f"xdut.xcs{b}.xcs" for b in range(1, 8)]  # slices 1 to 7 inside their load wrappers
 
 
 def core(path):
@@ -277,7 +277,7 @@ def pattern_phase(workdir, vdd, code, ripple, usage):
         ops += read_all()
         reads += list(range(first, first + patterns.WORDS))
         expected += [pattern(word) for word in range(patterns.WORDS)]
-    saves = ["v(clk)", "v(vdd)", "i(vdd)"] + QS
+    saves = ["v(clk)", "v(vdd)", "i(vdd)", "v(xdut.wren)"] + QS
     edges, data = build(workdir, "pattern", ops, vdd, code, saves, ripple=ripple, usage=usage)
     t = data["time"]
     qs = [data[n] for n in QS]
@@ -291,7 +291,8 @@ def pattern_phase(workdir, vdd, code, ripple, usage):
     access = measure.cycle_access(t, data["v(clk)"], qs, vdd, starts, PERIOD, expected)
     energy = [measure.supply_energy(t, data["v(vdd)"], data["i(vdd)"], edge, edge + PERIOD)
               for edge in starts]
-    return errors, access, float(numpy.mean(energy))
+    runt = max(measure.peak(t, data["v(xdut.wren)"], edge, edge + PERIOD) for edge in starts)
+    return errors, access, float(numpy.mean(energy)), max(energy), runt
 
 
 def checkpoints(ops, read_words):
@@ -345,7 +346,7 @@ def main(argv=None):
 
         if args.ripple:
             vdd = RIPPLE_MEAN
-        errors, access, energy = pattern_phase(workdir, vdd, code, args.ripple, usage)
+        errors, access, energy, energy_max, runt = pattern_phase(workdir, vdd, code, args.ripple, usage)
         per_cycle = usage.per_cycle()
     except (spice.SimulationError, measure.MeasureError, trim.TrimError) as error:
         print(f"macro bench failed: {error}", file=sys.stderr)
@@ -354,6 +355,8 @@ def main(argv=None):
     print(f"errors = {errors}")
     print(f"access_ns = {access * 1e9:.4f}")
     print(f"read_energy_pj = {energy * 1e12:.4f}")
+    print(f"read_energy_max_pj = {energy_max * 1e12:.4f}")
+    print(f"wren_runt_v = {runt:.4f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
     print(f"sec_per_cycle = {per_cycle:.3f}")
     # A disagreement fails the map_check row; the other figures still stand.

@@ -143,6 +143,15 @@ def value_at(t, v, when):
     return _sample(t, v, when)
 
 
+def peak(t, v, start, stop):
+    """Highest value of a waveform from start to stop, the ends interpolated."""
+    t, v = _series(t, v)
+    start, stop = _span(t, start, stop)
+    inside = v[(t > start) & (t < stop)]
+    ends = [float(numpy.interp(start, t, v)), float(numpy.interp(stop, t, v))]
+    return max(ends + [float(x) for x in inside])
+
+
 def _sample(t, v, when):
     when = _number(when, "sample time")
     if when < t[0] or when > t[-1]:
@@ -433,6 +442,27 @@ def sense_margin(t, nodes, trip, when, falling):
         raise MeasureError(f"falling must be a boolean, found {falling!r}")
     values = [_sample(t, node, when) for node in nodes]
     return float(min(trip - value if falling else value - trip for value in values))
+
+
+def lead_taps(t, clock, sense, entry, last, stages, need, vdd, start, stop, closing="fall"):
+    """Lead of the latch's closing edge over a falling sense node's crossing of need.
+
+    The lead is counted in steps of the read's own delay line: the taps from the entry
+    stage's output to the last stage's output rise stages steps apart.
+    """
+    t, clock, sense, entry, last = _series(t, clock, sense, entry, last)
+    need = _number(need, "sense level")
+    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 1:
+        raise MeasureError(f"stages must be a whole number of at least 1, found {stages!r}")
+    half = _positive(vdd, "vdd") / 2
+    closed = first_crossing(t, clock, half, closing, start, stop)
+    reached = first_crossing(t, sense, need, "fall", start, stop)
+    first = first_crossing(t, entry, half, "rise", start, stop)
+    final = first_crossing(t, last, half, "rise", first, stop)
+    step = (final - first) / stages
+    if step <= 0:
+        raise MeasureError("the last tap rose with the entry tap")
+    return (closed - reached) / step
 
 
 def latch_hold(t, clock, sense, wanted, vdd, start, stop, closing="fall"):

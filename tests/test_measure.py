@@ -6,8 +6,8 @@ import pytest
 from leotap import macro, spice
 from leotap.measure import (MeasureError, code_passes, count_errors, crossings, cycle_access, decision_margin,
                             first_crossing, flip_time, latch_hold, latch_map, map_disagreements, min_separation,
-                            read_bits, sense_margin, settle_time, supply_energy, transient_seconds, trip_point,
-                            value_at)
+                            lead_taps, peak, read_bits, sense_margin, settle_time, supply_energy, transient_seconds,
+                            trip_point, value_at)
 
 NS = 1e-9
 VDD = 1.8
@@ -86,6 +86,84 @@ def test_value_at():
             value_at(RAMP_T, RAMP_V, when)
     with pytest.raises(MeasureError):
         value_at(RAMP_T, RAMP_V[:5], 1 * NS)
+
+
+def test_peak():
+    # a 0.3 V runt from 2 to 3 ns on a low line, then a full pulse from 6 ns
+    t = numpy.array([0.0, 2.0, 2.5, 3.0, 6.0, 6.5, 8.0]) * NS
+    v = numpy.array([0.0, 0.0, 0.3, 0.0, 0.0, 1.8, 1.8])
+    assert peak(t, v, 0.0, 5 * NS) == pytest.approx(0.3, rel=1e-12)
+    assert peak(t, v, 0.0, 2.25 * NS) == pytest.approx(0.15, rel=1e-12)
+    assert peak(t, v, 2.75 * NS, 6.25 * NS) == pytest.approx(0.9, rel=1e-12)
+    assert peak(t, v, 3.0 * NS, 6.0 * NS) == 0.0
+    assert peak(t, -v, 0.0, 8 * NS) == 0.0
+
+
+@pytest.mark.parametrize("start, stop, wave", [
+    (3 * NS, 2 * NS, "good"),
+    (-1 * NS, 2 * NS, "good"),
+    (0.0, 9 * NS, "good"),
+    (0.0, 5 * NS, "short"),
+    (0.0, 5 * NS, "nan"),
+])
+def test_peak_rejects(start, stop, wave):
+    t = numpy.array([0.0, 2.0, 2.5, 3.0, 6.0, 6.5, 8.0]) * NS
+    v = numpy.array([0.0, 0.0, 0.3, 0.0, 0.0, 1.8, 1.8])
+    if wave == "short":
+        v = v[:4]
+    elif wave == "nan":
+        v[2] = math.nan
+    with pytest.raises(MeasureError):
+        peak(t, v, start, stop)
+
+
+def lead_waves(reached, entry, last, closed):
+    # sense falls from 1.8 V through 0.5 V at reached; taps and the clock rise at their times
+    t = numpy.linspace(0.0, 5.0, 5001) * NS
+    sense = numpy.interp(t, [0.0, reached * NS - 1.3 * NS, reached * NS, 5 * NS], [1.8, 1.8, 0.5, 0.2])
+    edges = [numpy.interp(t, [0.0, when * NS - 0.02 * NS, when * NS + 0.02 * NS, 5 * NS], [0.0, 0.0, 1.8, 1.8])
+             for when in (closed, entry, last)]
+    return t, edges[0], sense, edges[1], edges[2]
+
+
+def test_lead_taps():
+    # closing 0.6 ns after the sense node reaches 0.5 V, taps 0.1 ns apart over 5 stages
+    t, clock, sense, entry, last = lead_waves(reached=2.0, entry=1.8, last=2.3, closed=2.6)
+    lead = lead_taps(t, clock, sense, entry, last, 5, 0.5, 1.8, 0.0, 5 * NS, closing="rise")
+    assert lead == pytest.approx(6.0, abs=1e-6)
+
+    # a latch that closes before the node gets there has a negative lead
+    t, clock, sense, entry, last = lead_waves(reached=2.0, entry=1.0, last=1.6, closed=1.7)
+    lead = lead_taps(t, clock, sense, entry, last, 3, 0.5, 1.8, 0.0, 5 * NS, closing="rise")
+    assert lead == pytest.approx(-1.5, abs=1e-6)
+
+
+def test_lead_taps_order():
+    # a slower delay line over the same lead gives fewer taps
+    t, clock, sense, entry, last = lead_waves(reached=2.0, entry=1.0, last=2.0, closed=2.4)
+    slow = lead_taps(t, clock, sense, entry, last, 5, 0.5, 1.8, 0.0, 5 * NS, closing="rise")
+    t, clock, sense, entry, last = lead_waves(reached=2.0, entry=1.5, last=2.0, closed=2.4)
+    fast = lead_taps(t, clock, sense, entry, last, 5, 0.5, 1.8, 0.0, 5 * NS, closing="rise")
+    assert slow == pytest.approx(2.0, abs=1e-6)
+    assert fast == pytest.approx(4.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["swapped taps", "no fall", "stages", "short", "edge"])
+def test_lead_taps_rejects(case):
+    t, clock, sense, entry, last = lead_waves(reached=2.0, entry=1.8, last=2.3, closed=2.6)
+    stages, need, closing = 5, 0.5, "rise"
+    if case == "swapped taps":
+        entry, last = last, entry
+    elif case == "no fall":
+        need = 0.1
+    elif case == "stages":
+        stages = 0
+    elif case == "short":
+        sense = sense[:100]
+    elif case == "edge":
+        closing = "up"
+    with pytest.raises(MeasureError):
+        lead_taps(t, clock, sense, entry, last, stages, need, 1.8, 0.0, 5 * NS, closing=closing)
 
 
 # READ ACCESS
