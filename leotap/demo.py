@@ -28,7 +28,8 @@ PATH = [
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m leotap.demo")
-    parser.add_argument("--code", type=int, default=5, help="tap code (the macro bench trims to 5 at tt)")
+    parser.add_argument("--code", type=int, default=int(os.environ.get("DEMO_CODE", 5)),
+                        help="tap code, 5 unless DEMO_CODE says otherwise")
     args = parser.parse_args(argv)
 
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -40,7 +41,7 @@ def main(argv=None):
     rows = sorted({address >> 1 for address, _ in WORDS})
     path = [(name, macro.core(node[5:]) if node.startswith("core:") else f"v(xdut.{node})", edge)
             for name, node, edge in PATH]
-    saves = ["v(clk)", "v(vdd)", "i(vdd)"] + [f"v(xdut.rwl{row})" for row in rows] + macro.QS
+    saves = ["v(clk)", "v(vdd)", "i(vdd)", "v(xdut.wren)"] + [f"v(xdut.rwl{row})" for row in rows] + macro.QS
     saves += [node for _, node, _ in path]
     try:
         usage = macro.Usage()
@@ -58,6 +59,7 @@ def main(argv=None):
         access = measure.cycle_access(t, data["v(clk)"], qs, vdd, starts, macro.PERIOD, [d for _, d in WORDS])
         energy = [measure.supply_energy(t, data["v(vdd)"], data["i(vdd)"], e, e + macro.PERIOD)
                   for e in starts]
+        runt = max(measure.peak(t, data["v(xdut.wren)"], e, e + macro.PERIOD) for e in starts)
 
         # Breakdown of the slowest read
         slowest = None
@@ -80,6 +82,8 @@ def main(argv=None):
     print(f"errors = {errors}")
     print(f"access_ns = {access * 1e9:.4f}")
     print(f"read_energy_pj = {float(numpy.mean(energy)) * 1e12:.4f}")
+    print(f"read_energy_max_pj = {max(energy) * 1e12:.4f}")
+    print(f"wren_runt_v = {runt:.4f}")
     print(f"rwl_to_sae_ns = {(sae - rwl) * 1e9:.4f}")
     print(f"sae_to_q_ns = {(clk + slow - sae) * 1e9:.4f}")
     for name, delay in points:
