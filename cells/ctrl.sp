@@ -10,10 +10,10 @@ XSET CLK CDB CEQ SETB VDD VSS ctl_nand3 wn=1.68 wp=0.42  ; drives the 3.36 um la
 
 * ACTIVE LATCH
 XRST SAE RSTB VDD VSS ctl_inv wn=0.42 wp=0.84
-XSR1 SETB HOLD ACT VDD VSS ctl_nand2 wn=3.36 wp=3.36  ; the three enable gates hang on ACT
+XSR1 SETB HOLD ACT VDD VSS ctl_nand2 wn=3.36 wp=3.36
 XSR2 ACT RSTB HOLD VDD VSS ctl_nand2 wn=0.84 wp=0.84
-XAB ACT ACTB VDD VSS ctl_inv wn=2.52 wp=5.04
-XAO ACTB ACTIVE VDD VSS ctl_inv wn=5.04 wp=10.08  ; 32 delay-line gates and 57 fF of core wiring
+XAB ACT ACTB VDD VSS ctl_inv wn=1.26 wp=2.52
+XAO ACTB ACTIVE VDD VSS ctl_inv wn=2.52 wp=5.04  ; 32 delay-line gates and 57 fF of core wiring, edges off the read path
 
 * PRECHARGE
 * Two extra stages hold precharge off until STROBE has closed the output latches.
@@ -22,47 +22,52 @@ XP2 PB1 PB2 VDD VSS ctl_inv wn=0.42 wp=0.84
 XP3 PB2 PB3 VDD VSS ctl_inv wn=0.84 wp=1.68
 XP4 PB3 PRE_B VDD VSS ctl_inv wn=2.52 wp=5.04  ; 45 fF of precharge gates and wire
 
+* ENABLE WAIT
+* The enables rise from ACTD, a copy of ACT held back by two inverters, so that the
+* registered WE and the row predecode have settled before a wordline can follow. The wait
+* runs from ACT, not from the CLK pulse, so an ACTIVE that powers up high still fires it.
+XW1 ACT AW1 VDD VSS ctl_inv wn=0.42 wp=0.84
+XW2 AW1 ACTD VDD VSS ctl_inv wn=0.84 wp=1.68
+
 * READ AND WRITE ENABLES
 * The read wordline rises in every cycle, writes included, which the 8T cell's separate
-* read port allows. RDEN then never waits for the WE register after a write, and it is the
-* replica wordline's path exactly. STROBE alone is kept to reads, by RDQ.
-XRE VDD ACT SAEBF RDB VDD VSS ctl_nand3 wn=2.52 wp=1.68  ; SAE drops the wordlines at once, ACTIVE clears later
-XREI RDB RDEN VDD VSS ctl_inv wn=2.52 wp=5.04  ; sixteen NAND3 inputs and 40 um
-XWE WEQ ACT SAEBF WRB VDD VSS ctl_nand3 wn=2.52 wp=1.68
+* read port allows, because the replica row hangs on RDEN. STROBE alone is kept to reads.
+* ACTD falls two small gates after ACT, long before SAE falls and lets SAEBF rise again.
+XRE ACTD SAEBF RDB VDD VSS ctl_nand2 wn=1.68 wp=1.68
+XREI RDB RDEN VDD VSS ctl_inv wn=2.52 wp=5.04  ; seventeen NAND3 inputs and 40 um
+XWE ACTD WEQ SAEBF WRB VDD VSS ctl_nand3 wn=2.52 wp=1.68
 XWEI WRB WREN VDD VSS ctl_inv wn=2.52 wp=5.04
 
 * REPLICA WORDLINE
-* A copy of the read wordline path, gate for gate: the read enable NAND3 and inverter with
-* RDEN's load, the row NAND3 with the enable at the same stack position, and the row driver.
-XRR1 VDD ACT SAEBF RRB VDD VSS ctl_nand3 wn=2.52 wp=1.68
-XRR2 RRB RR VDD VSS ctl_inv wn=2.52 wp=5.04
-XRLN VSS RR VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=16 m=16  ; the sixteen row NAND3 inputs on RDEN
-XRLP VDD RR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=16 m=16
-XRR3 VDD VDD RR RRW VDD VSS ctl_nand3 wn=1.26 wp=0.84
+* A seventeenth row on the real RDEN, with the enable at the row NAND3's stack position
+* and a row driver, so RWL_R follows a read wordline's path at every corner.
+XRR3 RDEN VDD VDD RRW VDD VSS ctl_nand3 wn=1.26 wp=0.84
 XRR4 RRW RWL_R VDD VSS ctl_inv wn=1.26 wp=2.52
 
-* INPUT REGISTER CLOCKS
-* LE opens the masters while CLK is low, LEB the slaves while it is high.
-XLE CLK LE VDD VSS ctl_inv wn=2.52 wp=5.04  ; twenty-one registers, about 80 fF
-XLEB LE LEB VDD VSS ctl_inv wn=2.52 wp=5.04
+* REGISTER CLOCKS
+* LE opens the decoder's masters while CLK is low. LEB clocks the write-data registers on
+* writes alone: the WE and CE latches hold while CLK is high, and CLK falls before they
+* reopen, so LEB cannot glitch.
+XLE CLK LE VDD VSS ctl_inv wn=2.52 wp=5.04  ; twelve decoder registers, their late phase and 40 um
+XWL WEN WEL VDD VSS ctl_inv wn=0.42 wp=0.84
+XWC CLK WEL CEQ WCB VDD VSS ctl_nand3 wn=1.26 wp=0.84
+XWCI WCB LEB VDD VSS ctl_inv wn=1.68 wp=3.36  ; eight data registers and 133 um
 
 * SAE TO THE ENABLES
-XSAF SAE SAEBF VDD VSS ctl_inv wn=1.26 wp=2.52  ; three enable gates
+XSAF SAE SAEBF VDD VSS ctl_inv wn=1.26 wp=2.52
 
 * READ QUALIFIER FOR STROBE
 * The registered WE holds for the whole cycle and settles long before the last tap rises.
-XRQ1 WEN RQB VDD VSS ctl_inv wn=0.42 wp=0.84
-XRQ2 RQB RDQ VDD VSS ctl_inv wn=0.84 wp=1.68  ; gates the last tap into STROBE in the delay line
+XRQ WEQ RDQ VDD VSS ctl_inv wn=0.84 wp=1.68  ; gates the last tap into STROBE in the delay line
 
 * WIRE LOADS
 CACT ACTIVE VSS 4f  ; 20 um to the core, whose extraction holds the rest
 CPRE PRE_B VSS 41f  ; 133 um along the slices and 10 um into each of seven
 CRD RDEN VSS 8f
-CRR RR VSS 8f  ; as RDEN
 CRWLR RWL_R VSS 12f  ; with the replica column's own 15 fF, a wordline's 27 fF across sixteen cells
 CWR WREN VSS 10f
-CLE LE VSS 10f  ; eight data latches and the address latches
-CLEB LEB VSS 10f
+CLE LE VSS 10f
+CLEB LEB VSS 27f  ; 133 um along the write drivers
 CRDQ RDQ VSS 8f  ; 40 um to the delay line
 .ends ctrl
 

@@ -1,4 +1,4 @@
-.subckt decoder A0 A1 A2 A3 A4 WE CE LE LEB RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ WEN CEQ VDD VSS
+.subckt decoder A0 A1 A2 A3 A4 WE CE LE WCLK RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ WEN CEQ VDD VSS
 
 * ADDRESS PREDECODE
 * The row address is predecoded ahead of its registers, so after the edge each wordline
@@ -16,8 +16,14 @@ XDH1 A3B A4 DH1 VDD VSS dec_nor2
 XDH2 A3 A4B DH2 VDD VSS dec_nor2
 XDH3 A3B A4B DH3 VDD VSS dec_nor2
 
+* REGISTER CLOCK
+* The late phase is made here from LE. The top level's LEB (WCLK) clocks the write data
+* alone and is not used by the decoder.
+XLEB LE LEB VDD VSS dec_inv wn=2.52 wp=5.04  ; ten registers and two latches
+
 * INPUT REGISTERS
-* CE only gates the set pulse while CLK is high, so a latch serves it.
+* CE only gates the set pulse while CLK is high, so a latch serves it. WEN is latched in the
+* same way, because ctrl gates the write-data clock with it at the CLK edge.
 XLA0 A0 LE LEB A0Q A0N VDD VSS dec_flop
 XRL0 DL0 LE LEB PL0 VDD VSS dec_pflop
 XRL1 DL1 LE LEB PL1 VDD VSS dec_pflop
@@ -29,75 +35,76 @@ XRH2 DH2 LE LEB PH2 VDD VSS dec_pflop
 XRH3 DH3 LE LEB PH3 VDD VSS dec_pflop
 XWB WE WEB VDD VSS dec_inv wn=0.42 wp=0.84
 XLWE WE LE LEB WEQ VDD VSS dec_pflop
-XLWN WEB LE LEB WEN VDD VSS dec_pflop  ; read qualifier for STROBE
+XLWN WEB LE LEB WEN WENX VDD VSS dec_latch
 XLCE CE LE LEB CEQ CEN VDD VSS dec_latch
 
 * READ WORDLINE DRIVERS
-XRN0 PL0 PH0 RDEN RWB0 VDD VSS dec_nand3 wn=1.26 wp=0.84
+* The enable arrives last, so it drives the top of the NAND3 stack.
+XRN0 RDEN PL0 PH0 RWB0 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XRI0 RWB0 RWL0 VDD VSS dec_inv wn=1.26 wp=2.52  ; 40 fF of read gates and wire within 0.15 ns
-XRN1 PL1 PH0 RDEN RWB1 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRN1 RDEN PL1 PH0 RWB1 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XRI1 RWB1 RWL1 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN2 PL2 PH0 RDEN RWB2 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRN2 RDEN PL2 PH0 RWB2 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XRI2 RWB2 RWL2 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN3 PL3 PH0 RDEN RWB3 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRN3 RDEN PL3 PH0 RWB3 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XRI3 RWB3 RWL3 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN4 PL0 PH1 RDEN RWB4 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRN4 RDEN PL0 PH1 RWB4 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XRI4 RWB4 RWL4 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN5 PL1 PH1 RDEN RWB5 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRN5 RDEN PL1 PH1 RWB5 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XRI5 RWB5 RWL5 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN6 PL2 PH1 RDEN RWB6 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRN6 RDEN PL2 PH1 RWB6 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XRI6 RWB6 RWL6 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN7 PL3 PH1 RDEN RWB7 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRN7 RDEN PL3 PH1 RWB7 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XRI7 RWB7 RWL7 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN8 PL0 PH2 RDEN RWB8 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRN8 RDEN PL0 PH2 RWB8 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XRI8 RWB8 RWL8 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN9 PL1 PH2 RDEN RWB9 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRN9 RDEN PL1 PH2 RWB9 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XRI9 RWB9 RWL9 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN10 PL2 PH2 RDEN RWB10 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRN10 RDEN PL2 PH2 RWB10 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XRI10 RWB10 RWL10 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN11 PL3 PH2 RDEN RWB11 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRN11 RDEN PL3 PH2 RWB11 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XRI11 RWB11 RWL11 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN12 PL0 PH3 RDEN RWB12 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRN12 RDEN PL0 PH3 RWB12 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XRI12 RWB12 RWL12 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN13 PL1 PH3 RDEN RWB13 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRN13 RDEN PL1 PH3 RWB13 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XRI13 RWB13 RWL13 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN14 PL2 PH3 RDEN RWB14 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRN14 RDEN PL2 PH3 RWB14 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XRI14 RWB14 RWL14 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN15 PL3 PH3 RDEN RWB15 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRN15 RDEN PL3 PH3 RWB15 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XRI15 RWB15 RWL15 VDD VSS dec_inv wn=1.26 wp=2.52
 
 * WRITE WORDLINE DRIVERS
-XWN0 PL0 PH0 WREN WWB0 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWN0 WREN PL0 PH0 WWB0 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XWI0 WWB0 WWL0 VDD VSS dec_inv wn=1.26 wp=2.52
-XWN1 PL1 PH0 WREN WWB1 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWN1 WREN PL1 PH0 WWB1 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XWI1 WWB1 WWL1 VDD VSS dec_inv wn=1.26 wp=2.52
-XWN2 PL2 PH0 WREN WWB2 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWN2 WREN PL2 PH0 WWB2 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XWI2 WWB2 WWL2 VDD VSS dec_inv wn=1.26 wp=2.52
-XWN3 PL3 PH0 WREN WWB3 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWN3 WREN PL3 PH0 WWB3 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XWI3 WWB3 WWL3 VDD VSS dec_inv wn=1.26 wp=2.52
-XWN4 PL0 PH1 WREN WWB4 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWN4 WREN PL0 PH1 WWB4 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XWI4 WWB4 WWL4 VDD VSS dec_inv wn=1.26 wp=2.52
-XWN5 PL1 PH1 WREN WWB5 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWN5 WREN PL1 PH1 WWB5 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XWI5 WWB5 WWL5 VDD VSS dec_inv wn=1.26 wp=2.52
-XWN6 PL2 PH1 WREN WWB6 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWN6 WREN PL2 PH1 WWB6 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XWI6 WWB6 WWL6 VDD VSS dec_inv wn=1.26 wp=2.52
-XWN7 PL3 PH1 WREN WWB7 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWN7 WREN PL3 PH1 WWB7 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XWI7 WWB7 WWL7 VDD VSS dec_inv wn=1.26 wp=2.52
-XWN8 PL0 PH2 WREN WWB8 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWN8 WREN PL0 PH2 WWB8 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XWI8 WWB8 WWL8 VDD VSS dec_inv wn=1.26 wp=2.52
-XWN9 PL1 PH2 WREN WWB9 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWN9 WREN PL1 PH2 WWB9 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XWI9 WWB9 WWL9 VDD VSS dec_inv wn=1.26 wp=2.52
-XWN10 PL2 PH2 WREN WWB10 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWN10 WREN PL2 PH2 WWB10 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XWI10 WWB10 WWL10 VDD VSS dec_inv wn=1.26 wp=2.52
-XWN11 PL3 PH2 WREN WWB11 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWN11 WREN PL3 PH2 WWB11 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XWI11 WWB11 WWL11 VDD VSS dec_inv wn=1.26 wp=2.52
-XWN12 PL0 PH3 WREN WWB12 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWN12 WREN PL0 PH3 WWB12 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XWI12 WWB12 WWL12 VDD VSS dec_inv wn=1.26 wp=2.52
-XWN13 PL1 PH3 WREN WWB13 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWN13 WREN PL1 PH3 WWB13 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XWI13 WWB13 WWL13 VDD VSS dec_inv wn=1.26 wp=2.52
-XWN14 PL2 PH3 WREN WWB14 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWN14 WREN PL2 PH3 WWB14 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XWI14 WWB14 WWL14 VDD VSS dec_inv wn=1.26 wp=2.52
-XWN15 PL3 PH3 WREN WWB15 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XWN15 WREN PL3 PH3 WWB15 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XWI15 WWB15 WWL15 VDD VSS dec_inv wn=1.26 wp=2.52
 
 * COLUMN SELECTS
@@ -111,6 +118,7 @@ XW2 WREN A0Q WSB1 VDD VSS dec_nand2 wn=1.26 wp=0.84
 XW3 WSB1 WSEL1 VDD VSS dec_inv wn=2.1 wp=4.2
 
 * WIRE LOADS
+CLEB LEB VSS 10f
 CSEL0 SEL0 VSS 41f  ; 133 um along the slices and 10 um into each of seven
 CSEL0B SEL0B VSS 41f
 CSEL1 SEL1 VSS 41f
@@ -163,7 +171,7 @@ XSFP YF LEB Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 .subckt dec_latch_core D LE LEB DN VDD VSS
 XTN D LE X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTP D LEB X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI X DN VDD VSS dec_inv wn=0.42 wp=0.84
+XI X DN VDD VSS dec_inv wn=0.84 wp=1.68  ; drives the slave node through its gate, which sets clock to Q
 XF DN XF VDD VSS dec_inv wn=0.42 wp=0.42
 XFN XF LEB X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFP XF LE X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
