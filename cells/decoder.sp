@@ -35,8 +35,8 @@ XRH2 DH2 LE LEB PH2 VDD VSS dec_pflop
 XRH3 DH3 LE LEB PH3 VDD VSS dec_pflop
 XWB WE WEB VDD VSS dec_inv wn=0.42 wp=0.84
 XLWE WE LE LEB WEQ VDD VSS dec_pflop
-XLWN WEB LE LEB WEN WENX VDD VSS dec_latch
-XLCE CE LE LEB CEQ CEN VDD VSS dec_latch
+XLWN WEB LE LEB WEN VDD VSS dec_latch
+XLCE CE LE LEB CEQ VDD VSS dec_latch
 
 * READ WORDLINE DRIVERS
 * The enable arrives last, so it drives the top of the NAND3 stack.
@@ -135,14 +135,14 @@ CPL3 PL3 VSS 8f  ; 40 um along the drivers
 CPH3 PH3 VSS 8f
 .ends decoder
 
-.subckt dec_latch D LE LEB Q QN VDD VSS
+.subckt dec_latch D LE LEB Q VDD VSS
 XTN D LE X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTP D LEB X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI X QN VDD VSS dec_inv wn=0.42 wp=0.84
-XF QN XF VDD VSS dec_inv wn=0.42 wp=0.42
+XI X Y VDD VSS dec_inv wn=0.42 wp=0.84
+XF Y XF VDD VSS dec_inv wn=0.42 wp=0.42
 XFN XF LEB X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFP XF LE X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XO QN Q VDD VSS dec_inv wn=0.84 wp=1.68
+XO Y Q VDD VSS dec_inv wn=0.84 wp=1.68
 .ends dec_latch
 
 * Master open while CLK is low, slave while it is high, so the outputs move only at the
