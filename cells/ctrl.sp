@@ -30,8 +30,9 @@ XW1 ACT AW1 VDD VSS ctl_inv wn=0.42 wp=0.84
 XW2 AW1 ACTD VDD VSS ctl_inv wn=0.84 wp=1.68
 
 * READ AND WRITE ENABLES
-* The read wordline rises in every cycle, writes included, which the 8T cell's separate
-* read port allows, because the replica row hangs on RDEN. STROBE alone is kept to reads.
+* RDEN rises in every cycle, writes included, because the replica row hangs on it and SAE
+* ends writes too. The 8T cell's separate read port allows it, and STROBE alone is kept to
+* reads.
 * ACTD falls two small gates after ACT, long before SAE falls and lets SAEBF rise again.
 XRE ACTD SAEBF RDB VDD VSS ctl_nand2 wn=1.68 wp=1.68
 XREI RDB RDEN VDD VSS ctl_inv wn=2.52 wp=5.04  ; seventeen NAND3 inputs and 40 um
@@ -41,14 +42,14 @@ XWEI WRB WREN VDD VSS ctl_inv wn=2.52 wp=5.04
 * REPLICA WORDLINE
 * A seventeenth row on the real RDEN, with the enable at the row NAND3's stack position
 * and a row driver, so RWL_R follows a read wordline's path at every corner.
-XRR3 RDEN VDD VDD RRW VDD VSS ctl_nand3 wn=1.26 wp=0.84
-XRR4 RRW RWL_R VDD VSS ctl_inv wn=1.26 wp=2.52
+XRR1 RDEN VDD VDD RRW VDD VSS ctl_nand3 wn=1.26 wp=0.84
+XRR2 RRW RWL_R VDD VSS ctl_inv wn=1.26 wp=2.52
 
 * REGISTER CLOCKS
 * LE opens the decoder's masters while CLK is low. LEB clocks the write-data registers on
 * writes alone: the WE and CE latches hold while CLK is high, and CLK falls before they
 * reopen, so LEB cannot glitch.
-XLE CLK LE VDD VSS ctl_inv wn=2.52 wp=5.04  ; twelve decoder registers, their late phase and 40 um
+XLE CLK LE VDD VSS ctl_inv wn=2.52 wp=5.04  ; ten registers, two latches and the late-phase inverter
 XWL WEN WEL VDD VSS ctl_inv wn=0.42 wp=0.84
 XWC CLK WEL CEQ WCB VDD VSS ctl_nand3 wn=1.26 wp=0.84
 XWCI WCB LEB VDD VSS ctl_inv wn=1.68 wp=3.36  ; eight data registers and 133 um

@@ -41,7 +41,7 @@ XLCE CE LE LEB CEQ VDD VSS dec_latch
 * READ WORDLINE DRIVERS
 * The enable arrives last, so it drives the top of the NAND3 stack.
 XRN0 RDEN PL0 PH0 RWB0 VDD VSS dec_nand3 wn=1.26 wp=0.84
-XRI0 RWB0 RWL0 VDD VSS dec_inv wn=1.26 wp=2.52  ; 40 fF of read gates and wire within 0.15 ns
+XRI0 RWB0 RWL0 VDD VSS dec_inv wn=1.26 wp=2.52  ; 40 fF of read gates and wire
 XRN1 RDEN PL1 PH0 RWB1 VDD VSS dec_nand3 wn=1.26 wp=0.84
 XRI1 RWB1 RWL1 VDD VSS dec_inv wn=1.26 wp=2.52
 XRN2 RDEN PL2 PH0 RWB2 VDD VSS dec_nand3 wn=1.26 wp=0.84
