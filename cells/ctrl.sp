@@ -1,4 +1,4 @@
-.subckt ctrl CLK CEQ WEQ WEN SAE ACTIVE PRE_B RDEN WREN RDQ LE LEB RWL_R VDD VSS
+.subckt ctrl CLK CEQ WEQ WEN SAE ACTIVE PRE_B RDEN WREN RDQ LE WCK RWL_R VDD VSS
 
 * CLOCK EDGE PULSE
 * The pulse is three long-channel inverters wide, which sets ACTIVE at ss_cold and still
@@ -46,13 +46,13 @@ XRR1 RDEN VDD VDD RRW VDD VSS ctl_nand3 wn=1.26 wp=0.84
 XRR2 RRW RWL_R VDD VSS ctl_inv wn=1.26 wp=2.52
 
 * REGISTER CLOCKS
-* LE opens the decoder's masters while CLK is low. LEB clocks the write-data registers on
+* LE opens the decoder's masters while CLK is low. WCK clocks the write-data registers on
 * writes alone: the WE and CE latches hold while CLK is high, and CLK falls before they
-* reopen, so LEB cannot glitch.
+* reopen, so WCK cannot glitch.
 XLE CLK LE VDD VSS ctl_inv wn=2.52 wp=5.04  ; ten registers, two latches and the late-phase inverter
 XWL WEN WEL VDD VSS ctl_inv wn=0.42 wp=0.84
 XWC CLK WEL CEQ WCB VDD VSS ctl_nand3 wn=1.26 wp=0.84
-XWCI WCB LEB VDD VSS ctl_inv wn=1.68 wp=3.36  ; eight data registers and 133 um
+XWCI WCB WCK VDD VSS ctl_inv wn=1.68 wp=3.36  ; eight data registers and 133 um
 
 * SAE TO THE ENABLES
 XSAF SAE SAEBF VDD VSS ctl_inv wn=1.26 wp=2.52
@@ -68,7 +68,7 @@ CRD RDEN VSS 8f
 CRWLR RWL_R VSS 12f  ; with the replica column's own 15 fF, a wordline's 27 fF across sixteen cells
 CWR WREN VSS 10f
 CLE LE VSS 10f
-CLEB LEB VSS 27f  ; 133 um along the write drivers
+CWCK WCK VSS 27f  ; 133 um along the write drivers
 CRDQ RDQ VSS 8f  ; 40 um to the delay line
 .ends ctrl
 

@@ -1,4 +1,4 @@
-.subckt decoder A0 A1 A2 A3 A4 WE CE LE WCLK RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ WEN CEQ VDD VSS
+.subckt decoder A0 A1 A2 A3 A4 WE CE LE RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ WEN CEQ VDD VSS
 
 * ADDRESS PREDECODE
 * The row address is predecoded ahead of its registers, so after the edge each wordline
@@ -17,8 +17,7 @@ XDH2 A3 A4B DH2 VDD VSS dec_nor2
 XDH3 A3B A4B DH3 VDD VSS dec_nor2
 
 * REGISTER CLOCK
-* The late phase is made here from LE. The top level's LEB (WCLK) clocks the write data
-* alone and is not used by the decoder.
+* The late phase is made here from LE, because ctrl's WCK clocks the write data alone.
 XLEB LE LEB VDD VSS dec_inv wn=2.52 wp=5.04  ; ten registers and two latches
 
 * INPUT REGISTERS

@@ -2,8 +2,8 @@
 .subckt leotap CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
 
 * DECODER AND CONTROL
-XDEC A0 A1 A2 A3 A4 WE CE LE LEB RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ WEN CEQ VDD VSS decoder
-XCTL CLK CEQ WEQ WEN SAE ACTIVE PRE_B RDEN WREN RDQ LE LEB RWL_R VDD VSS ctrl
+XDEC A0 A1 A2 A3 A4 WE CE LE RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ WEN CEQ VDD VSS decoder
+XCTL CLK CEQ WEQ WEN SAE ACTIVE PRE_B RDEN WREN RDQ LE WCK RWL_R VDD VSS ctrl
 
 * ARRAY
 * Bit b of word w sits in column 2b + w[0].
@@ -63,12 +63,12 @@ CJ14 RBL14 VSS 1.7f
 CJ15 RBL15 VSS 1.7f
 
 * WRITE DRIVERS
-XWD0 D0 LE LEB WSEL0 WSEL1 WBL0 WBLB0 WBL1 WBLB1 VDD VSS wdrv
-XWD1 D1 LE LEB WSEL0 WSEL1 WBL2 WBLB2 WBL3 WBLB3 VDD VSS wdrv
-XWD2 D2 LE LEB WSEL0 WSEL1 WBL4 WBLB4 WBL5 WBLB5 VDD VSS wdrv
-XWD3 D3 LE LEB WSEL0 WSEL1 WBL6 WBLB6 WBL7 WBLB7 VDD VSS wdrv
-XWD4 D4 LE LEB WSEL0 WSEL1 WBL8 WBLB8 WBL9 WBLB9 VDD VSS wdrv
-XWD5 D5 LE LEB WSEL0 WSEL1 WBL10 WBLB10 WBL11 WBLB11 VDD VSS wdrv
-XWD6 D6 LE LEB WSEL0 WSEL1 WBL12 WBLB12 WBL13 WBLB13 VDD VSS wdrv
-XWD7 D7 LE LEB WSEL0 WSEL1 WBL14 WBLB14 WBL15 WBLB15 VDD VSS wdrv
+XWD0 D0 WCK WSEL0 WSEL1 WBL0 WBLB0 WBL1 WBLB1 VDD VSS wdrv
+XWD1 D1 WCK WSEL0 WSEL1 WBL2 WBLB2 WBL3 WBLB3 VDD VSS wdrv
+XWD2 D2 WCK WSEL0 WSEL1 WBL4 WBLB4 WBL5 WBLB5 VDD VSS wdrv
+XWD3 D3 WCK WSEL0 WSEL1 WBL6 WBLB6 WBL7 WBLB7 VDD VSS wdrv
+XWD4 D4 WCK WSEL0 WSEL1 WBL8 WBLB8 WBL9 WBLB9 VDD VSS wdrv
+XWD5 D5 WCK WSEL0 WSEL1 WBL10 WBLB10 WBL11 WBLB11 VDD VSS wdrv
+XWD6 D6 WCK WSEL0 WSEL1 WBL12 WBLB12 WBL13 WBLB13 VDD VSS wdrv
+XWD7 D7 WCK WSEL0 WSEL1 WBL14 WBLB14 WBL15 WBLB15 VDD VSS wdrv
 .ends leotap

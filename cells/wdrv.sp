@@ -1,9 +1,8 @@
-.subckt wdrv D LE WCK WSEL0 WSEL1 WBL0 WBLB0 WBL1 WBLB1 VDD VSS
+.subckt wdrv D WCK WSEL0 WSEL1 WBL0 WBLB0 WBL1 WBLB1 VDD VSS
 
 * DATA REGISTER
-* WCK (the top level's LEB) is high only while CLK is high in a write, so the slave loads at
-* a write's edge and holds until the next one, and a read leaves the register still. LE is
-* not used here.
+* WCK is high only while CLK is high in a write, so the slave loads at a write's edge and
+* holds until the next one, and a read leaves the register still.
 XCK WCK WCKB VDD VSS wdrv_inv
 XL1N D WCKB DL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XL1P D WCK DL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

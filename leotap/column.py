@@ -40,12 +40,12 @@ def circuit(sense):
     rwl = " ".join(f"RWL{r}" for r in range(ROWS))
     wwl = " ".join(f"WWL{r}" for r in range(ROWS))
     lines = [
-        f"XDEC A0 A1 A2 A3 A4 WE CE LE LEB RDEN WREN {rwl} {wwl} SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ WEN CEQ VDD VSS decoder",
-        "XCTL CLK CEQ WEQ WEN SAE ACTIVE PRE_B RDEN WREN RDQ LE LEB RWL_R VDD VSS ctrl",
+        f"XDEC A0 A1 A2 A3 A4 WE CE LE RDEN WREN {rwl} {wwl} SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ WEN CEQ VDD VSS decoder",
+        "XCTL CLK CEQ WEQ WEN SAE ACTIVE PRE_B RDEN WREN RDQ LE WCK RWL_R VDD VSS ctrl",
         f"XCOL0 RBL0 WBL0 WBLB0 {rwl} {wwl} VDD VSS column",
         f"XCOL1 RBL1 WBL1 WBLB1 {rwl} {wwl} VDD VSS column",
         "XCORE RWL_R RBL_R PRE_B ACTIVE RDQ TRIM0 TRIM1 TRIM2 TRIM3 SAE RBL0 RBL1 SEL0 SEL0B SEL1 SEL1B STROBE Q0 VDD VSS core",
-        "XWD0 D0 LE LEB WSEL0 WSEL1 WBL0 WBLB0 WBL1 WBLB1 VDD VSS wdrv",
+        "XWD0 D0 WCK WSEL0 WSEL1 WBL0 WBLB0 WBL1 WBLB1 VDD VSS wdrv",
         "CSAE SAE VSS 8f",
         "CSTR STROBE VSS 41f",
         "CQ0 Q0 VSS 10f",
@@ -75,10 +75,8 @@ def circuit(sense):
         f"XLW0N VSS WSEL0 VSS VSS {nfet} w=2.52 l=0.15 mult=14 m=14",
         f"XLW1P VDD WSEL1 VDD VDD {pfet} w=1.26 l=0.15 mult=14 m=14",
         f"XLW1N VSS WSEL1 VSS VSS {nfet} w=2.52 l=0.15 mult=14 m=14",
-        f"XLLEN VSS LE VSS VSS {nfet} w=0.84 l=0.15 mult=7 m=7",
-        f"XLLEP VDD LE VDD VDD {pfet} w=0.84 l=0.15 mult=7 m=7",
-        f"XLLBN VSS LEB VSS VSS {nfet} w=0.84 l=0.15 mult=7 m=7",
-        f"XLLBP VDD LEB VDD VDD {pfet} w=0.84 l=0.15 mult=7 m=7",
+        f"XLWCN VSS WCK VSS VSS {nfet} w=0.42 l=0.15 mult=7 m=7",
+        f"XLWCP VDD WCK VDD VDD {pfet} w=0.84 l=0.15 mult=7 m=7",
     ]
     # Sense trip point. The forcing resistor is open for the access transient and
     # closed for a second, slow ramp; a dc sweep needed gmin stepping at every point.
