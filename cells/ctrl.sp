@@ -63,7 +63,7 @@ XRQ WEQ RDQ VDD VSS ctl_inv wn=0.84 wp=1.68  ; gates the last tap into STROBE in
 
 * WIRE LOADS
 CACT ACTIVE VSS 4f  ; 20 um to the core, whose extraction holds the rest
-CPRE PRE_B VSS 41f  ; 133 um along the slices and 10 um into each of seven
+CPRE PRE_B VSS 27f  ; 133 um along the slices
 CRD RDEN VSS 8f
 CRWLR RWL_R VSS 12f  ; with the replica column's own 15 fF, a wordline's 27 fF across sixteen cells
 CWR WREN VSS 10f

@@ -118,10 +118,10 @@ XW3 WSB1 WSEL1 VDD VSS dec_inv wn=2.1 wp=4.2
 
 * WIRE LOADS
 CLEB LEB VSS 10f
-CSEL0 SEL0 VSS 41f  ; 133 um along the slices and 10 um into each of seven
-CSEL0B SEL0B VSS 41f
-CSEL1 SEL1 VSS 41f
-CSEL1B SEL1B VSS 41f
+CSEL0 SEL0 VSS 27f  ; 133 um along the slices
+CSEL0B SEL0B VSS 27f
+CSEL1 SEL1 VSS 27f
+CSEL1B SEL1B VSS 27f
 CWS0 WSEL0 VSS 27f  ; 133 um along the write drivers
 CWS1 WSEL1 VSS 27f
 CPL0 PL0 VSS 8f  ; 40 um along the drivers

@@ -30,8 +30,8 @@ CSAE SAE VSS 8f  ; to ctrl, 40 um
 
 * COLUMN SLICES
 * Slices 1 to 7 carry the drawn slice's loads. STROBE runs 133 um along the eight column
-* pairs of 16.68 um and drops about 10 um into each schematic slice, at 0.2 fF/um; ctrl and
-* the decoder load PRE_B and the selects the same way.
+* pairs of 16.68 um at 0.2 fF/um, and ctrl and the decoder load PRE_B and the selects the
+* same way.
 XCS1 RBL2 RBL3 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q1 VDD VSS slice
 XCS2 RBL4 RBL5 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q2 VDD VSS slice
 XCS3 RBL6 RBL7 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q3 VDD VSS slice
@@ -40,7 +40,7 @@ XCS5 RBL10 RBL11 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q5 VDD VSS slice
 XCS6 RBL12 RBL13 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q6 VDD VSS slice
 XCS7 RBL14 RBL15 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q7 VDD VSS slice
 
-CSTR STROBE VSS 41f
+CSTR STROBE VSS 27f
 
 * BITLINE JOGS
 * Each read bitline leaves the array at its own column and turns into its slice's mux,

@@ -47,7 +47,7 @@ def circuit(sense):
         "XCORE RWL_R RBL_R PRE_B ACTIVE RDQ TRIM0 TRIM1 TRIM2 TRIM3 SAE RBL0 RBL1 SEL0 SEL0B SEL1 SEL1B STROBE Q0 VDD VSS core",
         "XWD0 D0 WCK WSEL0 WSEL1 WBL0 WBLB0 WBL1 WBLB1 VDD VSS wdrv",
         "CSAE SAE VSS 8f",
-        "CSTR STROBE VSS 41f",
+        "CSTR STROBE VSS 27f",
         "CQ0 Q0 VSS 10f",
         "XLQ Q0 VSS VSS VDD VDD QL0 sky130_fd_sc_hd__inv_2",
     ]
