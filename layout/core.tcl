@@ -51,6 +51,11 @@ set table $devices
 set devices [dict create]
 foreach {name kind w l} $table { dict set devices $name [list $kind $w $l] }
 
+# REPLICA CELLS
+# The bottom K cells of the replica column store 1 and discharge RBL_R, and the other
+# 16 - K store 0. K may run from 3 to 13 with the ties below.
+set active_cells 4
+
 # RULES AND GRID
 # Lengths are in um. Magic's internal unit here is 5 nm.
 set rail 0.48            ;# supply rail height
@@ -371,7 +376,8 @@ proc stack {x y} {
 
 # BITCELL
 # Write port on the left, cross-coupled pair in the middle, read stack on the right.
-# Bitlines land on metal 3 and run up the column; the wordlines are metal 2 tracks.
+# Bitlines land on metal 3 and run up the column; the wordlines are metal 2 tracks. RBL
+# leaves at the right edge on metal 2 and lands where the column puts it.
 row bitcell 0.64 0.42 {
     {{N AC WWL WBL Q}}
     {{N PD QB Q VSS} {P PU QB Q VDD}}
@@ -386,7 +392,7 @@ row bitcell 0.64 0.42 {
     {WBL 1.72 up left:0}
     {WBLB 1.72 up right:3}
     {RWL 1.72 up lane:5}
-    {RBL 1.72 up right:5}
+    {RBL 1.72 to R}
 }
 
 # SLICE CELLS
@@ -611,10 +617,10 @@ proc rails {x y width height} {
 
 # REPLICA COLUMN
 # Sixteen bitcells, every other one flipped so that neighbours share a rail. Every write
-# wordline is tied to VDD by a strap on the right. The write bitlines are split between
-# cells 7 and 8, and each half is tied on its own, because cells/replica.sp ties all
-# sixteen cells to store 1 although its comment has cells 8 to 15 store 0; the upper
-# half's ties are the ones to swap if they are to store 0.
+# wordline is tied to VDD by a strap on the right. The write bitlines are split above
+# the last active cell, so the cells under the split store 1 and those over it store 0.
+# RWL_R enters at the top, and the active cells sit at the bottom so that its edge
+# reaches them last.
 lassign [size bitcell] bw bh
 load repcol
 for {set i 0} {$i < 16} {incr i} {
@@ -627,25 +633,42 @@ for {set i 0} {$i < 16} {incr i} {
 set xwbl [at bitcell left:0]
 set xwblb [at bitcell right:3]
 set xrwl [at bitcell lane:5]
-set xrbl [at bitcell right:5]
+set xshield [at bitcell right:5]
+set xrbl [expr {$bw + 1.27}]
 set top [expr {16 * $bh}]
-set half [expr {8 * $bh}]
-# The column lines are metal 3 of minimum width, to keep the replica bitline light.
-rect m3 [expr {$xwbl - 0.15}] 0 [expr {$xwbl + 0.15}] [expr {$half - 0.3}]
-rect m3 [expr {$xwbl - 0.15}] [expr {$half + 0.3}] [expr {$xwbl + 0.15}] $top
-rect m3 [expr {$xwblb - 0.15}] 0 [expr {$xwblb + 0.15}] [expr {$half - 0.3}]
-rect m3 [expr {$xwblb - 0.15}] [expr {$half + 0.3}] [expr {$xwblb + 0.15}] $top
-rect m3 [expr {$xrwl - 0.15}] 0 [expr {$xrwl + 0.15}] $top
-rect m3 [expr {$xrbl - 0.15}] 0 [expr {$xrbl + 0.15}] $top
-# VDD rails lie on odd multiples of the cell height, VSS rails on even ones
-set vss_low [expr {4 * $bh}]
-set vdd_low [expr {3 * $bh}]
-set vss_high [expr {14 * $bh}]
-set vdd_high [expr {13 * $bh}]
-stack $xwbl $vdd_low
-stack $xwblb $vss_low
-stack $xwbl $vdd_high
-stack $xwblb $vss_high
+set split [expr {$active_cells * $bh}]
+
+# column lines
+# They are metal 3 of minimum width, to keep the replica bitline light. A VSS line takes
+# the bitline's place over the read stack and RBL_R runs right of the write wordline
+# strap, so that a rise of RWL_R does not lift the bitline while RWL_R keeps the load
+# of a wordline.
+foreach x [list $xwbl $xwblb] {
+    rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$split - 0.3}]
+    rect m3 [expr {$x - 0.15}] [expr {$split + 0.3}] [expr {$x + 0.15}] $top
+}
+foreach x [list $xrwl $xshield $xrbl] {
+    rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $top
+}
+
+# ties
+# Under the split WBL goes to VDD and WBLB to VSS, over it the other way round. VDD
+# rails lie on odd multiples of the cell height, VSS rails on even ones.
+stack $xwbl $bh
+stack $xwblb [expr {2 * $bh}]
+stack $xwbl [expr {14 * $bh}]
+stack $xwblb [expr {15 * $bh}]
+for {set j 2} {$j < 16} {incr j 2} {
+    stack $xshield [expr {$j * $bh}]
+}
+
+# bitline landings
+for {set i 0} {$i < 16} {incr i} {
+    set y [expr {$i % 2 ? ($i + 1) * $bh - 1.72 : $i * $bh + 1.72}]
+    rect m2 [expr {$bw - 0.1}] [expr {$y - 0.13}] $xrbl [expr {$y + 0.13}]
+    via2 $xrbl $y
+}
+
 # write wordline strap
 set xs [expr {$bw + 0.55}]
 rect m1 [expr {$xs - 0.2}] 0 [expr {$xs + 0.2}] $top
