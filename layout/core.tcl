@@ -514,8 +514,10 @@ row entry $wn $wp {
 }
 
 # DELAY LINE CELLS
-# Tracks: 0.80 ACTIVE   1.28 START   1.76 ENTER   2.72 code landings   3.68 ENB
+# Tracks: 0.80 ACTIVE   1.76 ENTER   2.72 code landings   3.20 START   3.68 ENB
 #         4.16 CHB   4.64 tap in and out
+# START runs above the gate contacts, clear of ACTIVE's track and of its stubs, which
+# would otherwise couple about 20 fF between the two along the line.
 row stage $wn $wp {
     {{N RN LOWB VSS ENTER} {P RP LOWB VDD PX}}
     {{N RN HIGHB ENTER VSS} {P RP HIGHB PX ENTER}}
@@ -528,8 +530,8 @@ row stage $wn $wp {
     {{N D2N ENB Z TAP} {P D2WP ENB TAP VDD}}
 } {
     {ACTIVE 0.80 to {L R}}
-    {START 1.28 to {L R}}
     {ENTER 1.76}
+    {START 3.20 to {L R}}
     {LOWB 2.72 up lane:0}
     {HIGHB 2.72 up lane:1}
     {ENB 3.68}
@@ -819,22 +821,14 @@ for {set line 0} {$line < 8} {incr line} {
 # CORE
 # The delay line is at the bottom, and the replica and the bit-0 slice sit side by side
 # above it. VSS comes in on a metal 1 strap and VDD on a metal 3 strap, both left of the
-# rows. The replica is slid right until START can drop to the delay line clear of the
-# stages' code drops.
+# rows. The replica sits at the left end, where START drops to the delay line about
+# 4.8 um clear of the nearest code drop.
 load core
 set ycs [expr {$ydl + $rh + 1.2}]
 set yrep $ycs
-set xstart [expr {$rr_entry + [at entry left:0]}]
-for {set xr 0.0} {1} {set xr [expr {$xr + 0.05}]} {
-    set clear 1
-    foreach d $drops {
-        if {abs([lindex $d 0] - $xr - $xstart) < 0.8} { set clear 0 }
-    }
-    if {$clear} { break }
-}
-set xc [expr {$xr + $rw + 2.0}]
+set xc [expr {$rw + 2.0}]
 put delayline 0 0
-put replica $xr $yrep
+put replica 0 $yrep
 put colslice $xc $ycs
 rect m1 0 $ycs $xc [expr {$ycs + $rail}]
 rect m1 0 [expr {$ycs + $rh - $rail}] $xc [expr {$ycs + $rh}]
@@ -847,7 +841,7 @@ for {set j 0} {$j <= 16} {incr j} {
     set y [expr {$yrep + $ycol + $j * $bh}]
     set y1 [expr {$j == 0 ? $y : $y - $rail}]
     set y2 [expr {$j == 16 ? $y : $y + $rail}]
-    lappend rails [list [expr {$j % 2 ? "VDD" : "VSS"}] $y1 $y2 $xr [expr {$xr + $bw}]]
+    lappend rails [list [expr {$j % 2 ? "VDD" : "VSS"}] $y1 $y2 0 $bw]
 }
 set top [expr {$yrep + $ycol + 16 * $bh}]
 set xvss -2.2
@@ -884,13 +878,13 @@ foreach {net cell x key y} {
 # PRE_B from the replica row's precharge track across to the slice's, over cells that
 # have no metal 2 at that height
 set y [expr {$ycs + 0.80}]
-rect m2 [expr {$xr + $rr_master}] [expr {$y - 0.13}] $xc [expr {$y + 0.13}]
+rect m2 $rr_master [expr {$y - 0.13}] $xc [expr {$y + 0.13}]
 set port(PRE_B) [list m2 [expr {$xc - 0.5}] $y]
 
 # START from the entry buffer down to the delay line
-set x [expr {$xr + $xstart}]
-run3 START $x [expr {$ydl + 1.28}] [expr {$yrep + 2.72}]
-via2 $x [expr {$ydl + 1.28}]
+set x [expr {$rr_entry + [at entry left:0]}]
+rect m3 [expr {$x - 0.205}] [expr {$ydl + 2.90}] [expr {$x + 0.205}] [expr {$yrep + 3.02}]
+via2 $x [expr {$ydl + 3.20}]
 
 # STROBE from its driver at the end of the delay line to the slice's strobe buffer, on
 # metal 2 in the space between the two rows
@@ -904,8 +898,8 @@ via2 $x2 $yg
 rect m2 $x2 [expr {$yg - 0.14}] $x1 [expr {$yg + 0.14}]
 
 # PORTS
-set port(RWL_R) [list m3 [expr {$xr + $xrwl}] [expr {$top - 1.0}]]
-set port(RBL_R) [list m3 [expr {$xr + $xrbl}] [expr {$top - 1.0}]]
+set port(RWL_R) [list m3 $xrwl [expr {$top - 1.0}]]
+set port(RBL_R) [list m3 $xrbl [expr {$top - 1.0}]]
 set port(ACTIVE) [list m2 0.1 [expr {$ydl + 0.80}]]
 set port(SAE) [list m3 [expr {16 * $sw + [at saebuf left:6]}] [expr {$ydl + 5.12}]]
 set port(RDQ) [list m3 [expr {16 * $sw + [at saebuf lane:0]}] [expr {$ydl + 2.72}]]
