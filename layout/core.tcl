@@ -51,6 +51,11 @@ set table $devices
 set devices [dict create]
 foreach {name kind w l} $table { dict set devices $name [list $kind $w $l] }
 
+# REPLICA CELLS
+# The bottom K cells of the replica column store 1 and discharge RBL_R, and the other
+# 16 - K store 0. K may run from 3 to 13 with the ties below.
+set active_cells 4
+
 # RULES AND GRID
 # Lengths are in um. Magic's internal unit here is 5 nm.
 set rail 0.48            ;# supply rail height
@@ -371,7 +376,8 @@ proc stack {x y} {
 
 # BITCELL
 # Write port on the left, cross-coupled pair in the middle, read stack on the right.
-# Bitlines land on metal 3 and run up the column; the wordlines are metal 2 tracks.
+# Bitlines land on metal 3 and run up the column; the wordlines are metal 2 tracks. RBL
+# leaves at the right edge on metal 2 and lands where the column puts it.
 row bitcell 0.64 0.42 {
     {{N AC WWL WBL Q}}
     {{N PD QB Q VSS} {P PU QB Q VDD}}
@@ -386,7 +392,7 @@ row bitcell 0.64 0.42 {
     {WBL 1.72 up left:0}
     {WBLB 1.72 up right:3}
     {RWL 1.72 up lane:5}
-    {RBL 1.72 up right:5}
+    {RBL 1.72 to R}
 }
 
 # SLICE CELLS
@@ -508,8 +514,10 @@ row entry $wn $wp {
 }
 
 # DELAY LINE CELLS
-# Tracks: 0.80 ACTIVE   1.28 START   1.76 ENTER   2.72 code landings   3.68 ENB
+# Tracks: 0.80 ACTIVE   1.76 ENTER   2.72 code landings   3.20 START   3.68 ENB
 #         4.16 CHB   4.64 tap in and out
+# START runs above the gate contacts, clear of ACTIVE's track and of its stubs, which
+# would otherwise couple about 20 fF between the two along the line.
 row stage $wn $wp {
     {{N RN LOWB VSS ENTER} {P RP LOWB VDD PX}}
     {{N RN HIGHB ENTER VSS} {P RP HIGHB PX ENTER}}
@@ -522,8 +530,8 @@ row stage $wn $wp {
     {{N D2N ENB Z TAP} {P D2WP ENB TAP VDD}}
 } {
     {ACTIVE 0.80 to {L R}}
-    {START 1.28 to {L R}}
     {ENTER 1.76}
+    {START 3.20 to {L R}}
     {LOWB 2.72 up lane:0}
     {HIGHB 2.72 up lane:1}
     {ENB 3.68}
@@ -611,10 +619,10 @@ proc rails {x y width height} {
 
 # REPLICA COLUMN
 # Sixteen bitcells, every other one flipped so that neighbours share a rail. Every write
-# wordline is tied to VDD by a strap on the right. The write bitlines are split between
-# cells 7 and 8, and each half is tied on its own, because cells/replica.sp ties all
-# sixteen cells to store 1 although its comment has cells 8 to 15 store 0; the upper
-# half's ties are the ones to swap if they are to store 0.
+# wordline is tied to VDD by a strap on the right. The write bitlines are split above
+# the last active cell, so the cells under the split store 1 and those over it store 0.
+# RWL_R enters at the top, and the active cells sit at the bottom so that its edge
+# reaches them last.
 lassign [size bitcell] bw bh
 load repcol
 for {set i 0} {$i < 16} {incr i} {
@@ -627,25 +635,42 @@ for {set i 0} {$i < 16} {incr i} {
 set xwbl [at bitcell left:0]
 set xwblb [at bitcell right:3]
 set xrwl [at bitcell lane:5]
-set xrbl [at bitcell right:5]
+set xshield [at bitcell right:5]
+set xrbl [expr {$bw + 1.27}]
 set top [expr {16 * $bh}]
-set half [expr {8 * $bh}]
-# The column lines are metal 3 of minimum width, to keep the replica bitline light.
-rect m3 [expr {$xwbl - 0.15}] 0 [expr {$xwbl + 0.15}] [expr {$half - 0.3}]
-rect m3 [expr {$xwbl - 0.15}] [expr {$half + 0.3}] [expr {$xwbl + 0.15}] $top
-rect m3 [expr {$xwblb - 0.15}] 0 [expr {$xwblb + 0.15}] [expr {$half - 0.3}]
-rect m3 [expr {$xwblb - 0.15}] [expr {$half + 0.3}] [expr {$xwblb + 0.15}] $top
-rect m3 [expr {$xrwl - 0.15}] 0 [expr {$xrwl + 0.15}] $top
-rect m3 [expr {$xrbl - 0.15}] 0 [expr {$xrbl + 0.15}] $top
-# VDD rails lie on odd multiples of the cell height, VSS rails on even ones
-set vss_low [expr {4 * $bh}]
-set vdd_low [expr {3 * $bh}]
-set vss_high [expr {14 * $bh}]
-set vdd_high [expr {13 * $bh}]
-stack $xwbl $vdd_low
-stack $xwblb $vss_low
-stack $xwbl $vdd_high
-stack $xwblb $vss_high
+set split [expr {$active_cells * $bh}]
+
+# column lines
+# They are metal 3 of minimum width, to keep the replica bitline light. A VSS line takes
+# the bitline's place over the read stack and RBL_R runs right of the write wordline
+# strap, so that a rise of RWL_R does not lift the bitline while RWL_R keeps the load
+# of a wordline.
+foreach x [list $xwbl $xwblb] {
+    rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$split - 0.3}]
+    rect m3 [expr {$x - 0.15}] [expr {$split + 0.3}] [expr {$x + 0.15}] $top
+}
+foreach x [list $xrwl $xshield $xrbl] {
+    rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $top
+}
+
+# ties
+# Under the split WBL goes to VDD and WBLB to VSS, over it the other way round. VDD
+# rails lie on odd multiples of the cell height, VSS rails on even ones.
+stack $xwbl $bh
+stack $xwblb [expr {2 * $bh}]
+stack $xwbl [expr {14 * $bh}]
+stack $xwblb [expr {15 * $bh}]
+for {set j 2} {$j < 16} {incr j 2} {
+    stack $xshield [expr {$j * $bh}]
+}
+
+# bitline landings
+for {set i 0} {$i < 16} {incr i} {
+    set y [expr {$i % 2 ? ($i + 1) * $bh - 1.72 : $i * $bh + 1.72}]
+    rect m2 [expr {$bw - 0.1}] [expr {$y - 0.13}] $xrbl [expr {$y + 0.13}]
+    via2 $xrbl $y
+}
+
 # write wordline strap
 set xs [expr {$bw + 0.55}]
 rect m1 [expr {$xs - 0.2}] 0 [expr {$xs + 0.2}] $top
@@ -796,22 +821,14 @@ for {set line 0} {$line < 8} {incr line} {
 # CORE
 # The delay line is at the bottom, and the replica and the bit-0 slice sit side by side
 # above it. VSS comes in on a metal 1 strap and VDD on a metal 3 strap, both left of the
-# rows. The replica is slid right until START can drop to the delay line clear of the
-# stages' code drops.
+# rows. The replica sits at the left end, where START drops to the delay line about
+# 4.8 um clear of the nearest code drop.
 load core
 set ycs [expr {$ydl + $rh + 1.2}]
 set yrep $ycs
-set xstart [expr {$rr_entry + [at entry left:0]}]
-for {set xr 0.0} {1} {set xr [expr {$xr + 0.05}]} {
-    set clear 1
-    foreach d $drops {
-        if {abs([lindex $d 0] - $xr - $xstart) < 0.8} { set clear 0 }
-    }
-    if {$clear} { break }
-}
-set xc [expr {$xr + $rw + 2.0}]
+set xc [expr {$rw + 2.0}]
 put delayline 0 0
-put replica $xr $yrep
+put replica 0 $yrep
 put colslice $xc $ycs
 rect m1 0 $ycs $xc [expr {$ycs + $rail}]
 rect m1 0 [expr {$ycs + $rh - $rail}] $xc [expr {$ycs + $rh}]
@@ -824,7 +841,7 @@ for {set j 0} {$j <= 16} {incr j} {
     set y [expr {$yrep + $ycol + $j * $bh}]
     set y1 [expr {$j == 0 ? $y : $y - $rail}]
     set y2 [expr {$j == 16 ? $y : $y + $rail}]
-    lappend rails [list [expr {$j % 2 ? "VDD" : "VSS"}] $y1 $y2 $xr [expr {$xr + $bw}]]
+    lappend rails [list [expr {$j % 2 ? "VDD" : "VSS"}] $y1 $y2 0 $bw]
 }
 set top [expr {$yrep + $ycol + 16 * $bh}]
 set xvss -2.2
@@ -861,13 +878,13 @@ foreach {net cell x key y} {
 # PRE_B from the replica row's precharge track across to the slice's, over cells that
 # have no metal 2 at that height
 set y [expr {$ycs + 0.80}]
-rect m2 [expr {$xr + $rr_master}] [expr {$y - 0.13}] $xc [expr {$y + 0.13}]
+rect m2 $rr_master [expr {$y - 0.13}] $xc [expr {$y + 0.13}]
 set port(PRE_B) [list m2 [expr {$xc - 0.5}] $y]
 
 # START from the entry buffer down to the delay line
-set x [expr {$xr + $xstart}]
-run3 START $x [expr {$ydl + 1.28}] [expr {$yrep + 2.72}]
-via2 $x [expr {$ydl + 1.28}]
+set x [expr {$rr_entry + [at entry left:0]}]
+rect m3 [expr {$x - 0.205}] [expr {$ydl + 2.90}] [expr {$x + 0.205}] [expr {$yrep + 3.02}]
+via2 $x [expr {$ydl + 3.20}]
 
 # STROBE from its driver at the end of the delay line to the slice's strobe buffer, on
 # metal 2 in the space between the two rows
@@ -881,8 +898,8 @@ via2 $x2 $yg
 rect m2 $x2 [expr {$yg - 0.14}] $x1 [expr {$yg + 0.14}]
 
 # PORTS
-set port(RWL_R) [list m3 [expr {$xr + $xrwl}] [expr {$top - 1.0}]]
-set port(RBL_R) [list m3 [expr {$xr + $xrbl}] [expr {$top - 1.0}]]
+set port(RWL_R) [list m3 $xrwl [expr {$top - 1.0}]]
+set port(RBL_R) [list m3 $xrbl [expr {$top - 1.0}]]
 set port(ACTIVE) [list m2 0.1 [expr {$ydl + 0.80}]]
 set port(SAE) [list m3 [expr {16 * $sw + [at saebuf left:6]}] [expr {$ydl + 5.12}]]
 set port(RDQ) [list m3 [expr {16 * $sw + [at saebuf lane:0]}] [expr {$ydl + 2.72}]]
