@@ -9,18 +9,18 @@ XR0 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
 XR1 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
 XR2 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
 XR3 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
-XR4 VSS VDD RBL_R VDD RWL_R VDD VSS bitcell
-XR5 VSS VDD RBL_R VDD RWL_R VDD VSS bitcell
-XR6 VSS VDD RBL_R VDD RWL_R VDD VSS bitcell
-XR7 VSS VDD RBL_R VDD RWL_R VDD VSS bitcell
-XR8 VSS VDD RBL_R VDD RWL_R VDD VSS bitcell
-XR9 VSS VDD RBL_R VDD RWL_R VDD VSS bitcell
-XR10 VSS VDD RBL_R VDD RWL_R VDD VSS bitcell
-XR11 VSS VDD RBL_R VDD RWL_R VDD VSS bitcell
-XR12 VSS VDD RBL_R VDD RWL_R VDD VSS bitcell
-XR13 VSS VDD RBL_R VDD RWL_R VDD VSS bitcell
-XR14 VSS VDD RBL_R VDD RWL_R VDD VSS bitcell
-XR15 VSS VDD RBL_R VDD RWL_R VDD VSS bitcell
+XR4 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
+XR5 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
+XR6 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
+XR7 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
+XR8 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
+XR9 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
+XR10 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
+XR11 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
+XR12 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
+XR13 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
+XR14 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
+XR15 VDD VSS RBL_R VDD RWL_R VDD VSS bitcell
 
 * PRECHARGE AND KEEPERS
 * RBLD stands for the unselected bitline of a pair, so the sense copy sees a whole slice.

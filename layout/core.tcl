@@ -52,9 +52,10 @@ set devices [dict create]
 foreach {name kind w l} $table { dict set devices $name [list $kind $w $l] }
 
 # REPLICA CELLS
-# The bottom K cells of the replica column store 1 and discharge RBL_R, and the other
-# 16 - K store 0. K may run from 3 to 13 with the ties below.
-set active_cells 4
+# The write bitlines of the replica column are split above the bottom split_cells cells,
+# and each part is tied on its own. All sixteen cells store 1 today. Swapping the upper
+# part's two ties makes its cells dummies that store 0.
+set split_cells 8
 
 # RULES AND GRID
 # Lengths are in um. Magic's internal unit here is 5 nm.
@@ -620,9 +621,7 @@ proc rails {x y width height} {
 # REPLICA COLUMN
 # Sixteen bitcells, every other one flipped so that neighbours share a rail. Every write
 # wordline is tied to VDD by a strap on the right. The write bitlines are split above
-# the last active cell, so the cells under the split store 1 and those over it store 0.
-# RWL_R enters at the top, and the active cells sit at the bottom so that its edge
-# reaches them last.
+# cell split_cells - 1 and both parts are tied to store 1.
 lassign [size bitcell] bw bh
 load repcol
 for {set i 0} {$i < 16} {incr i} {
@@ -638,7 +637,7 @@ set xrwl [at bitcell lane:5]
 set xshield [at bitcell right:5]
 set xrbl [expr {$bw + 1.27}]
 set top [expr {16 * $bh}]
-set split [expr {$active_cells * $bh}]
+set split [expr {$split_cells * $bh}]
 
 # column lines
 # They are metal 3 of minimum width, to keep the replica bitline light. A VSS line takes
@@ -654,12 +653,12 @@ foreach x [list $xrwl $xshield $xrbl] {
 }
 
 # ties
-# Under the split WBL goes to VDD and WBLB to VSS, over it the other way round. VDD
-# rails lie on odd multiples of the cell height, VSS rails on even ones.
+# WBL goes to VDD and WBLB to VSS in both parts. VDD rails lie on odd multiples of the
+# cell height, VSS rails on even ones.
 stack $xwbl $bh
 stack $xwblb [expr {2 * $bh}]
-stack $xwbl [expr {14 * $bh}]
-stack $xwblb [expr {15 * $bh}]
+stack $xwbl [expr {15 * $bh}]
+stack $xwblb [expr {14 * $bh}]
 for {set j 2} {$j < 16} {incr j 2} {
     stack $xshield [expr {$j * $bh}]
 }
