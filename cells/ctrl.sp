@@ -1,4 +1,4 @@
-.subckt ctrl CLK CEQ WEQ WEN SAE ACTIVE PRE_B RDEN WREN RDQ LE WCK RWL_R VDD VSS
+.subckt ctrl CLK CEQ WEQ WEN A0Q A0N SAE ACTIVE PRE_B RDENE RDENO WREN RDQ LE WCK RWL_R VDD VSS
 
 * CLOCK EDGE PULSE
 * The pulse is three long-channel inverters wide, which sets ACTIVE at ss_cold and still
@@ -30,19 +30,27 @@ XW1 ACT AW1 VDD VSS ctl_inv wn=0.42 wp=0.84
 XW2 AW1 ACTD VDD VSS ctl_inv wn=0.84 wp=1.68
 
 * READ AND WRITE ENABLES
-* RDEN rises in every cycle, writes included, because the replica row hangs on it and SAE
-* ends writes too. The 8T cell's separate read port allows it, and STROBE alone is kept to
-* reads.
+* A read enable rises in every cycle, writes included, on the half of the rows that A0
+* selects, so the replica times writes too. The 8T cell's separate read port allows it,
+* and STROBE alone is kept to reads.
 * ACTD falls two small gates after ACT, long before SAE falls and lets SAEBF rise again.
-XRE ACTD SAEBF RDB VDD VSS ctl_nand2 wn=1.68 wp=1.68
-XREI RDB RDEN VDD VSS ctl_inv wn=2.52 wp=5.04  ; seventeen NAND3 inputs and 40 um
+XREE ACTD SAEBF A0N RDBE VDD VSS ctl_nand3 wn=1.26 wp=0.84  ; A0 settles first, at the foot of the stack
+XREEI RDBE RDENE VDD VSS ctl_inv wn=2.52 wp=5.04  ; sixteen NAND3 inputs and 40 um
+XREO ACTD SAEBF A0Q RDBO VDD VSS ctl_nand3 wn=1.26 wp=0.84
+XREOI RDBO RDENO VDD VSS ctl_inv wn=2.52 wp=5.04
 XWE ACTD WEQ SAEBF WRB VDD VSS ctl_nand3 wn=2.52 wp=1.68
 XWEI WRB WREN VDD VSS ctl_inv wn=2.52 wp=5.04
 
 * REPLICA WORDLINE
-* A seventeenth row on the real RDEN, with the enable at the row NAND3's stack position
-* and a row driver, so RWL_R follows a read wordline's path at every corner.
-XRR1 RDEN VDD VDD RRW VDD VSS ctl_nand3 wn=1.26 wp=0.84
+* A read enable at a quarter of the size with a quarter of the load, so RDENR has RDENE's
+* edge, drives a row NAND3 with the enable at the same stack position and a row driver.
+* RWL_R's sixteen cells and own wire load it as a read wordline's eight cells and row of
+* wire do.
+XRER ACTD SAEBF VDD RDBR VDD VSS ctl_nand3 wn=0.42 wp=0.42
+XRERI RDBR RDENR VDD VSS ctl_inv wn=0.63 wp=1.26
+XRLN VSS RDENR VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=3 m=3  ; three more row NAND3 inputs
+XRLP VDD RDENR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=3 m=3
+XRR1 RDENR VDD VDD RRW VDD VSS ctl_nand3 wn=1.26 wp=0.84
 XRR2 RRW RWL_R VDD VSS ctl_inv wn=1.26 wp=2.52
 
 * REGISTER CLOCKS
@@ -64,8 +72,9 @@ XRQ WEQ RDQ VDD VSS ctl_inv wn=0.84 wp=1.68  ; gates the last tap into STROBE in
 * WIRE LOADS
 CACT ACTIVE VSS 4f  ; 20 um to the core, whose extraction holds the rest
 CPRE PRE_B VSS 27f  ; 133 um along the slices
-CRD RDEN VSS 8f
-CRWLR RWL_R VSS 12f  ; with the replica column's own 15 fF, a wordline's 27 fF across sixteen cells
+CRDE RDENE VSS 8f
+CRDO RDENO VSS 8f
+CRDR RDENR VSS 2f
 CWR WREN VSS 10f
 CLE LE VSS 10f
 CWCK WCK VSS 27f  ; 133 um along the write drivers

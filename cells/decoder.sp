@@ -1,4 +1,4 @@
-.subckt decoder A0 A1 A2 A3 A4 WE CE LE RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ WEN CEQ VDD VSS
+.subckt decoder A0 A1 A2 A3 A4 WE CE LE RDENE RDENO WREN RWLE0 RWLE1 RWLE2 RWLE3 RWLE4 RWLE5 RWLE6 RWLE7 RWLE8 RWLE9 RWLE10 RWLE11 RWLE12 RWLE13 RWLE14 RWLE15 RWLO0 RWLO1 RWLO2 RWLO3 RWLO4 RWLO5 RWLO6 RWLO7 RWLO8 RWLO9 RWLO10 RWLO11 RWLO12 RWLO13 RWLO14 RWLO15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ WEN CEQ A0Q A0N VDD VSS
 
 * ADDRESS PREDECODE
 * The row address is predecoded ahead of its registers, so after the edge each wordline
@@ -38,39 +38,73 @@ XLWN WEB LE LEB WEN VDD VSS dec_latch
 XLCE CE LE LEB CEQ VDD VSS dec_latch
 
 * READ WORDLINE DRIVERS
-* The enable arrives last, so it drives the top of the NAND3 stack.
-XRN0 RDEN PL0 PH0 RWB0 VDD VSS dec_nand3 wn=1.26 wp=0.84
-XRI0 RWB0 RWL0 VDD VSS dec_inv wn=1.26 wp=2.52  ; 40 fF of read gates and wire
-XRN1 RDEN PL1 PH0 RWB1 VDD VSS dec_nand3 wn=1.26 wp=0.84
-XRI1 RWB1 RWL1 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN2 RDEN PL2 PH0 RWB2 VDD VSS dec_nand3 wn=1.26 wp=0.84
-XRI2 RWB2 RWL2 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN3 RDEN PL3 PH0 RWB3 VDD VSS dec_nand3 wn=1.26 wp=0.84
-XRI3 RWB3 RWL3 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN4 RDEN PL0 PH1 RWB4 VDD VSS dec_nand3 wn=1.26 wp=0.84
-XRI4 RWB4 RWL4 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN5 RDEN PL1 PH1 RWB5 VDD VSS dec_nand3 wn=1.26 wp=0.84
-XRI5 RWB5 RWL5 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN6 RDEN PL2 PH1 RWB6 VDD VSS dec_nand3 wn=1.26 wp=0.84
-XRI6 RWB6 RWL6 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN7 RDEN PL3 PH1 RWB7 VDD VSS dec_nand3 wn=1.26 wp=0.84
-XRI7 RWB7 RWL7 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN8 RDEN PL0 PH2 RWB8 VDD VSS dec_nand3 wn=1.26 wp=0.84
-XRI8 RWB8 RWL8 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN9 RDEN PL1 PH2 RWB9 VDD VSS dec_nand3 wn=1.26 wp=0.84
-XRI9 RWB9 RWL9 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN10 RDEN PL2 PH2 RWB10 VDD VSS dec_nand3 wn=1.26 wp=0.84
-XRI10 RWB10 RWL10 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN11 RDEN PL3 PH2 RWB11 VDD VSS dec_nand3 wn=1.26 wp=0.84
-XRI11 RWB11 RWL11 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN12 RDEN PL0 PH3 RWB12 VDD VSS dec_nand3 wn=1.26 wp=0.84
-XRI12 RWB12 RWL12 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN13 RDEN PL1 PH3 RWB13 VDD VSS dec_nand3 wn=1.26 wp=0.84
-XRI13 RWB13 RWL13 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN14 RDEN PL2 PH3 RWB14 VDD VSS dec_nand3 wn=1.26 wp=0.84
-XRI14 RWB14 RWL14 VDD VSS dec_inv wn=1.26 wp=2.52
-XRN15 RDEN PL3 PH3 RWB15 VDD VSS dec_nand3 wn=1.26 wp=0.84
-XRI15 RWB15 RWL15 VDD VSS dec_inv wn=1.26 wp=2.52
+* Each row has a read wordline for the even columns and one for the odd, so a read
+* discharges only the selected word's bitlines. The enable arrives last, so it drives the
+* top of the NAND3 stack.
+XREN0 RDENE PL0 PH0 RWBE0 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREI0 RWBE0 RWLE0 VDD VSS dec_inv wn=1.26 wp=2.52  ; eight read gates and a row of wire, 41 fF
+XRON0 RDENO PL0 PH0 RWBO0 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XROI0 RWBO0 RWLO0 VDD VSS dec_inv wn=1.26 wp=2.52
+XREN1 RDENE PL1 PH0 RWBE1 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREI1 RWBE1 RWLE1 VDD VSS dec_inv wn=1.26 wp=2.52
+XRON1 RDENO PL1 PH0 RWBO1 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XROI1 RWBO1 RWLO1 VDD VSS dec_inv wn=1.26 wp=2.52
+XREN2 RDENE PL2 PH0 RWBE2 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREI2 RWBE2 RWLE2 VDD VSS dec_inv wn=1.26 wp=2.52
+XRON2 RDENO PL2 PH0 RWBO2 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XROI2 RWBO2 RWLO2 VDD VSS dec_inv wn=1.26 wp=2.52
+XREN3 RDENE PL3 PH0 RWBE3 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREI3 RWBE3 RWLE3 VDD VSS dec_inv wn=1.26 wp=2.52
+XRON3 RDENO PL3 PH0 RWBO3 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XROI3 RWBO3 RWLO3 VDD VSS dec_inv wn=1.26 wp=2.52
+XREN4 RDENE PL0 PH1 RWBE4 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREI4 RWBE4 RWLE4 VDD VSS dec_inv wn=1.26 wp=2.52
+XRON4 RDENO PL0 PH1 RWBO4 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XROI4 RWBO4 RWLO4 VDD VSS dec_inv wn=1.26 wp=2.52
+XREN5 RDENE PL1 PH1 RWBE5 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREI5 RWBE5 RWLE5 VDD VSS dec_inv wn=1.26 wp=2.52
+XRON5 RDENO PL1 PH1 RWBO5 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XROI5 RWBO5 RWLO5 VDD VSS dec_inv wn=1.26 wp=2.52
+XREN6 RDENE PL2 PH1 RWBE6 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREI6 RWBE6 RWLE6 VDD VSS dec_inv wn=1.26 wp=2.52
+XRON6 RDENO PL2 PH1 RWBO6 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XROI6 RWBO6 RWLO6 VDD VSS dec_inv wn=1.26 wp=2.52
+XREN7 RDENE PL3 PH1 RWBE7 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREI7 RWBE7 RWLE7 VDD VSS dec_inv wn=1.26 wp=2.52
+XRON7 RDENO PL3 PH1 RWBO7 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XROI7 RWBO7 RWLO7 VDD VSS dec_inv wn=1.26 wp=2.52
+XREN8 RDENE PL0 PH2 RWBE8 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREI8 RWBE8 RWLE8 VDD VSS dec_inv wn=1.26 wp=2.52
+XRON8 RDENO PL0 PH2 RWBO8 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XROI8 RWBO8 RWLO8 VDD VSS dec_inv wn=1.26 wp=2.52
+XREN9 RDENE PL1 PH2 RWBE9 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREI9 RWBE9 RWLE9 VDD VSS dec_inv wn=1.26 wp=2.52
+XRON9 RDENO PL1 PH2 RWBO9 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XROI9 RWBO9 RWLO9 VDD VSS dec_inv wn=1.26 wp=2.52
+XREN10 RDENE PL2 PH2 RWBE10 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREI10 RWBE10 RWLE10 VDD VSS dec_inv wn=1.26 wp=2.52
+XRON10 RDENO PL2 PH2 RWBO10 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XROI10 RWBO10 RWLO10 VDD VSS dec_inv wn=1.26 wp=2.52
+XREN11 RDENE PL3 PH2 RWBE11 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREI11 RWBE11 RWLE11 VDD VSS dec_inv wn=1.26 wp=2.52
+XRON11 RDENO PL3 PH2 RWBO11 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XROI11 RWBO11 RWLO11 VDD VSS dec_inv wn=1.26 wp=2.52
+XREN12 RDENE PL0 PH3 RWBE12 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREI12 RWBE12 RWLE12 VDD VSS dec_inv wn=1.26 wp=2.52
+XRON12 RDENO PL0 PH3 RWBO12 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XROI12 RWBO12 RWLO12 VDD VSS dec_inv wn=1.26 wp=2.52
+XREN13 RDENE PL1 PH3 RWBE13 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREI13 RWBE13 RWLE13 VDD VSS dec_inv wn=1.26 wp=2.52
+XRON13 RDENO PL1 PH3 RWBO13 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XROI13 RWBO13 RWLO13 VDD VSS dec_inv wn=1.26 wp=2.52
+XREN14 RDENE PL2 PH3 RWBE14 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREI14 RWBE14 RWLE14 VDD VSS dec_inv wn=1.26 wp=2.52
+XRON14 RDENO PL2 PH3 RWBO14 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XROI14 RWBO14 RWLO14 VDD VSS dec_inv wn=1.26 wp=2.52
+XREN15 RDENE PL3 PH3 RWBE15 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREI15 RWBE15 RWLE15 VDD VSS dec_inv wn=1.26 wp=2.52
+XRON15 RDENO PL3 PH3 RWBO15 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XROI15 RWBO15 RWLO15 VDD VSS dec_inv wn=1.26 wp=2.52
 
 * WRITE WORDLINE DRIVERS
 XWN0 WREN PL0 PH0 WWB0 VDD VSS dec_nand3 wn=1.26 wp=0.84
@@ -124,14 +158,14 @@ CSEL1 SEL1 VSS 27f
 CSEL1B SEL1B VSS 27f
 CWS0 WSEL0 VSS 27f  ; 133 um along the write drivers
 CWS1 WSEL1 VSS 27f
-CPL0 PL0 VSS 8f  ; 40 um along the drivers
-CPH0 PH0 VSS 8f
-CPL1 PL1 VSS 8f  ; 40 um along the drivers
-CPH1 PH1 VSS 8f
-CPL2 PL2 VSS 8f  ; 40 um along the drivers
-CPH2 PH2 VSS 8f
-CPL3 PL3 VSS 8f  ; 40 um along the drivers
-CPH3 PH3 VSS 8f
+CPL0 PL0 VSS 16f  ; 80 um along the drivers
+CPH0 PH0 VSS 16f
+CPL1 PL1 VSS 16f
+CPH1 PH1 VSS 16f
+CPL2 PL2 VSS 16f
+CPH2 PH2 VSS 16f
+CPL3 PL3 VSS 16f
+CPH3 PH3 VSS 16f
 .ends decoder
 
 .subckt dec_latch D LE LEB Q VDD VSS

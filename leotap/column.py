@@ -37,13 +37,15 @@ def word(row, column=0):
 
 def circuit(sense):
     """Bit 0 of the macro, with the rest of the macro's load as real gates tied off."""
-    rwl = " ".join(f"RWL{r}" for r in range(ROWS))
+    rwle = " ".join(f"RWLE{r}" for r in range(ROWS))
+    rwlo = " ".join(f"RWLO{r}" for r in range(ROWS))
     wwl = " ".join(f"WWL{r}" for r in range(ROWS))
     lines = [
-        f"XDEC A0 A1 A2 A3 A4 WE CE LE RDEN WREN {rwl} {wwl} SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 WEQ WEN CEQ VDD VSS decoder",
-        "XCTL CLK CEQ WEQ WEN SAE ACTIVE PRE_B RDEN WREN RDQ LE WCK RWL_R VDD VSS ctrl",
-        f"XCOL0 RBL0 WBL0 WBLB0 {rwl} {wwl} VDD VSS column",
-        f"XCOL1 RBL1 WBL1 WBLB1 {rwl} {wwl} VDD VSS column",
+        f"XDEC A0 A1 A2 A3 A4 WE CE LE RDENE RDENO WREN {rwle} {rwlo} {wwl} SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL1 "
+        "WEQ WEN CEQ A0Q A0N VDD VSS decoder",
+        "XCTL CLK CEQ WEQ WEN A0Q A0N SAE ACTIVE PRE_B RDENE RDENO WREN RDQ LE WCK RWL_R VDD VSS ctrl",
+        f"XCOL0 RBL0 WBL0 WBLB0 {rwle} {wwl} VDD VSS column",
+        f"XCOL1 RBL1 WBL1 WBLB1 {rwlo} {wwl} VDD VSS column",
         "XCORE RWL_R RBL_R PRE_B ACTIVE RDQ TRIM0 TRIM1 TRIM2 TRIM3 SAE RBL0 RBL1 SEL0 SEL0B SEL1 SEL1B STROBE Q0 VDD VSS core",
         "XWD0 D0 WCK WSEL0 WSEL1 WBL0 WBLB0 WBL1 WBLB1 VDD VSS wdrv",
         "CSAE SAE VSS 8f",
@@ -53,10 +55,12 @@ def circuit(sense):
     ]
     nfet = "sky130_fd_pr__nfet_01v8"
     pfet = "sky130_fd_pr__pfet_01v8"
-    # fourteen missing columns on every wordline
+    # seven missing cells on every read wordline, which passes over fifteen missing columns,
+    # and fourteen missing columns on every write wordline
     for r in range(ROWS):
-        lines.append(f"XLR{r} VSS RWL{r} VSS VSS {nfet} w=0.42 l=0.5 mult=14 m=14")
-        lines.append(f"CLR{r} RWL{r} VSS 23.8f")
+        for half in "EO":
+            lines.append(f"XLR{half}{r} VSS RWL{half}{r} VSS VSS {nfet} w=0.42 l=0.5 mult=7 m=7")
+            lines.append(f"CLR{half}{r} RWL{half}{r} VSS 25.5f")
         lines.append(f"XLW{r} VSS WWL{r} VSS VSS {nfet} w=0.42 l=0.15 mult=28 m=28")
         lines.append(f"CLW{r} WWL{r} VSS 23.8f")
     # seven missing slices and write drivers

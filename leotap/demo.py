@@ -14,7 +14,6 @@ WORDS = [(0, 0x3C), (1, 0xA5), (6, 0x5A), (31, 0xC3)]
 # Read path, in order: name, node, and the edge that carries the read
 PATH = [
     ("active", "active", "rise"),
-    ("rden", "rden", "rise"),
     ("rwl_r", "rwl_r", "rise"),
     ("rbl_r", "rbl_r", "fall"),
     ("replica_sense", "core:xrep.rsout", "rise"),
@@ -38,10 +37,12 @@ def main(argv=None):
     ops += [spice.Op(True, address, data) for address, data in WORDS]
     first = len(ops)
     ops += [spice.Op(False, address) for address, _ in WORDS]
-    rows = sorted({address >> 1 for address, _ in WORDS})
     path = [(name, macro.core(node[5:]) if node.startswith("core:") else f"v(xdut.{node})", edge)
             for name, node, edge in PATH]
-    saves = ["v(clk)", "v(vdd)", "i(vdd)", "v(xdut.wren)"] + [f"v(xdut.rwl{row})" for row in rows] + macro.QS
+    # each read's enable and wordline: the even or odd half of its row
+    halves = {address: "o" if address & 1 else "e" for address, _ in WORDS}
+    lines = sorted({f"v(xdut.rden{halves[a]})" for a, _ in WORDS} | {f"v(xdut.rwl{halves[a]}{a >> 1})" for a, _ in WORDS})
+    saves = ["v(clk)", "v(vdd)", "i(vdd)", "v(xdut.wren)"] + lines + macro.QS
     saves += [node for _, node, _ in path]
     try:
         usage = macro.Usage()
@@ -66,14 +67,18 @@ def main(argv=None):
         for (address, word), edge in zip(WORDS, starts):
             total = measure.cycle_access(t, data["v(clk)"], qs, vdd, [edge], macro.PERIOD, [word])
             if slowest is None or total > slowest[0]:
-                slowest = (total, address >> 1, edge)
-        slow, row, edge = slowest
+                slowest = (total, address, edge)
+        slow, address, edge = slowest
+        half = halves[address]
         clk = measure.first_crossing(t, data["v(clk)"], vdd / 2, "rise", edge - macro.PERIOD / 2, edge + macro.PERIOD / 2)
-        rwl = measure.first_crossing(t, data[f"v(xdut.rwl{row})"], vdd / 2, "rise", clk, clk + macro.PERIOD)
+        rden = measure.first_crossing(t, data[f"v(xdut.rden{half})"], vdd / 2, "rise", clk, clk + macro.PERIOD)
+        rwl = measure.first_crossing(t, data[f"v(xdut.rwl{half}{address >> 1})"], vdd / 2, "rise", clk,
+                                     clk + macro.PERIOD)
         points = []
         for name, node, direction in path:
             when = measure.first_crossing(t, data[node], vdd / 2, direction, clk, clk + macro.PERIOD)
             points.append((name, when - clk))
+        points.insert(1, ("rden", rden - clk))
         points.insert(3, ("rwl", rwl - clk))
         sae = clk + dict(points)["sae"]
     except (spice.SimulationError, measure.MeasureError) as error:
