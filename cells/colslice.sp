@@ -1,7 +1,7 @@
 .subckt colslice RBL0 RBL1 SEL0 SEL0B SEL1 SEL1B PRE_B STROBE Q VDD VSS
 
 * PRECHARGE AND KEEPERS
-XPC0 RBL0 PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; restores 20 fF within 0.3 ns at ss
+XPC0 RBL0 PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; restores a discharged bitline within about 0.5 ns at ss_cold
 XPC1 RBL1 PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XKS0 KX0 SOUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0630 pd=1.42 ps=0.72  ; minimum gate, so SOUT carries little keeper load
 XKL0 RBL0 VSS KX0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.0630 pd=1.42 ps=0.72  ; always on, a few uA against leakage, far below the cell
@@ -16,9 +16,10 @@ XMP1 RBL1 SEL1B SENSE VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3
 XPCS SENSE PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; keeps the sense node high between cycles
 
 * SENSE INVERTER
-* Trip near 0.45 VDD (0.73 V at ss_cold, 0.67 V at sf_cold), so 200 mV below it the mux
-* NMOS conducts, under the gate's dead band of about 0.65 to 0.95 V, and a held bitline
-* stays far above it. The low trip also lets a real bitline fall further than the replica's.
+* Trip near half of VDD (0.84 V at tt, 0.81 V at ss_cold, 0.73 V at sf_cold), so 200 mV
+* below it the mux NMOS conducts, under the gate's dead band of about 0.65 to 0.95 V, and a
+* held bitline stays far above it. The low trip also lets a real bitline fall further than
+* the replica's.
 XSP SOUT SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; SOUT carries a few fF only
 XSN SOUT SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading it against the specification and
 working concrete cases through it by hand. A second reading later added the half-select
-case at the end of the table. Every finding below changed the plan or the circuit, and each
+case, and a review of the extracted design added findings 26 to 40. Every finding below changed the plan or the circuit, and each
 one names the test or run that covers it. "Runs now" means the check is part of
 ``signoff run signoff/leotap.toml`` or of the pytest suite today. "Planned" means the part
 that would run it is not built yet and stands in ``signoff/pending``.
@@ -202,3 +202,107 @@ that would run it is not built yet and stands in ``signoff/pending``.
        time and seconds per simulated cycle.
      - The CPU figures in the README (run now).
 
+   * - 26
+     - Slices 1 to 7 carried no wire loads. With the drawn slice's extracted loads on them
+       the read energy at tt rose above the 6 pJ row.
+     - serious
+     - Each schematic slice is the devices-only cells/colslice.sp inside a wrapper,
+       cells/slice.sp, that carries the drawn slice's extracted capacitance on its own
+       nets, and the energy cuts land with it.
+     - Row read_energy at tt with the loads on every slice (runs now).
+   * - 27
+     - The loads along the slices rested on no drawn pitch, and the bitline's jog into its
+       slice was counted nowhere.
+     - serious
+     - STROBE, PRE_B and the column selects carry 27 fF each, 133 um over eight column
+       pairs of 16.68 um at 0.2 fF/um, the write selects the same, and each read bitline
+       1.7 fF of jog. The drawn slice is still a long row, not one pair's pitch, which the
+       layout rewrite takes up.
+     - The loads in cells/leotap.sp, ctrl.sp and decoder.sp and the column bench's own
+       (runs now). The slice at pitch stands in signoff/pending.
+   * - 28
+     - The replica path follows the logic, so a third of the access at ss_cold was padding.
+     - serious
+     - The column bench prints drift_taps from the reads that it already makes. Four
+       replica cells with a shorter fixed path and slower taps brought the drift within two
+       taps on the schematic, but cost about 0.1 ns of access at ss_cold, past the 3.5 ns
+       row, and were not kept (doc/failures.rst). The replica keeps sixteen cells.
+     - drift_taps at every corner and crossing (runs now, open where past two taps).
+   * - 29
+     - RWL_R ran on metal 3 beside RBL_R with 4.1 fF of coupling.
+     - moderate
+     - A VSS line runs where RBL_R ran, and RBL_R runs right of the write wordline strap.
+       Its coupling to RWL_R fell to 1.03 fF, the rest inside the bitcell.
+     - The core's extraction in signoff/core.toml (runs now) and drift_taps.
+   * - 30
+     - Read energy had no margin against the 6 pJ row, and the worst single read was not
+       shown.
+     - serious
+     - The macro bench prints read_energy_max_pj beside read_energy_pj. The cuts are in
+       doc/failures.rst.
+     - Row read_energy (runs now); the 5.4 pJ budget stands in signoff/pending where
+       missed.
+   * - 31
+     - The first read after a write raised a runt on WREN, and RDEN rose before the old
+       row's predecode fell.
+     - moderate
+     - The enables rise from ACTD, two inverters after ACT, so the registered WE and the
+       predecode settle first, and an ACTIVE that powers up high still fires them.
+     - Row wren_runt at every corner, the startup rows (run now).
+   * - 32
+     - TRIM is decoded straight into the entry gates, so a change during a cycle fires
+       STROBE early.
+     - moderate
+     - The rule stands: TRIM changes only while idle, with an idle cycle after it.
+     - The benches schedule TRIM that way and refuse any other change (pytest, runs now);
+       the bist bench (planned).
+   * - 33
+     - Size comments contradicted the figures.
+     - low
+     - The comments follow the measured figures.
+     - Reading the cells.
+   * - 34
+     - layout/core.tcl had grown into a generator with its own router and slide loops.
+     - moderate
+     - The replica's slide loop and START's crossing check are gone and the replica sits
+       at a fixed position. The row builder's collision checks, the m3 crossing check and
+       the decoder's slide remain until the layout rewrite.
+     - DRC and LVS of the core (runs now); the rest stands in signoff/pending.
+   * - 35
+     - The trim map from one code-15 pass is a code late on bit 0 at tt and fs_hot.
+     - moderate
+     - No further attempt before the specification is built.
+     - Row map_check, pending with its best figure.
+   * - 36
+     - A guard counted in whole codes cannot show a drift of a fraction of a tap.
+     - serious
+     - drift_taps is continuous, in taps of each read's own delay line.
+     - Column bench at every corner, pytest cases of the lead in taps (run now).
+   * - 37
+     - The cuts named in the plan came to about 0.5 pJ against about 1.4 pJ needed.
+     - serious
+     - Cuts by block, from split-supply runs, including read wordlines split by column
+       half so that a read discharges only its own word's bitlines (doc/failures.rst).
+     - Row read_energy (runs now).
+   * - 38
+     - A sweep at the corner in every column sample would have cost 38 to 94 CPU-minutes.
+     - moderate
+     - No sweep at the corner. The trip point at the trim condition comes from a ramp
+       in the first trim deck, run with CE held low, and the corner deck's leading idle
+       cycles are gone for the same reason.
+     - CI wall time in the README.
+   * - 39
+     - No cold crossing was run for drift.
+     - moderate
+     - The crossings record drift_taps for fs and sf at both supply ends and both
+       temperature ends.
+     - The crossings table in the README (run by hand with the column bench).
+   * - 40
+     - A shorter fixed path would raise the first codes past the column bench's first
+       trim deck, and a WE wait timed from the CLK pulse would stop a powered-up ACTIVE
+       from clearing.
+     - moderate
+     - The fixed path was not shortened, so the column bench's first codes stay at 1 and
+       2 and its first deck (codes 0 to 5) covers them plus two. The startup deck's code is
+       the ss trimmed code. The WE wait runs from ACT.
+     - Column bench, startup rows (run now).

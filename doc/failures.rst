@@ -381,3 +381,45 @@ sf_cold (column bench on the extracted core, nominal samples, runs r8_col_* agai
 b_col_*), below the row's 1; it was not kept. Fewer replica cells need a faster fixed path
 with them, which was not tried. The misses came from the latch rather than the replica:
 with the master's feedback turned on late (above) no sample missed.
+
+Slices with their wire loads
+----------------------------
+
+Slices 1 to 7 now carry the drawn slice's extracted loads in a wrapper (cells/slice.sp),
+and the lines along the slices were first estimated at 133 um plus a 10 um drop into each
+slice. With that and nothing else changed, the macro bench at tt (run loads_tt, extracted
+core) read 7.15 pJ per read against the 6 pJ row (5.95 pJ in run ci5), 8.96 pJ for the
+largest single read, an access of 2.32 ns (2.22 ns) and a first passing code of 3 (2),
+and the map check found 21 bits against 6. The demo deck at tt went from 6.08 to 7.13 pJ
+(runs demo0 and demo1). The drops were later taken out, because the slice at the column
+pair's pitch runs the lines over its own gates, and the drawn slice's extraction already
+holds that wiring, so STROBE, PRE_B and the selects carry the pitch's 27 fF.
+
+Read energy with the wire loads
+-------------------------------
+
+A split-supply copy of the demo deck at tt, code 5 (run esplit, extracted core) gave per
+read, with the loads and before any cut:
+
+- control 2.32 pJ: ACTIVE latch and buffer 0.69, replica wordline 0.49, register clocks
+  0.36, read and write enables 0.36, PRE_B 0.32, edge pulse 0.10
+- slices 1 to 7 2.03 pJ: strobe inverters 0.77, bitline precharge 0.57, copy of MB 0.26,
+  mux and sense 0.20, master 0.12, Q driver 0.08
+- delay line 1.09 pJ, replica 0.60 pJ, bit-0 slice 0.26 pJ
+- decoder 0.78 pJ: column selects 0.38, registers 0.20, read wordline drivers 0.19
+
+The cuts, in order, each measured on the demo deck at tt:
+
+- The enables wait for the registers, the replica row hangs on the real read enable
+  instead of a copy of it, the ACTIVE buffer is halved and the write-data registers are
+  clocked on writes only: 7.13 to 6.50 pJ (run c_v5_tt), control from 2.27 to 1.64 pJ.
+- Lines along the slices at the pitch's 27 fF, and ACTIVE and START drawn apart (19.9 to
+  3.4 fF of coupling): 6.26 pJ (run demo2).
+- Read wordlines split by column half, so a read no longer discharges the bitlines of the
+  other word in its row: bitline precharge in slices 1 to 7 fell from 0.55 to 0.40 pJ.
+  With the two read enables at full size, ACTD and SAEBF carried two large NAND3s and the
+  enables rose from 0.30 to 0.44 pJ, which ate the gain (6.31 pJ, run demo3); at half
+  size the demo read 6.19 pJ (run demo4). A deck that reads eight checkerboard words and
+  four address-in-data words from preset cells went from 6.30 to 6.02 pJ (runs epat base
+  and split), and the split cost about 30 ps of access at ss_cold (demo at code 5, 3.44
+  to 3.47 ns, runs c_v5_ss_cold and demo4ss).

@@ -130,46 +130,59 @@ def build(workdir, name, ops, vdd, code, saves, temp=None, ripple=False, usage=N
 # TRIM PHASE
 
 def trim_phase(workdir, usage):
-    ops = [idle(), idle()]
-    ops += write_all(patterns.checkerboard) + read_all()
-    ops += write_all(patterns.complement) + read_all()
+    # Each pattern is read from cells preset to it, one deck per pattern. The pass only
+    # reads, and the presets save the 64 write cycles of a whole-macro run.
     taps_, masters_, clocks_ = tap_nodes(), master_nodes(), clock_nodes()
     saves = ["v(clk)", "v(xdut.strobe)", "v(xdut.sae)", "v(xdut.pre_b)", core("xcs.sense")]
     saves += taps_ + masters_ + clocks_ + QS
-    edges, data = build(workdir, "trim", ops, TRIM_VDD, CODE_TRIM, saves, temp=TRIM_TEMP, usage=usage)
-    t = data["time"]
     vdd = TRIM_VDD
-    half = vdd / 2
-
-    reads = {"checkerboard": edges[34:66], "complement": edges[98:130]}
-    expected = {name: [patterns.PATTERNS[name](w) for w in range(patterns.WORDS)] for name in reads}
-
-    # Map from each latch's master at the instant it would have closed
     results = {}
-    for name, starts in reads.items():
+    slowest = {}
+    trim_errors = 0
+    cycle = 0.0
+    lead = None
+    for name in ("checkerboard", "complement"):
+        values = {word: patterns.PATTERNS[name](word) for word in range(patterns.WORDS)}
+        ops = [idle(), idle()] + read_all()
+        edges, data = build(workdir, f"trim_{name}", ops, vdd, CODE_TRIM, saves, temp=TRIM_TEMP, usage=usage,
+                            presets=cell_presets(values, vdd))
+        t = data["time"]
+        starts = edges[2:]
+        expected = [values[word] for word in range(patterns.WORDS)]
+
+        # Map from each latch's master at the instant it would have closed
         windows = [(edge, edge + PERIOD) for edge in starts]
         results[name] = measure.latch_map(t, [data[n] for n in taps_], decisions(data, masters_, vdd),
-                                          [data[n] for n in clocks_], windows, expected[name], vdd,
-                                          closing=CLOSING)
+                                          [data[n] for n in clocks_], windows, expected, vdd, closing=CLOSING)
+
+        # Code-15 reads themselves, and the cycle end against the next edge
+        samples = [edge + PERIOD for edge in starts]
+        trim_errors += measure.count_errors(t, [data[n] for n in QS], samples, expected, vdd)
+        pattern_cycle, pattern_lead = cycle_end(t, data, starts, vdd)
+        cycle = max(cycle, pattern_cycle)
+        lead = pattern_lead if lead is None else min(lead, pattern_lead)
+        slowest[name] = slowest_words(t, data, starts, expected)
+
     map_path = workdir / "map.csv"
     trim.write_map(map_path, measure.code_passes(results["checkerboard"]),
                    measure.code_passes(results["complement"]))
+    return map_path, results, slowest, trim_errors, cycle, lead
 
-    # Code-15 reads themselves, and the cycle end against the next edge
-    all_reads = reads["checkerboard"] + reads["complement"]
-    samples = [edge + PERIOD for edge in all_reads]
-    words = expected["checkerboard"] + expected["complement"]
-    trim_errors = measure.count_errors(t, [data[n] for n in QS], samples, words, vdd)
 
-    # A cycle that runs past the next edge is measured where it really ends, so the
-    # figure shows the overrun rather than losing the whole pass.
+def cycle_end(t, data, starts, vdd):
+    """Latest end of a code-15 cycle after its edge, and STROBE's least lead on precharge.
+
+    A cycle that runs past the next edge is measured where it really ends, so the figure
+    shows the overrun rather than losing the whole pass.
+    """
+    half = vdd / 2
+    sense = data[core("xcs.sense")]
     cycle = 0.0
     lead = None
-    for edge in all_reads:
+    for edge in starts:
         late = min(edge + 2 * PERIOD, t[-1])
         sae_rise = measure.first_crossing(t, data["v(xdut.sae)"], half, "rise", edge, edge + PERIOD)
         sae_fall = measure.first_crossing(t, data["v(xdut.sae)"], 0.1 * vdd, "fall", sae_rise, late)
-        sense = data[core("xcs.sense")]
         restored = sae_fall
         if measure.value_at(t, sense, sae_fall) < 0.9 * vdd:
             restored = measure.first_crossing(t, sense, 0.9 * vdd, "rise", sae_fall, late)
@@ -178,9 +191,7 @@ def trim_phase(workdir, usage):
         strobe = measure.first_crossing(t, data["v(xdut.strobe)"], half, "rise", edge, edge + PERIOD)
         precharge = measure.first_crossing(t, data["v(xdut.pre_b)"], half, "fall", sae_rise, late)
         lead = precharge - strobe if lead is None else min(lead, precharge - strobe)
-
-    slowest = {name: slowest_words(t, data, reads[name], expected[name]) for name in reads}
-    return map_path, results, slowest, trim_errors, cycle, lead
+    return cycle, lead
 
 
 def slowest_words(t, data, starts, words):
@@ -215,7 +226,7 @@ def map_check(workdir, results, slowest, first, usage):
             values[before] = patterns.PATTERNS[name](before)
 
     # Each pick is read as the trim pass read it: after the word before it, which sets the
-    # column and row that the read switches from, or for word 0 after the write of word 31.
+    # column and row that the read switches from, or for word 0 after an idle cycle.
     codes = [first - 1, first] if first > 0 else [first]
     ops = [idle(), idle()]
     checked = []
@@ -223,11 +234,7 @@ def map_check(workdir, results, slowest, first, usage):
         if code != codes[0]:
             ops += [idle(), spice.Op(write=False, address=0, enable=False, trim=code)]
         for name, word in picks:
-            if word == 0:
-                last = patterns.WORDS - 1
-                ops.append(spice.Op(True, last, values[last]))
-            else:
-                ops.append(spice.Op(False, word - 1))
+            ops.append(idle() if word == 0 else spice.Op(False, word - 1))
             checked.append((len(ops), name, word, code))
             ops.append(spice.Op(False, word))
 
