@@ -50,7 +50,7 @@ XO2N SAE SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 
 .subckt dly_stage START PREV ACTIVE LOWB HIGHB TAP VDD VSS
 XSEL LOWB HIGHB ENTER VDD VSS dly_nor2
 XENT START ENTER ACTIVE ENB VDD VSS dly_nand3
-XCHN PREV ACTIVE CHB VDD VSS dly_nand2
+XCHN PREV ACTIVE CHB VDD VSS dly_nand2g
 XOUT ENB CHB TAP VDD VSS dly_nand2w
 .ends dly_stage
 
@@ -73,6 +73,13 @@ XNA Y A X VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 p
 XNB X B VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends dly_nand2w
 
+.subckt dly_nand2g A B Y VDD VSS
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; ACTIVE resets CHB first, so this only loads the tap
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  ; CHB back up within the reset budget
+XNA Y A X VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNB X B VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+.ends dly_nand2g
+
 .subckt dly_nand2s A B Y VDD VSS
 XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -81,12 +88,12 @@ XNB X B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 .ends dly_nand2s
 
 .subckt dly_nand3 A B C Y VDD VSS
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; ENB back up within the reset budget over 57 fF of ACTIVE
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; START falls after ACTIVE, so its pull-up is never timed
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; ENTER is static and ACTIVE holds ENB high while it settles
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  ; ENB back up within the reset budget
 XNA Y A X1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1260 pd=2.26 ps=1.14  ; the entry edge sits next to the output
 XNB X1 B X2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1260 as=0.1260 pd=1.14 ps=1.14
-XNC X2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1260 as=0.2436 pd=1.14 ps=2.26
+XNC X2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.0945 as=0.1827 pd=0.93 ps=1.84  ; lighter on ACTIVE, at the cost of the entry stage alone
 .ends dly_nand3
 
 .subckt dly_nor2 A B Y VDD VSS

@@ -35,9 +35,14 @@ set devices {
     EN      n 1.26 0.15
     RP      p 0.84 0.15
     RN      n 0.42 0.15
-    D3P     p 0.84 0.15
+    D3P     p 0.42 0.15
+    D3PA    p 0.63 0.15
+    D3PS    p 0.42 0.15
     D3N     n 0.84 0.15
+    D3NA    n 0.63 0.15
     D2P     p 0.84 0.15
+    D2PA    p 0.63 0.15
+    D2PT    p 0.42 0.15
     D2N     n 1.26 0.15
     D2WP    p 2.1 0.15
     DVP     p 0.84 0.15
@@ -522,11 +527,11 @@ row entry $wn $wp {
 row stage $wn $wp {
     {{N RN LOWB VSS ENTER} {P RP LOWB VDD PX}}
     {{N RN HIGHB ENTER VSS} {P RP HIGHB PX ENTER}}
-    {{N D3N ACTIVE VSS X2} {P D3P ACTIVE VDD ENB}}
+    {{N D3NA ACTIVE VSS X2} {P D3PA ACTIVE VDD ENB}}
     {{N D3N ENTER X2 X1} {P D3P ENTER ENB VDD}}
-    {{N D3N START X1 ENB} {P D3P START VDD ENB}}
-    {{N D2N ACTIVE VSS Y} {P D2P ACTIVE VDD CHB}}
-    {{N D2N PREV Y CHB} {P D2P PREV CHB VDD}}
+    {{N D3N START X1 ENB} {P D3PS START VDD ENB}}
+    {{N D2N ACTIVE VSS Y} {P D2PA ACTIVE VDD CHB}}
+    {{N D2N PREV Y CHB} {P D2PT PREV CHB VDD}}
     {{N D2N CHB VSS Z} {P D2WP CHB VDD TAP}}
     {{N D2N ENB Z TAP} {P D2WP ENB TAP VDD}}
 } {
