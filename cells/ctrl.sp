@@ -48,9 +48,9 @@ XWEI WRB WREN VDD VSS ctl_inv wn=2.52 wp=5.04
 * wire do.
 XRER ACTD SAEBF VDD RDBR VDD VSS ctl_nand3 wn=0.42 wp=0.42
 XRERI RDBR RDENR VDD VSS ctl_inv wn=0.63 wp=1.26
-XRLN VSS RDENR VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=3 m=3  ; three more row NAND3 inputs
-XRLP VDD RDENR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=3 m=3
-XRR1 RDENR VDD VDD RRW VDD VSS ctl_nand3 wn=1.26 wp=0.84
+XRLN VSS RDENR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=3 m=3  ; three more row NAND3 inputs
+XRLP VDD RDENR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3
+XRR1 RDENR VDD VDD RRW VDD VSS ctl_nand3 wn=0.84 wp=0.42
 XRR2 RRW RWL_R VDD VSS ctl_inv wn=1.26 wp=2.52
 
 * REGISTER CLOCKS

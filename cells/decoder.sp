@@ -41,69 +41,69 @@ XLCE CE LE LEB CEQ VDD VSS dec_latch
 * Each row has a read wordline for the even columns and one for the odd, so a read
 * discharges only the selected word's bitlines. The enable arrives last, so it drives the
 * top of the NAND3 stack.
-XREN0 RDENE PL0 PH0 RWBE0 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREN0 RDENE PL0 PH0 RWBE0 VDD VSS dec_nand3 wn=0.84 wp=0.42  ; light on the enable, which toggles in every read
 XREI0 RWBE0 RWLE0 VDD VSS dec_inv wn=1.26 wp=2.52  ; eight read gates and a row of wire, 41 fF
-XRON0 RDENO PL0 PH0 RWBO0 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRON0 RDENO PL0 PH0 RWBO0 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XROI0 RWBO0 RWLO0 VDD VSS dec_inv wn=1.26 wp=2.52
-XREN1 RDENE PL1 PH0 RWBE1 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREN1 RDENE PL1 PH0 RWBE1 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XREI1 RWBE1 RWLE1 VDD VSS dec_inv wn=1.26 wp=2.52
-XRON1 RDENO PL1 PH0 RWBO1 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRON1 RDENO PL1 PH0 RWBO1 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XROI1 RWBO1 RWLO1 VDD VSS dec_inv wn=1.26 wp=2.52
-XREN2 RDENE PL2 PH0 RWBE2 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREN2 RDENE PL2 PH0 RWBE2 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XREI2 RWBE2 RWLE2 VDD VSS dec_inv wn=1.26 wp=2.52
-XRON2 RDENO PL2 PH0 RWBO2 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRON2 RDENO PL2 PH0 RWBO2 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XROI2 RWBO2 RWLO2 VDD VSS dec_inv wn=1.26 wp=2.52
-XREN3 RDENE PL3 PH0 RWBE3 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREN3 RDENE PL3 PH0 RWBE3 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XREI3 RWBE3 RWLE3 VDD VSS dec_inv wn=1.26 wp=2.52
-XRON3 RDENO PL3 PH0 RWBO3 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRON3 RDENO PL3 PH0 RWBO3 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XROI3 RWBO3 RWLO3 VDD VSS dec_inv wn=1.26 wp=2.52
-XREN4 RDENE PL0 PH1 RWBE4 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREN4 RDENE PL0 PH1 RWBE4 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XREI4 RWBE4 RWLE4 VDD VSS dec_inv wn=1.26 wp=2.52
-XRON4 RDENO PL0 PH1 RWBO4 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRON4 RDENO PL0 PH1 RWBO4 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XROI4 RWBO4 RWLO4 VDD VSS dec_inv wn=1.26 wp=2.52
-XREN5 RDENE PL1 PH1 RWBE5 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREN5 RDENE PL1 PH1 RWBE5 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XREI5 RWBE5 RWLE5 VDD VSS dec_inv wn=1.26 wp=2.52
-XRON5 RDENO PL1 PH1 RWBO5 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRON5 RDENO PL1 PH1 RWBO5 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XROI5 RWBO5 RWLO5 VDD VSS dec_inv wn=1.26 wp=2.52
-XREN6 RDENE PL2 PH1 RWBE6 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREN6 RDENE PL2 PH1 RWBE6 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XREI6 RWBE6 RWLE6 VDD VSS dec_inv wn=1.26 wp=2.52
-XRON6 RDENO PL2 PH1 RWBO6 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRON6 RDENO PL2 PH1 RWBO6 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XROI6 RWBO6 RWLO6 VDD VSS dec_inv wn=1.26 wp=2.52
-XREN7 RDENE PL3 PH1 RWBE7 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREN7 RDENE PL3 PH1 RWBE7 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XREI7 RWBE7 RWLE7 VDD VSS dec_inv wn=1.26 wp=2.52
-XRON7 RDENO PL3 PH1 RWBO7 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRON7 RDENO PL3 PH1 RWBO7 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XROI7 RWBO7 RWLO7 VDD VSS dec_inv wn=1.26 wp=2.52
-XREN8 RDENE PL0 PH2 RWBE8 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREN8 RDENE PL0 PH2 RWBE8 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XREI8 RWBE8 RWLE8 VDD VSS dec_inv wn=1.26 wp=2.52
-XRON8 RDENO PL0 PH2 RWBO8 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRON8 RDENO PL0 PH2 RWBO8 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XROI8 RWBO8 RWLO8 VDD VSS dec_inv wn=1.26 wp=2.52
-XREN9 RDENE PL1 PH2 RWBE9 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREN9 RDENE PL1 PH2 RWBE9 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XREI9 RWBE9 RWLE9 VDD VSS dec_inv wn=1.26 wp=2.52
-XRON9 RDENO PL1 PH2 RWBO9 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRON9 RDENO PL1 PH2 RWBO9 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XROI9 RWBO9 RWLO9 VDD VSS dec_inv wn=1.26 wp=2.52
-XREN10 RDENE PL2 PH2 RWBE10 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREN10 RDENE PL2 PH2 RWBE10 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XREI10 RWBE10 RWLE10 VDD VSS dec_inv wn=1.26 wp=2.52
-XRON10 RDENO PL2 PH2 RWBO10 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRON10 RDENO PL2 PH2 RWBO10 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XROI10 RWBO10 RWLO10 VDD VSS dec_inv wn=1.26 wp=2.52
-XREN11 RDENE PL3 PH2 RWBE11 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREN11 RDENE PL3 PH2 RWBE11 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XREI11 RWBE11 RWLE11 VDD VSS dec_inv wn=1.26 wp=2.52
-XRON11 RDENO PL3 PH2 RWBO11 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRON11 RDENO PL3 PH2 RWBO11 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XROI11 RWBO11 RWLO11 VDD VSS dec_inv wn=1.26 wp=2.52
-XREN12 RDENE PL0 PH3 RWBE12 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREN12 RDENE PL0 PH3 RWBE12 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XREI12 RWBE12 RWLE12 VDD VSS dec_inv wn=1.26 wp=2.52
-XRON12 RDENO PL0 PH3 RWBO12 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRON12 RDENO PL0 PH3 RWBO12 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XROI12 RWBO12 RWLO12 VDD VSS dec_inv wn=1.26 wp=2.52
-XREN13 RDENE PL1 PH3 RWBE13 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREN13 RDENE PL1 PH3 RWBE13 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XREI13 RWBE13 RWLE13 VDD VSS dec_inv wn=1.26 wp=2.52
-XRON13 RDENO PL1 PH3 RWBO13 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRON13 RDENO PL1 PH3 RWBO13 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XROI13 RWBO13 RWLO13 VDD VSS dec_inv wn=1.26 wp=2.52
-XREN14 RDENE PL2 PH3 RWBE14 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREN14 RDENE PL2 PH3 RWBE14 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XREI14 RWBE14 RWLE14 VDD VSS dec_inv wn=1.26 wp=2.52
-XRON14 RDENO PL2 PH3 RWBO14 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRON14 RDENO PL2 PH3 RWBO14 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XROI14 RWBO14 RWLO14 VDD VSS dec_inv wn=1.26 wp=2.52
-XREN15 RDENE PL3 PH3 RWBE15 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XREN15 RDENE PL3 PH3 RWBE15 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XREI15 RWBE15 RWLE15 VDD VSS dec_inv wn=1.26 wp=2.52
-XRON15 RDENO PL3 PH3 RWBO15 VDD VSS dec_nand3 wn=1.26 wp=0.84
+XRON15 RDENO PL3 PH3 RWBO15 VDD VSS dec_nand3 wn=0.84 wp=0.42
 XROI15 RWBO15 RWLO15 VDD VSS dec_inv wn=1.26 wp=2.52
 
 * WRITE WORDLINE DRIVERS
