@@ -3,7 +3,9 @@
 Leotap is a SKY130 SRAM hard macro for a processor's vector register file and scratchpad.
 It holds 32 words of 8 bits in a 16 by 16 array of 8T cells with 2:1 column interleave,
 and it runs one read or write every 5 ns (200 MHz) from 1.62 to 1.98 V and -20 to 85 C.
-Every circuit is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8.
+Every circuit is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8. Each row has two
+read wordlines, one for its even and one for its odd columns, so a read discharges only the
+bitlines of the word that A0 selects.
 
 A read is timed by a replica bitline, not by a clock phase. Sixteen replica cells on a
 replica wordline that copies a read wordline's path discharge a replica bitline through a
@@ -133,11 +135,11 @@ core into build/layout/core.gds, and `make layout-plot` redraws doc/core_layout.
 
 | Bench | Circuit | Prints |
 |---|---|---|
-| macro | whole macro, one run per corner | first_code, map_check_errors, errors, access_ns, read_energy_pj, trim_errors, trim_cycle_ns, strobe_lead_ps |
+| macro | whole macro, one run per corner | first_code, map_check_errors, errors, access_ns, read_energy_pj, read_energy_max_pj, wren_runt_v, trim_errors, trim_cycle_ns, strobe_lead_ps |
 | ripple | whole macro at tt, 100 mV peak-to-peak, 10 MHz ripple around 1.75 V | the same but map_check_errors: its trim is the tt macro run's, whose map that run checks |
-| column | ctrl, decoder, core, both bit-0 columns and one write driver, one run per mismatch sample | first_code, low_margin_mv, high_margin_mv, guard_errors, flip_ns, wwl_fall_ns, halfsel_mv, hold_ps, trip_v |
+| column | ctrl, decoder, core, both bit-0 columns and one write driver, one run per mismatch sample | first_code, low_margin_mv, high_margin_mv, guard_errors, flip_ns, wwl_fall_ns, halfsel_mv, hold_ps, trip_v, lead_taps, trim_lead_taps, drift_taps |
 | startup | plain deck, whole macro powered up with ACTIVE and WE high | active_clear_ns, startup_errors |
-| demo | whole macro, four writes and four reads | errors, access_ns, read_energy_pj, rwl_to_sae_ns, sae_to_q_ns, and CLK to each stage of the slowest read (clk_to_*_ns) |
+| demo | whole macro, four writes and four reads, code 5 or DEMO_CODE | errors, access_ns, read_energy_pj, read_energy_max_pj, wren_runt_v, rwl_to_sae_ns, sae_to_q_ns, and CLK to each stage of the slowest read (clk_to_*_ns) |
 | core_reset | plain deck, the drawn core alone (signoff/core.toml) | reset_ns |
 
 Every command bench also prints cpu_min, the CPU time of its simulations, and
@@ -146,8 +148,9 @@ model file cut at run time to the size bins that its devices select, and tests/t
 shows every parameter of the cut file identical to the kit's at tt, ss and ff.
 
 The macro bench works in two phases. The trim phase runs at 1.8 V and 27 C on the corner's
-process. It writes a checkerboard, reads it with code 15, writes the complement and reads
-that too. The delay line runs to its last stage in every read, so tap k rises where code k
+process. It reads the checkerboard with code 15 from cells preset to it, and then the
+complement, one deck for each, because the pass only reads and the presets save 64 write
+cycles. The delay line runs to its last stage in every read, so tap k rises where code k
 would fire. The pass and fail map of all sixteen codes is built from each output latch's
 master inverter output MB, sampled where the latch would close if that tap had fired (STBF
 rising, which shuts the master's PMOS input) and judged against VDD/2. `python -m leotap.trim MAP.csv` turns the
@@ -155,12 +158,13 @@ map into the trimmed code, the first code at which both patterns pass plus two. 
 second deck then reads the three slowest words of each pattern for real at the first
 passing code and one code below, from cells preset to the patterns, and prints how many
 bits disagree with the map. Each of those words is read right after the word that the trim
-pass read before it, word 0 after a write of word 31, so that the read switches from the
-same column and row as in the trim pass. The pattern phase writes and reads the checkerboard, its
+pass read before it, word 0 after an idle cycle, so that the read switches from the same
+column and row as in the trim pass. The pattern phase writes and reads the checkerboard, its
 complement and address-in-data at the corner's supply and temperature with the trimmed
 code. Errors are counted at the next CLK edge after every read and every write (Q must
 hold the last word read through writes), access is CLK to the slowest Q crossing, and a
-read whose data changed but whose Q never crosses fails the bench.
+read whose data changed but whose Q never crosses fails the bench. The bench also prints
+the largest single read's energy and wren_runt_v, the highest WREN in any read cycle.
 
 The checkerboard is physical: cell (row, column) holds (row + column) mod 2, so the words
 are 0x00 and 0xFF. Address-in-data puts the address in bits 4 to 0 and its low three bits
@@ -175,13 +179,25 @@ half-selected 0 and 1 and row 15 back to 0 (a write counts only if the storage n
 once and stay apart to the end of the cycle), then reads a discharging cell and the held
 row 15, whose fifteen neighbours store 1, and reads both again at the trimmed code minus
 one. Margins are taken where STBF, which shuts the latch master's PMOS input, rises through
-VDD/2, on the bitline and on the sense node, against the sample's own sense-inverter trip point from a slow ramp, and
-the worse node is printed.
+VDD/2, on the bitline and on the sense node, against the sample's own sense-inverter trip
+point from a slow ramp, and the worse node is printed. The ramp reruns the deck's stimulus
+with CE held low, so no cycle disturbs it.
+
+drift_taps comes from the reads that the bench already makes. For the discharging read at
+the trimmed code, lead_taps is the time from the sense node's fall through the trip point
+minus 200 mV to the latch's closing edge, in steps of that read's own delay line (its entry
+tap to its last tap over the code's stages). trim_lead_taps is the same lead for the same
+cell at 1.8 V and 27 C, from the first trim deck, which runs its own trip ramp. drift_taps
+is the first minus the second. A positive drift is time that the access pays for nothing,
+and a negative one eats the guard, which guard_errors shows directly. At tt both leads are
+taken at the same supply and temperature, and they differ by a few hundredths of a tap to
+half a tap with the history of the read (the corner deck's read follows three writes, the
+trim deck's an idle cycle).
 
 The startup deck holds the core's replica bitline precharged and ACTIVE and the registered
 WE high at power-up, so a whole self-timed write cycle must run to clear ACTIVE, and then
 reads a preset word on the first CLK edge. The code is held at 5, the trimmed code on the
-ss process.
+ss process in the macro bench.
 
 ### Crossings
 
