@@ -423,3 +423,71 @@ The cuts, in order, each measured on the demo deck at tt:
   four address-in-data words from preset cells went from 6.30 to 6.02 pJ (runs epat base
   and split), and the split cost about 30 ps of access at ss_cold (demo at code 5, 3.44
   to 3.47 ns, runs c_v5_ss_cold and demo4ss).
+- The delay-line stages take less gate on ACTIVE and START (smaller ACTIVE pull-ups and
+  entry-stack NMOS, minimum START, ENTER and tap-input pull-ups): 6.26 to 6.17 pJ at tt
+  (runs t_base_tt and t_t3_tt, before the split wordlines), access at ss_cold 44 ps
+  shorter, stage_reset 0.38 to 0.44 ns at ss_cold. Both ACTIVE pull-ups at 0.42 um left
+  the taps 0.58 ns after ACTIVE fell, past the 0.5 ns row (run t_t1_rst), and the entry
+  stack's ACTIVE NMOS at 0.42 um cost 33 ps of access at ss_cold (run t_t2); both stopped
+  at 0.63 um.
+- The read row NAND3s at 0.84/0.42 um instead of 1.26/0.84 um, so each read enable that
+  rises carries less gate: the demo read 6.00 pJ at tt (run demo5) and 3.40 ns at ss_cold,
+  code 5 (run demo5ss).
+
+The replica's copy of the read enable is a quarter of the size with a quarter of the load,
+but RWL_R now rises about 60 ps before the selected read wordline at tt and at ss_cold
+(runs demo5 and rwlchk). The real enable waits for A0N or A0Q, the A0 register's outputs,
+of which A0N comes one inverter after A0Q, while the copy waits for nothing. The lead is
+close to constant from tt to ss_cold, so the trim absorbs it as a shorter fixed path. An
+unselected enable's NAND3 also dips as its output shares charge with the stack when ACTD
+rises. Neither is mended.
+
+Few replica cells
+-----------------
+
+Four replica cells storing 1 beside twelve dummies storing 0, with the old fixed path of
+about 0.34 ns, moved the drift only from 1.51 to 1.32 taps at ss_cold and from -2.07 to
+-2.92 taps at ff_hot (copies of the column bench deck with the old extraction's wire loads
+on the schematic core, made during bring-up), because a hot real bitline
+slows while the whole replica path, its four cells included, speeds up with the supply.
+Two cells gave a first passing code of 0 on the ss process, and six a wrong bit at the
+trimmed code minus one at ff_hot. With four cells, the master copy replaced by a detector
+inverter on RSOUT, a tapered START driver and AOI22 entry stages, the fixed path came to
+0.32 ns at tt with estimated wire loads (0.19 ns bare), and a long NMOS (L 0.5 um) in each
+tap's chain input made a tap about 150 ps at tt. The column bench on the schematic then
+gave drift of -0.48, +0.61, -1.24, +1.06 and -1.83 taps at tt, ss_cold, ff_hot, sf_cold
+and fs_hot (runs trk_col_*), but the drift in time was unchanged, about -280 ps at ff_hot:
+longer taps only count it as fewer taps. Two taps of guard then cost about 0.1 ns more
+access at ss_cold, 3.35 ns at code 4 and about 3.54 ns at the ss trimmed code of 5 (run
+d_vf6_ss), past the 3.5 ns row, and stage_reset came to 0.49 ns on the schematic against
+0.5. None of it was kept. The four-cell replica was drawn (DRC clean, LVS match) and is
+back to sixteen cells storing 1, with the write bitlines still split in two parts.
+
+RBL_R beside VSS alone, and the read wordlines split by column half, moved the drift on the
+extracted core (nominal samples) from -0.65, +1.55, -2.31, +1.25 and -1.87 taps (runs col1
+and drift0_*) to -0.04, +2.04, -1.66, +1.84 and -1.69 taps (runs c4_*).
+
+Enable wait and write-data clock
+--------------------------------
+
+- The startup deck stopped on an .ic syntax error for xdut.xdec.xlwn.y once WEN became a
+  latch without that node, because in the kit's compatibility mode an .ic on a missing
+  node is an error. The latch names its inner node Y, as the registers do.
+- A larger register output inverter (2.52/5.04 um) slowed WEQ at ss_cold from 398 to 449
+  ps, because the master inverter drives the slave node, and the runt on WREN came back
+  (1.0 V at ss_cold). The master inverter was made larger instead, and WEQ now falls at
+  336 ps.
+- A wait of four inverters put RWL at 857 ps at ss_cold, 183 ps later than before. Two
+  inverters are enough.
+- With the write-data registers clocked on writes only, the data reaches the drivers 124 to
+  189 ps after WSEL starts to rise at ss_cold, against 40 to 97 ps before it earlier; it is
+  still ahead of WSEL's midpoint and no write failed.
+
+Replica layout
+--------------
+
+- Moving RWL_R one lane left, with a VSS line between it and RBL_R, raised RWL_R from 15.3
+  to 18.6 fF beside WBLB and the shield. RWL_R stays where it was, VSS takes RBL_R's old
+  track and RBL_R runs right of the write wordline strap.
+- START on the 2.24 um track of the stage row cut its coupling to ACTIVE only to 6.25 fF,
+  because the metal 2 lay over ACTIVE's gate contacts. On the 3.20 um track it is 3.41 fF.

@@ -204,21 +204,20 @@ ss process in the macro bench.
 The column bench, the shortest bench that holds every block, was run once on its nominal
 sample at each crossing of the specification's ranges, on the extracted core of this
 landing, by `signoff sim signoff/leotap.toml column --corner CORNER --samples 0 --at ...`
-(runs cross4 and, for sf at 1.98 V and 85 C, L_cross_sf, during bring-up). Every block
-worked and every row was met at every crossing. Before the master's feedback was turned on
-late, the read at the trimmed code minus one at sf, 1.98 V and 85 C returned one wrong bit
-(run cross3).
+(runs x_*, during bring-up). Every block worked and every row was met at every crossing.
+drift_taps passed two taps at sf, 1.98 V and 85 C. sf at 1.62 V and -20 C and fs at 1.98 V
+and 85 C are the corners sf_cold and fs_hot of the results table.
 
-| Crossing | first code | low margin (mV) | high margin (mV) | guard errors | flip (ns) | half-select (mV) | hold (ps) |
-|---|---|---|---|---|---|---|---|
-| ss, 1.98 V, -20 C | 2 | 752 | 1097 | 0 | 0.17 | 1763 | 417 |
-| ff, 1.62 V, 85 C | 1 | 458 | 847 | 0 | 0.17 | 1398 | 399 |
-| sf, 1.98 V, -20 C | 1 | 671 | 1181 | 0 | 0.13 | 1727 | 381 |
-| sf, 1.62 V, 85 C | 1 | 475 | 904 | 0 | 0.18 | 1395 | 482 |
-| sf, 1.98 V, 85 C | 1 | 418 | 1169 | 0 | 0.14 | 1691 | 345 |
-| fs, 1.62 V, 85 C | 2 | 451 | 776 | 0 | 0.24 | 1438 | 441 |
-| fs, 1.98 V, -20 C | 2 | 747 | 1052 | 0 | 0.15 | 1764 | 334 |
-| fs, 1.62 V, -20 C | 2 | 715 | 782 | 0 | 0.23 | 1462 | 481 |
+| Crossing | first code | low margin (mV) | high margin (mV) | guard errors | flip (ns) | half-select (mV) | hold (ps) | drift (taps) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.98 V, -20 C | 2 | 753 | 1106 | 0 | 0.21 | 1765 | 424 | +1.15 |
+| ff, 1.62 V, 85 C | 1 | 460 | 857 | 0 | 0.21 | 1399 | 389 | -1.42 |
+| sf, 1.98 V, -20 C | 1 | 701 | 1191 | 0 | 0.16 | 1734 | 317 | +1.23 |
+| sf, 1.62 V, 85 C | 1 | 480 | 914 | 0 | 0.22 | 1395 | 467 | -1.46 |
+| sf, 1.98 V, 85 C | 1 | 452 | 1180 | 0 | 0.16 | 1694 | 322 | -2.17 |
+| fs, 1.62 V, 85 C | 2 | 463 | 785 | 0 | 0.29 | 1439 | 437 | -1.54 |
+| fs, 1.98 V, -20 C | 2 | 760 | 1061 | 0 | 0.19 | 1766 | 294 | +1.64 |
+| fs, 1.62 V, -20 C | 2 | 728 | 790 | 0 | 0.27 | 1463 | 466 | +1.13 |
 
 The crossings of resistance and capacitance (ff with high, ss with low) were not run. No
 netlist of the macro holds a kit resistor or capacitor, and Magic's extracted capacitance
