@@ -93,7 +93,7 @@ XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  ; ENB back up within the reset budget
 XNA Y A X1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1260 pd=2.26 ps=1.14  ; the entry edge sits next to the output
 XNB X1 B X2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1260 as=0.1260 pd=1.14 ps=1.14
-XNC X2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.0945 as=0.1827 pd=0.93 ps=1.84  ; lighter on ACTIVE, at the cost of the entry stage alone
+XNC X2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1260 as=0.2436 pd=1.14 ps=2.26  ; full width, so the entry stage keeps its speed and code 0 fails on every sample
 .ends dly_nand3
 
 .subckt dly_nor2 A B Y VDD VSS

@@ -491,3 +491,16 @@ Replica layout
   track and RBL_R runs right of the write wordline strap.
 - START on the 2.24 um track of the stage row cut its coupling to ACTIVE only to 6.25 fF,
   because the metal 2 lay over ACTIVE's gate contacts. On the 3.20 um track it is 3.41 fF.
+
+Guard at ff_hot after the delay-line cuts
+-----------------------------------------
+
+In run ci6 two of the first four ff_hot column samples (3 and 4) found their first passing
+code at 0 and read a wrong bit at the trimmed code minus one, failing the guard row, which
+the nominal sample and runs before the cuts had met. The entry NAND3's ACTIVE NMOS, at the
+foot of its stack, had been cut from 0.84 to 0.63 um to take gate off ACTIVE, and it slowed
+the entry stage, which is the replica's fixed path at every code, so the replica came later
+against the bitline and code 0 passed on those samples. With that device back at 0.84 um
+(and the other delay-line cuts kept) the same samples found first code 1 and read every bit
+right, at 1.98 V and at 1.62 V (run p_ff). The ACTIVE gate that it saved was about 5 fF, or
+0.02 pJ a read.

@@ -39,7 +39,6 @@ set devices {
     D3PA    p 0.63 0.15
     D3PS    p 0.42 0.15
     D3N     n 0.84 0.15
-    D3NA    n 0.63 0.15
     D2P     p 0.84 0.15
     D2PA    p 0.63 0.15
     D2PT    p 0.42 0.15
@@ -527,7 +526,7 @@ row entry $wn $wp {
 row stage $wn $wp {
     {{N RN LOWB VSS ENTER} {P RP LOWB VDD PX}}
     {{N RN HIGHB ENTER VSS} {P RP HIGHB PX ENTER}}
-    {{N D3NA ACTIVE VSS X2} {P D3PA ACTIVE VDD ENB}}
+    {{N D3N ACTIVE VSS X2} {P D3PA ACTIVE VDD ENB}}
     {{N D3N ENTER X2 X1} {P D3P ENTER ENB VDD}}
     {{N D3N START X1 ENB} {P D3PS START VDD ENB}}
     {{N D2N ACTIVE VSS Y} {P D2PA ACTIVE VDD CHB}}

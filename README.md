@@ -37,60 +37,73 @@ the core, which is drawn in Magic and simulated from its extracted netlist.
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of this landing (2026-12-21, run
-ci5, 53 minutes on 8 cores), which ended `SIGNOFF PASS core` and `SIGNOFF OPEN leotap`, open
-only on the rows of signoff/pending. Macro and column figures simulate the extracted core
-with the rest of the macro as schematic; the startup deck does the same. Column figures are
-the worst of the mismatch samples (8 per corner, 20 at ss_cold). Rows marked open stand in
-signoff/pending.
+The CI run of this landing's design (run ci6, `bash .ci/run` on a clean clone) passed the
+build, the tests and `signoff run signoff/core.toml`, and was stopped during the macro's
+sign-off after two of the first four ff_hot column samples read a wrong bit at the trimmed
+code minus one (row guard). Their first passing code was 0: the entry stage's ACTIVE NMOS,
+cut to 0.63 um for energy, had slowed the replica's fixed path. That device is back at
+0.84 um, and the four ff_hot samples, at 1.98 V and at 1.62 V, then read every bit right
+(run p_ff). The whole CI run was not repeated. The figures below come from the runs named
+in each table, all on the extracted core with the rest of the macro as schematic.
+
+The macro bench ran whole at tt and ss_cold before the entry NMOS was restored (runs m2_tt
+and m2_ss_cold); run ci6 reached the end of the trim phase and the map check at the other
+corners.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| Pattern errors, reads and writes (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Ripple pattern errors, 1.75 V ± 50 mV (bits) | 0, stretch | 0 | | | | |
-| Read access, CLK to Q (ns) | 3.5 at ss_cold (2.5 stretch) | 2.22 | 3.38 | 1.65 | 2.67 | 2.10 |
-| First passing code at 1.8 V, 27 C, macro map | 1 to 13 | 2 | 3 | 1 | 1 | 3 |
-| Read energy per access (pJ) | 6 at tt | 5.95 | 4.68 | 7.72 | 4.49 | 7.87 |
-| Discharging bitline below trip at the latch edge (mV) | at least 200 | 586 | 719 | 403 | 664 | 405 |
-| Held bitline above trip at the latch edge (mV) | at least 200 | 969 | 810 | 1105 | 897 | 1031 |
-| Write flip after WWL (ns) | 1.2 at ss_cold | 0.18 | 0.27 | 0.13 | 0.19 | 0.18 |
-| Half-selected cell separation (mV) | at least 500 | 1562 | 1443 | 1675 | 1409 | 1711 |
-| Latch hold against precharge (ps) | 100 at ff_hot, fs_hot | 391 | 603 | 258 | 514 | 292 |
-| Wrong bits at trimmed code minus one | 0 | 0 | 0 | 0 | 0 | 0 |
-| Map check, bits disagreeing with real reads | 0; open | 6 | 0 | 0 | 0 | 5 |
+| Pattern errors, reads and writes (bits) | 0 | 0 | 0 | not run | not run | not run |
+| Read access, CLK to Q (ns) | 3.5 at ss_cold (2.5 stretch) | 2.33 | 3.40 | not run | not run | not run |
+| First passing code at 1.8 V, 27 C, macro map | 1 to 13 | 3 | 3 | 3 | 3 | 4 |
+| Read energy per access (pJ) | 6 at tt; 5.4 budget, open | 5.90 | 4.63 | not run | not run | not run |
+| Largest single read's energy (pJ) | aim 6 | 7.56 | 5.88 | not run | not run | not run |
+| WREN in a read cycle (V) | 0.15 | 0.001 | 0.001 | not run | not run | not run |
+| Map check, bits disagreeing with real reads | 0; open | 0 | 0 | 35 | 6 | 48 |
+| Code-15 cycle end after CLK, 1.8 V (ns) | 5 at tt | 3.97 | 4.83 | 3.51 | 4.04 | 4.02 |
 | Model access error (%) | 10; open | not built | | | | |
 
-At the two worst crossings (ff and fs at 1.62 V and 85 C, 8 samples each) the low margins
-were at least 439 and 417 mV, the high margins at least 837 and 766 mV, and no sample read
-a wrong bit at the trimmed code minus one (row guard_crossed). The code-15 pass
-of the trim phase returned every bit at every process, its cycle (SAE low and the sense
-node restored) ended 4.02 ns after the CLK edge at tt and 4.85 ns on the ss process, and
-STROBE rose at least 292 ps before precharge began. The startup deck cleared ACTIVE 2.55 ns
-after power-up at ss_cold and 1.31 ns at ff_hot and read the preset word on the first edge.
+The column bench ran its nominal sample at every corner (runs c5_*, entry NMOS at 0.63 um),
+and run ci6 ran 8 samples at tt, 8 of the 20 at ss_cold and 4 of the 8 at ff_hot before it
+was stopped. Run p_ff repeats ff_hot samples 1 to 4 with the restored entry NMOS.
 
-The slowest read of the demo deck at ss_cold, code 5 (run d8_ss during bring-up, extracted
-core, before the master's feedback was turned on late, which the access of run ci5 matches
-within 1 ps) passes the read path's stages at these times after CLK:
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| Discharging bitline below trip at the latch edge (mV) | at least 200 | 615 | 737 | 448 | 677 | 443 |
+| Held bitline above trip at the latch edge (mV) | at least 200 | 988 | 828 | 1127 | 915 | 1051 |
+| Write flip after WWL (ns) | 1.2 at ss_cold | 0.20 | 0.31 | 0.15 | 0.23 | 0.21 |
+| Half-selected cell separation (mV) | at least 500 | 1580 | 1460 | 1696 | 1428 | 1734 |
+| Latch hold against precharge (ps) | 100 at ff_hot, fs_hot | 407 | 647 | 239 | 559 | 319 |
+| Wrong bits at trimmed code minus one | 0 | 0 | 0 | 0 | 0 | 0 |
+| Replica drift against the bitline (taps) | 2, aim 1; open | -0.07 | +2.27 | -1.62 | +1.56 | -1.92 |
+| Worst sample of run ci6: low margin, drift | | 580 mV, -0.08 | 717 mV, +2.48 | 382 mV, -2.32 | | |
+
+The code-15 pass returned every bit at every process, and STROBE rose at least 276 ps
+before precharge began (run ci6). The startup deck cleared ACTIVE 2.52 ns after power-up at
+ss_cold and 1.30 ns at ff_hot and read the preset word on the first edge (runs st2_*).
+
+Read energy at tt came down from 7.15 pJ with the slices' wire loads and nothing else
+changed (run loads_tt) to 5.90 pJ (run m2_tt). doc/failures.rst lists the cuts and their
+figures; the restored entry NMOS adds about 5 fF to ACTIVE, about 0.02 pJ. The largest single
+read, 7.56 pJ, is over the 6 pJ aim.
+
+The slowest read of the demo deck at ss_cold, code 5, the ss trimmed code (run demo5ss,
+entry NMOS at 0.63 um), passes the read path's stages at these times after CLK:
 
 | ACTIVE | RDEN | RWL_R | RWL | RBL_R | replica sense | START | tap 15 | SAE | STROBE | slave | Q |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.43 | 0.41 | 0.69 | 0.72 | 0.86 | 1.17 | 1.75 | 2.76 | 2.95 | 3.03 | 3.24 | 3.36 |
+| 0.43 | 0.60 | 0.78 | 0.85 | 0.94 | 1.22 | 1.78 | 2.78 | 2.98 | 3.06 | 3.28 | 3.40 |
 
-That is 0.72 ns from CLK to RWL, 2.22 ns from RWL to SAE and 0.42 ns from SAE to Q,
-against the plan's 0.6, 1.5 and 0.4 ns. Most of the RWL to SAE time is the replica's fixed
-path (0.88 ns from RBL_R to START) and five taps of about 0.2 ns. doc/failures.rst records
-how the access came down from 4.08 ns in the same deck.
+That is 0.85 ns from CLK to RWL, 2.13 ns from RWL to SAE and 0.42 ns from SAE to Q, against
+the plan's 0.6, 1.5 and 0.4 ns; before this landing the same deck gave 0.72, 2.22 and 0.42
+ns (run d8_ss). The read enables now wait two inverters for the registers, and the A0
+register's complement output, which one of them also waits for, comes an inverter later,
+so RWL_R rises 64 ps ahead of the read wordline. The 2.5 ns stretch is not met.
 
-The trim map is built from each output latch's master inverter output where STBF rises. Both
-halves of the master's feedback turn on well after the input has shut, the pull-down on
-STBB and the pull-up on STBFD, slow inverters from STB and STBF, so M holds its level until
-MB has answered it. Read in the trim pass's order, the real reads agree with the map on
-bits 1 to 7 everywhere and on bit 0 at ss_cold, ff_hot and sf_cold; at tt and fs_hot bit 0
-of the slowest words already reads right one code below the map's first pass (run ci5), so
-the map is a code late there, which costs a tap of access but no data. doc/failures.rst
-records the rules tried. Slices 1 to 7 are simulated without wire loads (signoff/pending),
-so bit 0, the drawn slice, is the slowest and alone sets the first passing code.
-
+The trim map is built from each output latch's master inverter output where STBF rises.
+With every slice loaded and the trim pass read from preset cells, the real reads agree with
+the map at tt and ss_cold; at ff_hot and fs_hot every bit of the slowest words already reads
+right one code below the map's first pass, and some at sf_cold (run ci6), so the map is a
+code late there, which costs a tap of access but no data.
 
 ## Pins
 
@@ -128,6 +141,7 @@ make signoff        # the core's own sign-off, then the macro's
 ```
 
 `make demo` prints what it read, the access time and its breakdown, and the read energy.
+It reads at code 5, or at the code that the environment variable DEMO_CODE gives.
 `make test` is the command that CI runs before `signoff run`. `make layout` builds the
 core into build/layout/core.gds, and `make layout-plot` redraws doc/core_layout.png from it.
 
@@ -233,20 +247,25 @@ The core (replica column, delay line and the bit-0 column slice) is drawn by lay
 from Magic's device generators: one drawn bitcell placed sixteen times in the array's
 orientation for the replica column, the replica's mux, sense and latch copies drawn as the
 slice's own cells in the same orientation, and sixteen identical delay-line stages abutted
-in a row. `signoff run signoff/core.toml` checks it with the kit's KLayout DRC deck and
+in a row. RBL_R runs beside a VSS line, away from RWL_R, and START has a track of its own
+in the stage row, away from ACTIVE. The replica column's write bitlines are split in two
+parts, each tied so that its cells store 1. `signoff run signoff/core.toml` checks it with
+the kit's KLayout DRC deck and
 Magic's full rules, matches it against cells/core.sp in Netgen, extracts its capacitance
 and simulates it alone. The macro's benches then simulate the extracted core while the
 rest of the macro stays schematic.
 
 ![Drawn core](doc/core_layout.png)
 
-| Figure (signoff/core.toml, run ci5) | tt, ss_cold, ff_hot |
+| Figure (signoff/core.toml, run core_p, the final layout) | tt, ss_cold, ff_hot |
 |---|---|
 | DRC (KLayout deck and Magic's full rules) | clean |
 | LVS against cells/core.sp | match |
 | Area | 15,137 um² |
-| Extracted wiring capacitance | 733 fF |
-| Every tap low after ACTIVE falls, code 15 (budget 0.5 ns) | 0.211 to 0.391 ns, worst at ss_cold |
+| Extracted wiring capacitance | 735 fF |
+| RBL_R's coupling to RWL_R | 1.03 fF (4.14 fF before the VSS line) |
+| ACTIVE's coupling to START | 3.4 fF (19.9 fF before START moved) |
+| Every tap low after ACTIVE falls, code 15 (budget 0.5 ns) | 0.225 to 0.446 ns, worst at ss_cold |
 
 The planted fault tests/faults/keeper_length.patch draws the long keeper devices at 0.2 um
 instead of 2 um, and LVS catches it.
@@ -260,36 +279,32 @@ yet.
 
 ## Run time
 
-CPU time comes from the same CI run on this 8-core machine. Every command bench prints the
-CPU time of its own simulations (cpu_min) and the transient analysis time per simulated
-5 ns cycle (sec_per_cycle).
+Every command bench prints the CPU time of its own simulations (cpu_min) and the transient
+analysis time per simulated 5 ns cycle (sec_per_cycle). The figures below come from run ci6
+and from runs m2_tt and m2_ss_cold, which ran beside it, ten simulations on this 8-core
+machine.
 
 | Bench | Plan's budget | Measured |
 |---|---|---|
-| macro, one corner | 45 CPU-minutes | 43 to 46 CPU-minutes, 7.1 to 7.6 s a cycle |
-| ripple | 45 CPU-minutes | 41 CPU-minutes, 7.4 s a cycle |
-| column, one sample | 3 CPU-minutes | 1.4 to 2.4 CPU-minutes, 1.3 to 2.5 s a cycle |
-| startup deck, two corners, and the planted fault's two reruns | | 105 s for the fault check |
-| signoff/core.toml, whole | | about 40 s |
-| whole CI run | 60 minutes on 8 cores | 388 CPU-minutes in the benches, 53 minutes |
+| macro, one corner | 45 CPU-minutes | 67 CPU-minutes at tt and ss_cold, 14.8 s a cycle |
+| column, one sample | 3 CPU-minutes | 3.7 to 4.4 CPU-minutes |
+| signoff/core.toml, whole | | about 2 minutes |
+| whole CI run | 60 minutes on 8 cores | not measured: run ci6 was stopped after about 57 minutes |
 
-The cut model file holds a whole-macro run at about 0.5 GB, so CI runs as many jobs as
-cores (8 here). The six whole-macro runs (five corners and ripple) set the floor of the
-wall time, and the 68 column samples fill the other cores around them. The last landing's
-CI took 70 minutes (run ci3, 516 CPU-minutes). Two cuts brought it to 51 (run ci4) without fewer
-patterns, corners, samples or rows: the column bench's trim sweep stops at the top of the
-first passing code's guard band, as the production trim does, so that its first deck reads
-codes 0 to 5 instead of all sixteen (no sample of run ci4 needed the second deck), and the
-ripple run, whose trim is the tt macro run's, leaves the map check to that run. The latch's
-slow inverter for STBFD then added about 5% to a whole-macro cycle (run ci5, 53 minutes).
-The specification's 30-minute aim stands open.
-
+The trim pass now reads both patterns from preset cells, which takes the 64 write cycles
+out of each whole-macro run, about 18% of its cycles, and the column bench's corner deck no
+longer idles for its trip ramp. The ramp reruns the stimulus with CE held low instead.
+Against that, the read wordlines split by column half add sixteen drivers to every deck.
+The same demo deck ran at 7.5 s a cycle with two simulations on the machine and at 11.2 to
+11.6 s with five, whether on the design before the control changes or on this one (runs
+spd), so the CPU time per cycle follows the machine's load more than the design. The
+specification's 30-minute aim and the plan's 60 minutes stand open (signoff/pending).
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| cells/ | one subcircuit per file; leotap.sp is the top level |
+| cells/ | one subcircuit per file; leotap.sp is the top level, and slice.sp wraps a schematic slice with the drawn slice's extracted loads |
 | layout/ | core.tcl, the Magic script that draws the core; plot.py, which draws its picture |
 | benches/ | plain ngspice decks: startup and the core's reset bench |
 | leotap/ | command benches, trim procedure, measurement code, model-file cut, raw-file reader, netlist rules |
