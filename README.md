@@ -42,8 +42,12 @@ build, the tests and `signoff run signoff/core.toml`, and was stopped during the
 sign-off after two of the first four ff_hot column samples read a wrong bit at the trimmed
 code minus one (row guard). Their first passing code was 0: the entry stage's ACTIVE NMOS,
 cut to 0.63 um for energy, had slowed the replica's fixed path. That device is back at
-0.84 um, and the four ff_hot samples, at 1.98 V and at 1.62 V, then read every bit right
-(run p_ff). The whole CI run was not repeated. The figures below come from the runs named
+0.84 um, and the four ff_hot samples, at 1.98 V and at 1.62 V, then found first code 1 and
+read every bit right at the trimmed code minus one (run p_ff), as did fs_hot samples 1 to 4
+at 1.98 V and 1.62 V (run p_fs) and sf_cold samples 1 to 4 (run p_sf), with low margins of
+at least 406 mV, high margins of at least 771 mV and latch hold of at least 215 ps. The whole
+CI run was not repeated, so the samples 5 to 8 of those corners, ss_cold's twenty and the
+macro bench at ff_hot, sf_cold and fs_hot have not run on the final netlists. The figures below come from the runs named
 in each table, all on the extracted core with the rest of the macro as schematic.
 
 The macro bench ran whole at tt and ss_cold before the entry NMOS was restored (runs m2_tt
