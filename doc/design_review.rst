@@ -112,8 +112,11 @@ that would run it is not built yet and stands in ``signoff/pending``.
        wordline's load, and most of the replica path was taps and tap select, so the
        replica followed the logic, not the bitline.
      - serious
-     - The replica wordline is a gate-for-gate copy of a read wordline's path with RDEN's
-       load, sixteen read gates and a wordline's wire. The code picks the stage that the
+     - The replica wordline follows a read wordline's path: a quarter-size copy of the read
+       enable with a quarter of its load, a row NAND3 and a row driver, and sixteen read
+       gates with their own wire, which load it as a read wordline's eight cells and row of
+       wire do. It rises about 60 ps ahead, because the real enable also waits for the A0
+       register (doc/failures.rst). The code picks the stage that the
        replica edge enters, and STROBE is gated from the last tap inside the delay line,
        so the fixed part of the path is one stage and two gates.
      - Project row guard at every corner and the crossings (run now, met). The model

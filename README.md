@@ -18,13 +18,13 @@ the core, which is drawn in Magic and simulated from its extracted netlist.
 ```
  CLK CE WE A[4:0]                                        TRIM[3:0]
      |                                                        |
- +---v------------+   RWL[15:0]   +----------------+   +------v-----------------+
+ +---v------------+  RWLE,O[15:0] +----------------+   +------v-----------------+
  | decoder        |-------------->| array 16 x 16  |   | core (drawn)           |
  | input regs,    |   WWL[15:0]   | 8T cells       |   | replica column, copies |
  | predecode,     |-------------->|                |   | of mux, sense, latch;  |
  | NAND3-INV drv  |               +--+---------^---+   | 16 entry-point stages; |
  +---^------------+     RBL[15:0]    |         |       | bit-0 slice            |
-     | RDEN, WREN                    |         |       +--+-------------+-------+
+     | RDENE,O, WREN                 |         |       +--+-------------+-------+
  +---+------------+          +-------v----+ +--+-----+    | STROBE      | SAE
  | ctrl           |  RDQ     | colslice x7| | wdrv x8|    |             |
  | ACTIVE latch,  |--------->| precharge, | | D regs,|<---+             |
