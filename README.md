@@ -45,9 +45,12 @@ cut to 0.63 um for energy, had slowed the replica's fixed path. That device is b
 0.84 um, and the four ff_hot samples, at 1.98 V and at 1.62 V, then found first code 1 and
 read every bit right at the trimmed code minus one (run p_ff), as did fs_hot samples 1 to 4
 at 1.98 V and 1.62 V (run p_fs) and sf_cold samples 1 to 4 (run p_sf), with low margins of
-at least 406 mV, high margins of at least 771 mV and latch hold of at least 215 ps. The whole
-CI run was not repeated, so the samples 5 to 8 of those corners, ss_cold's twenty and the
-macro bench at ff_hot, sf_cold and fs_hot have not run on the final netlists. The figures below come from the runs named
+at least 406 mV, high margins of at least 771 mV and latch hold of at least 215 ps. At
+ss_cold 19 of the 20 samples had finished when they were read (run p_ss): every bit right at
+the trimmed code minus one, low margins of at least 711 mV, high margins of at least 808 mV,
+flips within 0.33 ns and drift from +1.94 to +2.55 taps. The whole CI run was not repeated,
+so samples 5 to 8 of ff_hot, sf_cold and fs_hot, the tt samples and the macro bench at
+ff_hot, sf_cold and fs_hot have not run on the final netlists. The figures below come from the runs named
 in each table, all on the extracted core with the rest of the macro as schematic.
 
 The macro bench ran whole at tt and ss_cold before the entry NMOS was restored (runs m2_tt
