@@ -13,7 +13,7 @@ XRST SAE RSTB VDD VSS ctl_inv wn=0.42 wp=0.84
 XSR1 SETB HOLD ACT VDD VSS ctl_nand2 wn=3.36 wp=3.36
 XSR2 ACT RSTB HOLD VDD VSS ctl_nand2 wn=0.84 wp=0.84
 XAB ACT ACTB VDD VSS ctl_inv wn=1.26 wp=2.52
-XAO ACTB ACTIVE VDD VSS ctl_inv wn=2.52 wp=5.04  ; 32 delay-line gates and 57 fF of core wiring, edges off the read path
+XAO ACTB ACTIVE VDD VSS ctl_inv wn=2.52 wp=5.04  ; 32 delay-line gates and 48 fF of core wiring, edges off the read path
 
 * PRECHARGE
 * Two extra stages hold precharge off until STROBE has closed the output latches.
@@ -42,8 +42,9 @@ XWE ACTD WEQ SAEBF WRB VDD VSS ctl_nand3 wn=2.52 wp=1.68
 XWEI WRB WREN VDD VSS ctl_inv wn=2.52 wp=5.04
 
 * REPLICA WORDLINE
-* A read enable at a quarter of the size with a quarter of the load, so RDENR has RDENE's
-* edge, drives a row NAND3 with the enable at the same stack position and a row driver.
+* A read enable at a quarter of the size with a quarter of the load drives a row NAND3 with
+* the enable at the same stack position and a row driver. RDENR leads RDENE by about 60 ps,
+* because RDENE also waits for the A0 register, whose A0N comes an inverter after A0Q.
 * RWL_R's sixteen cells and own wire load it as a read wordline's eight cells and row of
 * wire do.
 XRER ACTD SAEBF VDD RDBR VDD VSS ctl_nand3 wn=0.42 wp=0.42
