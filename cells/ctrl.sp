@@ -43,8 +43,8 @@ XWEI WRB WREN VDD VSS ctl_inv wn=2.52 wp=5.04
 
 * REPLICA WORDLINE
 * A read enable at a quarter of the size with a quarter of the load drives a row NAND3 with
-* the enable at the same stack position and a row driver. RDENR leads RDENE by about 60 ps,
-* because RDENE also waits for the A0 register, whose A0N comes an inverter after A0Q.
+* the enable at the same stack position and a row driver. RWL_R rises within about 10 ps of
+* the read wordline, because A0Q and A0N, each from a flop of its own, settle with ACTD.
 * RWL_R's sixteen cells and own wire load it as a read wordline's eight cells and row of
 * wire do.
 XRER ACTD SAEBF VDD RDBR VDD VSS ctl_nand3 wn=0.42 wp=0.42

@@ -23,7 +23,12 @@ XLEB LE LEB VDD VSS dec_inv wn=2.52 wp=5.04  ; ten registers and two latches
 * INPUT REGISTERS
 * CE only gates the set pulse while CLK is high, so a latch serves it. WEN is latched in the
 * same way, because ctrl gates the write-data clock with it at the CLK edge.
-XLA0 A0 LE LEB A0Q A0N VDD VSS dec_flop
+* A0 and its complement are registered apart, each by a strong flop, so that A0Q and A0N
+* both settle with the registered WE and ahead of ACTD: the read enable of either half waits
+* for no inverter after the register, and the unselected half's enable does not dip.
+XAI0 A0 A0B VDD VSS dec_inv wn=0.42 wp=0.84
+XLA0 A0 LE LEB A0Q VDD VSS dec_pflop wn=1.26 wp=2.52  ; two select inverters, a read enable and a write select
+XLA0N A0B LE LEB A0N VDD VSS dec_pflop wn=0.84 wp=1.68  ; a read enable and a write select
 XRL0 DL0 LE LEB PL0 VDD VSS dec_pflop
 XRL1 DL1 LE LEB PL1 VDD VSS dec_pflop
 XRL2 DL2 LE LEB PL2 VDD VSS dec_pflop
@@ -178,24 +183,13 @@ XFP XF LE X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 XO Y Q VDD VSS dec_inv wn=0.84 wp=1.68
 .ends dec_latch
 
-* Master open while CLK is low, slave while it is high, so the outputs move only at the
-* rising edge and hold through the whole cycle, however late its wordlines fall.
-.subckt dec_flop D LE LEB Q QN VDD VSS
+* Master open while CLK is low, slave while it is high, so the output moves only at the
+* rising edge and holds through the whole cycle, however late its wordlines fall.
+.subckt dec_pflop D LE LEB Q VDD VSS wn=1.68 wp=3.36
 XM D LE LEB MN VDD VSS dec_latch_core
 XSN MN LEB Y VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSP MN LE Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XQ Y Q VDD VSS dec_inv wn=0.84 wp=1.68  ; four predecode gates
-XQB Q QN VDD VSS dec_inv wn=0.84 wp=1.68  ; four predecode gates
-XSF Q YF VDD VSS dec_inv wn=0.42 wp=0.42
-XSFN YF LE Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSFP YF LEB Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends dec_flop
-
-.subckt dec_pflop D LE LEB Q VDD VSS
-XM D LE LEB MN VDD VSS dec_latch_core
-XSN MN LEB Y VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSP MN LE Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XQ Y Q VDD VSS dec_inv wn=1.68 wp=3.36  ; eight wordline NAND3 gates and 40 um
+XQ Y Q VDD VSS dec_inv wn={wn} wp={wp}  ; 1.68/3.36 by default, for eight wordline NAND3 gates and 40 um
 XSF Q YF VDD VSS dec_inv wn=0.42 wp=0.42
 XSFN YF LE Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSFP YF LEB Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -105,8 +105,9 @@ that would run it is not built yet and stands in ``signoff/pending``.
        keeper switches and the output latch's input gate and master, and the margins are
        taken when the latch closes.
      - Project row guard (column bench, reads at the trimmed code minus one, every corner,
-       8 samples) and guard_crossed at the two worst crossings (run now; met since the
-       master's feedback turns on late, doc/failures.rst).
+       8 samples) and guard_crossed at the two worst crossings (run now). The latch race
+       is gone since the master's feedback turns on late (doc/failures.rst); the rows are
+       open for the replica's drift at the hot corners (signoff/pending).
    * - 12
      - The replica wordline skipped the enable gate and carried under half a real
        wordline's load, and most of the replica path was taps and tap select, so the
@@ -115,12 +116,13 @@ that would run it is not built yet and stands in ``signoff/pending``.
      - The replica wordline follows a read wordline's path: a quarter-size copy of the read
        enable with a quarter of its load, a row NAND3 and a row driver, and sixteen read
        gates with their own wire, which load it as a read wordline's eight cells and row of
-       wire do. It rises about 60 ps ahead, because the real enable also waits for the A0
-       register (doc/failures.rst). The code picks the stage that the
+       wire do. It rises within about 10 ps of the read wordline at tt and ss_cold (demo
+       runs d5p_tt and d6p_ss), since A0 and its complement have a flop each and both
+       settle with ACTD (doc/failures.rst). The code picks the stage that the
        replica edge enters, and STROBE is gated from the last tap inside the delay line,
        so the fixed part of the path is one stage and two gates.
-     - Project row guard at every corner and the crossings (run now, met). The model
-       bench's drift figure (planned).
+     - Project row guard at every corner and the crossings (run now; open at ff_hot and
+       fs_hot for the drift, signoff/pending). The model bench's drift figure (planned).
    * - 13
      - The trim map came from the sense output at STROBE's midpoint, up to 90 ps before the
        latch decides, so the inferred first code could be one low.

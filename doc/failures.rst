@@ -504,3 +504,51 @@ against the bitline and code 0 passed on those samples. With that device back at
 (and the other delay-line cuts kept) the same samples found first code 1 and read every bit
 right, at 1.98 V and at 1.62 V (run p_ff). The ACTIVE gate that it saved was about 5 fF, or
 0.02 pJ a read.
+
+The CI run of b4f90a4 then read a wrong bit at the trimmed code minus one in ff_hot sample
+6, and this landing's netlists do so in ff_hot sample 3 and fs_hot sample 6, and at 1.62 V
+in ff samples 4 and 8 and fs sample 6 (runs col_pf_ff and col_pf_fs), with drift from -1.1
+to -2.3 taps. Which samples fail moves with every change of the fixed path or the latch,
+because the first passing code rounds each sample's lead to a whole code. A DC run
+of the read stack and the keeper at 0.6 VDD on the bitline (runs kdc) shows why the hot
+bitline falls behind: from ff at 1.8 V and 27 C to 1.98 V and 85 C a cell's current rises
+from 55.1 to 57.9 uA, 5%, and the keeper's from 5.5 to 7.2 uA, 31%, while the swing to
+the trip point minus 200 mV rises about 9%; the long read devices lose to heat what the
+supply gives them, and the gates do not. The guard rows stay open with the drift.
+
+Access at ss_cold past 3.5 ns after the entry NMOS came back
+-----------------------------------------------------------
+
+The CI run of b4f90a4 (5016 s, exit 1) read 3.5355 ns at ss_cold against the 3.5 ns row.
+The entry stage's ACTIVE NMOS, back at 0.84 um, made the replica's fixed path a little
+faster, the first passing code on the ss process went from 3 to 4, and the trimmed code
+from 5 to 6. The demo deck at ss_cold and code 6 gave 3.53 ns (run d6_ss). A copy of it
+with the control and slice nodes saved (run x_ss) showed two avoidable delays:
+
+- The read wordline rose 0.86 ns after CLK. The even half's read enable waited for A0N,
+  which the A0 register made one inverter after A0Q, 0.41 to 0.44 ns after CLK, and ACTD
+  had already risen at 0.33 ns, so the other half's enable also dipped in every read that
+  changed A0.
+- A rising slave node S passed through the slave's NMOS alone until STB fell, and then
+  through a 0.84 um PMOS, so a Q that fell came 0.11 ns after one that rose.
+
+A0 and its complement are now registered by two flops with strong outputs, as the row
+predecode is, and both settle with ACTD; the read wordline rises 0.796 ns after CLK, within
+9 ps of RWL_R (run d6p_ss). The slave's PMOS is 1.68 um. The demo at ss_cold and code 6
+went to 3.477 ns (run d6p_ss), and at tt it read 6.059 pJ against 6.017 pJ on b4f90a4
+(runs d5p_tt and d5o_tt). Taking A0N from the A0 register's slave node itself, with no second flop, gave the
+same wordline time for 5.999 pJ (run d5y_tt), but in the column bench, where A0 never
+changes, it moved the sense trip point by 20 mV and the lead at ff_hot by half a tap
+(sample 4: 2.95 against 3.48 taps with the old decoder on the same netlist, runs y_ff and
+od_ff4), which points at the switching enable gates kicking the weakly held slave node
+and with it the column selects. It was not kept.
+
+Trip ramp stopped on a microvolt
+--------------------------------
+
+In the same CI run, ss_cold sample 13 of the column bench stopped with "vin decreases": the
+forced sense node stepped back by 1 uV at 22.5 ns, where another source's breakpoint cut
+the time step, and the trip point was read with the sense node as the axis. It is now found
+in time, where the inverter's output crosses its input, and read from the sense node there
+(a test case holds such a step). The ramp also holds CLK low now, so no register clocks
+during it, which took its transient time from 23 to 12 s (run ovh).

@@ -107,11 +107,13 @@ def build(workdir, name, ops, vdd, code, stored, saves, usage, temp=None, sweep=
     raw = workdir / f"{name}.raw"
     text = macro.timed(spice.deck(f"leotap column {name}", body, saves, stop, raw.name, temp=temp, top=False))
     if sweep:
-        # CE is held low while the ramp reruns the stimulus, so no cycle disturbs the
-        # sense inverter near its trip point.
+        # CE and CLK are held low while the ramp reruns the stimulus, so no cycle disturbs
+        # the sense inverter near its trip point and no register clocks (half the ramp's
+        # CPU time).
         text = text.replace(".endc", "\n".join([
             "alter rforce = 1",
             f"alter @vs_ce[pwl] = [ 0 0 {RAMP:.3e} 0 ]",
+            f"alter @vs_clk[pwl] = [ 0 0 {RAMP:.3e} 0 ]",
             f"tran 0.1n {RAMP}",
             f"write {name}_trip.raw v({core('xcs.sense')}) v({core('xcs.sout')})",
             ".endc"]))
@@ -124,7 +126,8 @@ def build(workdir, name, ops, vdd, code, stored, saves, usage, temp=None, sweep=
     trip = None
     if sweep:
         curve = read_raw(workdir / f"{name}_trip.raw")
-        trip = measure.trip_point(curve[f"v({core('xcs.sense')})"], curve[f"v({core('xcs.sout')})"])
+        trip = measure.trip_point(curve[f"v({core('xcs.sense')})"], curve[f"v({core('xcs.sout')})"],
+                                  t=curve["time"])
     return edges, data, trip
 
 

@@ -376,18 +376,29 @@ def decision_margin(t, masters, clocks, word, vdd, start, stop, closing="fall"):
 
 # CELL AND INVERTER
 
-def trip_point(vin, vout):
+def trip_point(vin, vout, t=None):
+    """Input level where an inverter's output equals its input.
+
+    With t, vin is a forced ramp in time: the crossing is found in time and vin read
+    there, so that a microvolt step of the forced node, where another source's
+    breakpoint cuts the time step, does not stop the measure.
+    """
     vin = _array(vin, "vin")
     vout = _array(vout, "vout")
-    if len(vin) >= 2 and vin[-1] < vin[0]:
-        vin, vout = vin[::-1], vout[::-1]
-    vin, vout = _series(vin, vout, axis="vin")
-
-    points = _crossings(vin, vout - vin, 0.0, "either")
+    if t is not None:
+        t, vin, vout = _series(t, vin, vout)
+        points = _crossings(t, vout - vin, 0.0, "either")
+    else:
+        if len(vin) >= 2 and vin[-1] < vin[0]:
+            vin, vout = vin[::-1], vout[::-1]
+        vin, vout = _series(vin, vout, axis="vin")
+        points = _crossings(vin, vout - vin, 0.0, "either")
     if len(points) == 0:
         raise MeasureError("vout never equals vin in the sweep")
     if len(points) > 1:
         raise MeasureError(f"vout equals vin {len(points)} times, an inverter crosses once")
+    if t is not None:
+        return float(numpy.interp(points[0], t, vin))
     return float(points[0])
 
 

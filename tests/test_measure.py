@@ -693,6 +693,19 @@ def test_trip_point():
     assert trip_point(coarse, inverter(coarse)) == pytest.approx(0.6 + 0.3 * 1.2 / 2.1, abs=1e-9)
 
 
+def test_trip_point_in_time():
+    # A forced ramp with a one-microvolt step back, as a breakpoint of another source
+    # leaves it in the simulator: the crossing is found in time.
+    t = numpy.linspace(0, 40 * NS, 401)
+    vin = numpy.linspace(0, 1.8, 401)
+    vin[300] = vin[299] - 1e-6
+    assert trip_point(vin, inverter(vin), t=t) == pytest.approx(0.81, abs=1e-9)
+    with pytest.raises(MeasureError, match="decreases"):
+        trip_point(vin, inverter(vin))
+    with pytest.raises(MeasureError, match="decreases"):
+        trip_point(vin, inverter(vin), t=t[::-1])
+
+
 def test_trip_point_bad_input():
     vin = numpy.linspace(0, 1.5, 151)
     with pytest.raises(MeasureError, match="never"):

@@ -223,29 +223,33 @@ ss process in the macro bench.
 ### Crossings
 
 The column bench, the shortest bench that holds every block, was run once on its nominal
-sample at each crossing of the specification's ranges, on the extracted core of this
-landing, by `signoff sim signoff/leotap.toml column --corner CORNER --samples 0 --at ...`
-(runs x_*, during bring-up). Every block worked and every row was met at every crossing.
-drift_taps passed two taps at sf, 1.98 V and 85 C. sf at 1.62 V and -20 C and fs at 1.98 V
-and 85 C are the corners sf_cold and fs_hot of the results table.
+sample at each crossing of the specification's ranges, on the extracted core and the
+netlists of this landing, by `signoff sim signoff/leotap.toml column --corner CORNER
+--samples 0 --at ...` (runs xc_*). Every block worked and every row was met at every
+crossing, the guard read included, and drift_taps stayed within two taps; the largest was
+-1.75 taps at sf, 1.98 V and 85 C, which had passed two taps (-2.17) before the A0 register
+and slave changes. sf at 1.62 V and -20 C and fs at 1.98 V and 85 C are the corners sf_cold
+and fs_hot of the results table.
 
 | Crossing | first code | low margin (mV) | high margin (mV) | guard errors | flip (ns) | half-select (mV) | hold (ps) | drift (taps) |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.98 V, -20 C | 2 | 753 | 1106 | 0 | 0.21 | 1765 | 424 | +1.15 |
-| ff, 1.62 V, 85 C | 1 | 460 | 857 | 0 | 0.21 | 1399 | 389 | -1.42 |
-| sf, 1.98 V, -20 C | 1 | 701 | 1191 | 0 | 0.16 | 1734 | 317 | +1.23 |
-| sf, 1.62 V, 85 C | 1 | 480 | 914 | 0 | 0.22 | 1395 | 467 | -1.46 |
-| sf, 1.98 V, 85 C | 1 | 452 | 1180 | 0 | 0.16 | 1694 | 322 | -2.17 |
-| fs, 1.62 V, 85 C | 2 | 463 | 785 | 0 | 0.29 | 1439 | 437 | -1.54 |
-| fs, 1.98 V, -20 C | 2 | 760 | 1061 | 0 | 0.19 | 1766 | 294 | +1.64 |
-| fs, 1.62 V, -20 C | 2 | 728 | 790 | 0 | 0.27 | 1463 | 466 | +1.13 |
+| ss, 1.98 V, -20 C | 2 | 765 | 1106 | 0 | 0.20 | 1765 | 425 | +1.03 |
+| ff, 1.62 V, 85 C | 1 | 453 | 858 | 0 | 0.21 | 1399 | 384 | -1.27 |
+| sf, 1.98 V, -20 C | 1 | 698 | 1191 | 0 | 0.16 | 1734 | 315 | +1.53 |
+| sf, 1.62 V, 85 C | 1 | 477 | 914 | 0 | 0.22 | 1396 | 460 | -1.21 |
+| sf, 1.98 V, 85 C | 1 | 447 | 1180 | 0 | 0.16 | 1695 | 317 | -1.75 |
+| fs, 1.62 V, 85 C | 2 | 457 | 785 | 0 | 0.29 | 1438 | 438 | -1.55 |
+| fs, 1.98 V, -20 C | 2 | 743 | 1061 | 0 | 0.19 | 1764 | 315 | +0.75 |
+| fs, 1.62 V, -20 C | 2 | 727 | 790 | 0 | 0.27 | 1462 | 461 | +1.15 |
 
 The crossings of resistance and capacitance (ff with high, ss with low) were not run. No
 netlist of the macro holds a kit resistor or capacitor, and Magic's extracted capacitance
 does not follow the kit's rescap corner, so those runs would repeat ff_hot and ss_cold. The
 project rows guard_crossed, sense_low_crossed and sense_high_crossed hold ff and fs at 1.62 V
 and 85 C, the two crossings with the smallest margins in the first round of these runs,
-with 8 mismatch samples each.
+with 8 mismatch samples each. There the nominal sample reads right at the trimmed code
+minus one, but single samples do not: ff samples 4 and 8 and fs sample 6 (runs col_pf_ff
+and col_pf_fs), so guard_crossed is open with the guard row (signoff/pending).
 
 
 ## The drawn core
