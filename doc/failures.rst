@@ -535,13 +535,23 @@ with the control and slice nodes saved (run x_ss) showed two avoidable delays:
 A0 and its complement are now registered by two flops with strong outputs, as the row
 predecode is, and both settle with ACTD; the read wordline rises 0.796 ns after CLK, within
 9 ps of RWL_R (run d6p_ss). The slave's PMOS is 1.68 um. The demo at ss_cold and code 6
-went to 3.477 ns (run d6p_ss), and at tt it read 6.059 pJ against 6.017 pJ on b4f90a4
-(runs d5p_tt and d5o_tt). Taking A0N from the A0 register's slave node itself, with no second flop, gave the
-same wordline time for 5.999 pJ (run d5y_tt), but in the column bench, where A0 never
-changes, it moved the sense trip point by 20 mV and the lead at ff_hot by half a tap
-(sample 4: 2.95 against 3.48 taps with the old decoder on the same netlist, runs y_ff and
-od_ff4), which points at the switching enable gates kicking the weakly held slave node
-and with it the column selects. It was not kept.
+went to 3.477 ns (run d6p_ss; 3.515 ns with the PMOS at 0.84 um, run d6a_ss), and at tt it read 6.059 pJ against 6.017 pJ on b4f90a4
+(runs d5p_tt and d5o_tt). The macro bench then read 3.49996 ns at ss_cold, still at code 6
+(printed 3.5000, run m5_ss_cold), and 5.960 pJ at tt (run m5_tt): the row is met with no
+margin left.
+
+Two other attempts were not kept:
+
+- Taking A0N from the A0 register's slave node itself, with no second flop, gave the same
+  wordline time for 5.999 pJ (run d5y_tt). But in the column bench, where A0 never
+  changes, it moved the sense trip point by 20 mV and the lead at ff_hot by half a tap
+  (sample 4: 2.95 taps, against 3.48 with the old register on the same netlist otherwise,
+  runs y_ff and od_ff4). That points at the switching enable gates kicking the weakly held
+  slave node, and with it the column selects.
+- The slave's PMOS at 2.52 um, the row's widest, with the read enables' NAND3 NMOS at 1.68
+  um, brought the read wordline 24 ps earlier but loaded ACTD, so RWL_R came 20 ps later,
+  and the demo at ss_cold and code 6 read 3.491 ns and at tt 6.105 pJ (runs d6q_ss and
+  d5q_tt).
 
 Trip ramp stopped on a microvolt
 --------------------------------
@@ -550,5 +560,6 @@ In the same CI run, ss_cold sample 13 of the column bench stopped with "vin decr
 forced sense node stepped back by 1 uV at 22.5 ns, where another source's breakpoint cut
 the time step, and the trip point was read with the sense node as the axis. It is now found
 in time, where the inverter's output crosses its input, and read from the sense node there
-(a test case holds such a step). The ramp also holds CLK low now, so no register clocks
+(a test case holds such a step). Sample 13 then finished, with its flip in 0.34 ns (run
+s13n_ss, that sample's seed on this landing's netlist outside signoff, and run ci8). The ramp also holds CLK low now, so no register clocks
 during it, which took its transient time from 23 to 12 s (run ovh).

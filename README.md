@@ -37,80 +37,89 @@ the core, which is drawn in Magic and simulated from its extracted netlist.
 
 ## Results
 
-The CI run of this landing's design (run ci6, `bash .ci/run` on a clean clone) passed the
-build, the tests and `signoff run signoff/core.toml`, and was stopped during the macro's
-sign-off after two of the first four ff_hot column samples read a wrong bit at the trimmed
-code minus one (row guard). Their first passing code was 0: the entry stage's ACTIVE NMOS,
-cut to 0.63 um for energy, had slowed the replica's fixed path. That device is back at
-0.84 um, and the four ff_hot samples, at 1.98 V and at 1.62 V, then found first code 1 and
-read every bit right at the trimmed code minus one (run p_ff), as did fs_hot samples 1 to 4
-at 1.98 V and 1.62 V (run p_fs) and sf_cold samples 1 to 4 (run p_sf), with low margins of
-at least 406 mV, high margins of at least 771 mV and latch hold of at least 215 ps. At
-ss_cold 19 of the 20 samples had finished when they were read (run p_ss): every bit right at
-the trimmed code minus one, low margins of at least 711 mV, high margins of at least 808 mV,
-flips within 0.33 ns and drift from +1.94 to +2.55 taps. The whole CI run was not repeated,
-so samples 5 to 8 of ff_hot, sf_cold and fs_hot, the tt samples and the macro bench at
-ff_hot, sf_cold and fs_hot have not run on the final netlists. The figures below come from the runs named
-in each table, all on the extracted core with the rest of the macro as schematic.
+The CI run of b4f90a4 (`bash .ci/run` on a clean clone, 5016 s, exit 1) passed the build,
+the tests and `signoff run signoff/core.toml`, and failed three rows of the macro's
+sign-off: access at ss_cold, 3.5355 ns against 3.5, because the first passing code on the
+ss process had gone from 3 to 4; write_flip, whose ss_cold sample 13 stopped in the trip
+ramp's measure; and guard, one wrong bit in ff_hot sample 6. This landing mends the first
+two (doc/failures.rst). A0 and its complement now have a flop each, so the read wordline no
+longer waits an inverter for A0N; the output latch's slave passes a rising node through a
+wider PMOS; and the trip point is found in time. The guard rows stay open for the replica's
+drift at the hot corners (signoff/pending).
 
-The macro bench ran whole at tt and ss_cold before the entry NMOS was restored (runs m2_tt
-and m2_ss_cold); run ci6 reached the end of the trim phase and the map check at the other
-corners.
+Run ci8, `bash .ci/run` on a clean clone of bbaf7d6 with an empty HOME, took 4221 s and
+exited 0 (the commit after bbaf7d6 changes only the docs and the reasons in
+signoff/pending): `SIGNOFF PASS core` and `SIGNOFF OPEN leotap`, with only the rows of
+signoff/pending open (model_access, the five bist rows, guard, guard_crossed and
+map_check). The figures below come from the runs named in each table, on this landing's
+netlists: the extracted core, with the rest of the macro as schematic.
 
-| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|---|
-| Pattern errors, reads and writes (bits) | 0 | 0 | 0 | not run | not run | not run |
-| Read access, CLK to Q (ns) | 3.5 at ss_cold (2.5 stretch) | 2.33 | 3.40 | not run | not run | not run |
-| First passing code at 1.8 V, 27 C, macro map | 1 to 13 | 3 | 3 | 3 | 3 | 4 |
-| Read energy per access (pJ) | 6 at tt; 5.4 budget, open | 5.90 | 4.63 | not run | not run | not run |
-| Largest single read's energy (pJ) | aim 6 | 7.56 | 5.88 | not run | not run | not run |
-| WREN in a read cycle (V) | 0.15 | 0.001 | 0.001 | not run | not run | not run |
-| Map check, bits disagreeing with real reads | 0; open | 0 | 0 | 35 | 6 | 48 |
-| Code-15 cycle end after CLK, 1.8 V (ns) | 5 at tt | 3.97 | 4.83 | 3.51 | 4.04 | 4.02 |
-| Model access error (%) | 10; open | not built | | | | |
-
-The column bench ran its nominal sample at every corner (runs c5_*, entry NMOS at 0.63 um),
-and run ci6 ran 8 samples at tt, 8 of the 20 at ss_cold and 4 of the 8 at ff_hot before it
-was stopped. Run p_ff repeats ff_hot samples 1 to 4 with the restored entry NMOS.
+Macro bench, one run per corner (runs m5_*; run ci8 printed the same figures):
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| Discharging bitline below trip at the latch edge (mV) | at least 200 | 615 | 737 | 448 | 677 | 443 |
-| Held bitline above trip at the latch edge (mV) | at least 200 | 988 | 828 | 1127 | 915 | 1051 |
-| Write flip after WWL (ns) | 1.2 at ss_cold | 0.20 | 0.31 | 0.15 | 0.23 | 0.21 |
-| Half-selected cell separation (mV) | at least 500 | 1580 | 1460 | 1696 | 1428 | 1734 |
-| Latch hold against precharge (ps) | 100 at ff_hot, fs_hot | 407 | 647 | 239 | 559 | 319 |
-| Wrong bits at trimmed code minus one | 0 | 0 | 0 | 0 | 0 | 0 |
-| Replica drift against the bitline (taps) | 2, aim 1; open | -0.07 | +2.27 | -1.62 | +1.56 | -1.92 |
-| Worst sample of run ci6: low margin, drift | | 580 mV, -0.08 | 717 mV, +2.48 | 382 mV, -2.32 | | |
+| Pattern errors, reads and writes (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Read access, CLK to Q (ns) | 3.5 at ss_cold (2.5 stretch) | 2.32 | 3.49996 | 1.75 | 2.74 | 2.19 |
+| First passing code at 1.8 V, 27 C, macro map | 1 to 13 | 3 | 4 | 2 | 2 | 4 |
+| Read energy per access (pJ) | 6 at tt; 5.4 budget, open | 5.960 | 4.74 | 7.80 | 4.58 | 7.86 |
+| Largest single read's energy (pJ) | aim 6 | 7.62 | 5.86 | 10.03 | 5.86 | 10.07 |
+| WREN in a read cycle (V) | 0.15 | 0.0009 | 0.0008 | 0.0023 | 0.0008 | 0.0011 |
+| Map check, bits disagreeing with real reads | 0; open | 0 | 28 | 48 | 42 | 32 |
+| Code-15 cycle end after CLK, 1.8 V (ns) | 5 at tt | 4.03 | 4.82 | 3.51 | 4.09 | 4.01 |
+| STROBE ahead of precharge, code 15 (ps) | 0 at tt | 327 | 403 | 275 | 318 | 334 |
 
-The code-15 pass returned every bit at every process, and STROBE rose at least 276 ps
-before precharge began (run ci6). The startup deck cleared ACTIVE 2.52 ns after power-up at
-ss_cold and 1.30 ns at ff_hot and read the preset word on the first edge (runs st2_*).
+The access at ss_cold meets its row by 0.04 ps: the ss process trims to code 6, and the
+slowest of the 96 reads, word 17 of the complement, reads 3.49996 ns (printed 3.5000). The
+read energy at tt meets its row by 0.04 pJ. Neither has margin.
 
-Read energy at tt came down from 7.15 pJ with the slices' wire loads and nothing else
-changed (run loads_tt) to 5.90 pJ (run m2_tt). doc/failures.rst lists the cuts and their
-figures; the restored entry NMOS adds about 5 fF to ACTIVE, about 0.02 pJ. The largest single
-read, 7.56 pJ, is over the 6 pJ aim.
+Column bench, 8 mismatch samples at each corner and 20 at ss_cold (run ci8):
 
-The slowest read of the demo deck at ss_cold, code 5, the ss trimmed code (run demo5ss,
-entry NMOS at 0.63 um), passes the read path's stages at these times after CLK:
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| Discharging bitline below trip at the latch edge (mV) | at least 200 | 588 | 699 | 398 | 638 | 394 |
+| Held bitline above trip at the latch edge (mV) | at least 200 | 977 | 807 | 1116 | 901 | 1039 |
+| Write flip after WWL (ns) | 1.2 at ss_cold | 0.21 | 0.34 | 0.16 | 0.25 | 0.22 |
+| Half-selected cell separation (mV) | at least 500 | 1530 | 1410 | 1642 | 1380 | 1676 |
+| Latch hold against precharge (ps) | 100 at ff_hot, fs_hot | 354 | 586 | 198 | 522 | 299 |
+| Samples with a wrong bit at the trimmed code minus one | 0; open | none | none | sample 3 | none | sample 6 |
+| Replica drift against the bitline (taps) | 2, aim 1; open | -0.22 to +0.14 | +1.81 to +2.66 | -2.26 to -1.58 | +1.44 to +1.91 | -2.14 to -1.65 |
+
+At 1.62 V and 85 C, the rows guard_crossed, sense_low_crossed and sense_high_crossed, ff
+samples 4 and 8 and fs sample 6 read a wrong bit at the trimmed code minus one, with drift
+from -1.85 to -1.13 taps; the low margins were at least 410 mV and the high margins at
+least 772 mV (run ci8). The same column runs outside signoff gave the same figures at
+ff_hot and fs_hot (runs col_pf_ff and col_pf_fs).
+
+The code-15 pass returned every bit at every process. The startup deck cleared ACTIVE 2.50
+ns after power-up at ss_cold and 1.29 ns at ff_hot and read the preset word on the first
+edge (runs st5_ss and st5_ff).
+
+Read energy at tt went from 7.15 pJ with the slices' wire loads and nothing else changed
+(run loads_tt) to 5.90 pJ (run m2_tt) with the cuts in doc/failures.rst. The entry NMOS
+restored after run ci6 added about 0.02 pJ, and the second A0 flop and the wider slave
+PMOS about 0.04 pJ (the demo at tt read 6.017 pJ on b4f90a4 and 6.059 pJ here, runs d5o_tt
+and d5p_tt), which brings the macro to 5.960 pJ.
+
+The slowest read of the demo deck at ss_cold, code 6, the ss trimmed code (run d6p_ss),
+passes the read path's stages at these times after CLK:
 
 | ACTIVE | RDEN | RWL_R | RWL | RBL_R | replica sense | START | tap 15 | SAE | STROBE | slave | Q |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.43 | 0.60 | 0.78 | 0.85 | 0.94 | 1.22 | 1.78 | 2.78 | 2.98 | 3.06 | 3.28 | 3.40 |
+| 0.44 | 0.56 | 0.79 | 0.80 | 0.94 | 1.23 | 1.79 | 2.92 | 3.11 | 3.20 | 3.30 | 3.48 |
 
-That is 0.85 ns from CLK to RWL, 2.13 ns from RWL to SAE and 0.42 ns from SAE to Q, against
-the plan's 0.6, 1.5 and 0.4 ns; before this landing the same deck gave 0.72, 2.22 and 0.42
-ns (run d8_ss). The read enables now wait two inverters for the registers, and the A0
-register's complement output, which one of them also waits for, comes an inverter later,
-so RWL_R rises 64 ps ahead of the read wordline. The 2.5 ns stretch is not met.
+That is 0.80 ns from CLK to RWL, 2.31 ns from RWL to SAE and 0.37 ns from SAE to Q, against
+the plan's 0.6, 1.5 and 0.4 ns; on b4f90a4 the same deck gave 0.86, 2.25 and 0.42 ns (run
+d6_ss). The 2.5 ns stretch is not met: at ss_cold the replica's drift of about +2.3 taps
+and the two guard codes are about 0.7 ns of the read.
 
 The trim map is built from each output latch's master inverter output where STBF rises.
-With every slice loaded and the trim pass read from preset cells, the real reads agree with
-the map at tt and ss_cold; at ff_hot and fs_hot every bit of the slowest words already reads
-right one code below the map's first pass, and some at sf_cold (run ci6), so the map is a
-code late there, which costs a tap of access but no data.
+The real reads of the slowest words agree with it at tt. On the ss, ff and fs processes they
+already read right one code below the map's first pass (28, 48 and 32 bits), so the map is
+a code late there, which costs a tap of access but no data. On the sf process bits 1 to 7
+of those words read wrong at the map's first pass (42 bits; bit 0, the drawn slice, read
+right), so the map is a code early there and the trimmed code keeps at most one code of
+guard, not two; the patterns at sf_cold still read right at it (runs m5_*). The map check has no
+further attempt before the specification is built (signoff/pending).
 
 ## Pins
 
@@ -202,7 +211,7 @@ row 15, whose fifteen neighbours store 1, and reads both again at the trimmed co
 one. Margins are taken where STBF, which shuts the latch master's PMOS input, rises through
 VDD/2, on the bitline and on the sense node, against the sample's own sense-inverter trip
 point from a slow ramp, and the worse node is printed. The ramp reruns the deck's stimulus
-with CE held low, so no cycle disturbs it.
+with CE and CLK held low, so no cycle disturbs it and no register clocks.
 
 drift_taps comes from the reads that the bench already makes. For the discharging read at
 the trimmed code, lead_taps is the time from the sense node's fall through the trip point
@@ -291,25 +300,25 @@ yet.
 ## Run time
 
 Every command bench prints the CPU time of its own simulations (cpu_min) and the transient
-analysis time per simulated 5 ns cycle (sec_per_cycle). The figures below come from run ci6
-and from runs m2_tt and m2_ss_cold, which ran beside it, ten simulations on this 8-core
-machine.
+analysis time per simulated 5 ns cycle (sec_per_cycle). The figures below come from run
+ci8, the whole CI run on this machine's 8 cores.
 
-| Bench | Plan's budget | Measured |
+| Bench | Plan's budget | Measured in run ci8 |
 |---|---|---|
-| macro, one corner | 45 CPU-minutes | 67 CPU-minutes at tt and ss_cold, 14.8 s a cycle |
-| column, one sample | 3 CPU-minutes | 3.7 to 4.4 CPU-minutes |
+| macro, one corner | 45 CPU-minutes | 55.4 to 57.6 CPU-minutes, 9.7 to 10.7 s a cycle |
+| ripple, tt | | 50.5 CPU-minutes, 10.8 s a cycle |
+| column, one sample | 3 CPU-minutes | 2.0 to 4.1 CPU-minutes, 2.6 on average over 68 runs |
 | signoff/core.toml, whole | | about 2 minutes |
-| whole CI run | 60 minutes on 8 cores | not measured: run ci6 was stopped after about 57 minutes |
+| whole CI run | 60 minutes on 8 cores | 70 minutes (4221 s); the macro's sign-off 3996 s |
 
-The trim pass now reads both patterns from preset cells, which takes the 64 write cycles
-out of each whole-macro run, about 18% of its cycles, and the column bench's corner deck no
-longer idles for its trip ramp. The ramp reruns the stimulus with CE held low instead.
-Against that, the read wordlines split by column half add sixteen drivers to every deck.
-The same demo deck ran at 7.5 s a cycle with two simulations on the machine and at 11.2 to
-11.6 s with five, whether on the design before the control changes or on this one (runs
-spd), so the CPU time per cycle follows the machine's load more than the design. The
-specification's 30-minute aim and the plan's 60 minutes stand open (signoff/pending).
+The CI run of b4f90a4 took 84 minutes (5016 s). Run ci8 is CPU-bound: six whole-macro
+runs of 50 to 58 CPU-minutes (333 in all) and 68 column runs (179) hold about 8.5
+CPU-hours, 64 minutes of the 8 cores at best. A whole-macro deck expands to about 22,000 circuit equations, and ngspice
+spends about 41 s of each deck expanding and parsing it and about two thirds of its
+transient time loading the devices (a copy of the demo deck with `rusage all`, run x2_ss).
+The column bench's trip ramps now hold CLK low as well as CE, so no register clocks during
+them, which took a ramp from 23 to 12 s of transient time (run ovh). The specification's
+30-minute aim and the plan's 60 minutes stand open (signoff/pending).
 
 ## Files
 
