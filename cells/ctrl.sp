@@ -58,7 +58,7 @@ XRR2 RRW RWL_R VDD VSS ctl_inv wn=1.26 wp=2.52
 * LE opens the decoder's masters while CLK is low. WCK clocks the write-data registers on
 * writes alone: the WE and CE latches hold while CLK is high, and CLK falls before they
 * reopen, so WCK cannot glitch.
-XLE CLK LE VDD VSS ctl_inv wn=2.52 wp=5.04  ; ten registers, two latches and the late-phase inverter
+XLE CLK LE VDD VSS ctl_inv wn=2.52 wp=5.04  ; eleven registers, two latches and the late-phase inverter
 XWL WEN WEL VDD VSS ctl_inv wn=0.42 wp=0.84
 XWC CLK WEL CEQ WCB VDD VSS ctl_nand3 wn=1.26 wp=0.84
 XWCI WCB WCK VDD VSS ctl_inv wn=1.68 wp=3.36  ; eight data registers and 133 um

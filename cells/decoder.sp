@@ -18,14 +18,14 @@ XDH3 A3B A4B DH3 VDD VSS dec_nor2
 
 * REGISTER CLOCK
 * The late phase is made here from LE, because ctrl's WCK clocks the write data alone.
-XLEB LE LEB VDD VSS dec_inv wn=2.52 wp=5.04  ; ten registers and two latches
+XLEB LE LEB VDD VSS dec_inv wn=2.52 wp=5.04  ; eleven registers and two latches
 
 * INPUT REGISTERS
 * CE only gates the set pulse while CLK is high, so a latch serves it. WEN is latched in the
 * same way, because ctrl gates the write-data clock with it at the CLK edge.
 * A0 and its complement are registered apart, each by a strong flop, so that A0Q and A0N
-* both settle with the registered WE and ahead of ACTD: the read enable of either half waits
-* for no inverter after the register, and the unselected half's enable does not dip.
+* both settle with the registered WE and with ACTD, and the read enable of either half waits
+* for no inverter after the register.
 XAI0 A0 A0B VDD VSS dec_inv wn=0.42 wp=0.84
 XLA0 A0 LE LEB A0Q VDD VSS dec_pflop wn=1.26 wp=2.52  ; two select inverters, a read enable and a write select
 XLA0N A0B LE LEB A0N VDD VSS dec_pflop wn=0.84 wp=1.68  ; a read enable and a write select
