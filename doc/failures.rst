@@ -527,16 +527,16 @@ with the control and slice nodes saved (run x_ss) showed two avoidable delays:
 
 - The read wordline rose 0.86 ns after CLK. The even half's read enable waited for A0N,
   which the A0 register made one inverter after A0Q, 0.41 to 0.44 ns after CLK, and ACTD
-  had already risen at 0.33 ns, so the other half's enable also dipped in every read that
-  changed A0.
+  had already risen at 0.33 ns, so in the two reads that moved to an odd word the even
+  half's enable gate also fell through VDD/2 (0.41 ns after CLK).
 - A rising slave node S passed through the slave's NMOS alone until STB fell, and then
   through a 0.84 um PMOS, so a Q that fell came 0.11 ns after one that rose.
 
 A0 and its complement are now registered by two flops with strong outputs, as the row
 predecode is, and both settle with ACTD; the read wordline rises 0.796 ns after CLK, within
 9 ps of RWL_R (run d6p_ss). The slave's PMOS is 1.68 um. The demo at ss_cold and code 6
-went to 3.477 ns (run d6p_ss; 3.515 ns with the PMOS at 0.84 um, run d6a_ss), and at tt it read 6.059 pJ against 6.017 pJ on b4f90a4
-(runs d5p_tt and d5o_tt). The macro bench then read 3.49996 ns at ss_cold, still at code 6
+went to 3.477 ns (run d6p_ss; 3.515 ns with the PMOS at 0.84 um, run d6a_ss), and at tt
+it read 6.059 pJ against 6.017 pJ on b4f90a4 (runs d5p_tt and d5o_tt). The macro bench then read 3.49996 ns at ss_cold, still at code 6
 (printed 3.5000, run m5_ss_cold), and 5.960 pJ at tt (run m5_tt): the row is met with no
 margin left.
 
@@ -561,5 +561,6 @@ forced sense node stepped back by 1 uV at 22.5 ns, where another source's breakp
 the time step, and the trip point was read with the sense node as the axis. It is now found
 in time, where the inverter's output crosses its input, and read from the sense node there
 (a test case holds such a step). Sample 13 then finished, with its flip in 0.34 ns (run
-s13n_ss, that sample's seed on this landing's netlist outside signoff, and run ci8). The ramp also holds CLK low now, so no register clocks
-during it, which took its transient time from 23 to 12 s (run ovh).
+s13n_ss, that sample's seed on this landing's netlist outside signoff, and run ci8). The
+ramp also holds CLK low now, so no register clocks during it, which took its transient
+time from 23 to 12 s (run ovh).
