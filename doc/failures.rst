@@ -564,3 +564,45 @@ in time, where the inverter's output crosses its input, and read from the sense 
 s13n_ss, that sample's seed on this landing's netlist outside signoff, and run ci8). The
 ramp also holds CLK low now, so no register clocks during it, which took its transient
 time from 23 to 12 s (run ovh).
+
+CI time after the access fix
+----------------------------
+
+Run ci8 took 70 minutes on 8 cores, with six whole-macro runs of 50 to 58 CPU-minutes and 68
+column runs of 179 in all. We tried three things on the simulator before touching the
+benches, each on a 12-cycle copy of the tt trim deck with ngspice's own counters (runs step
+and e_*):
+
+- A 1 ns transient step in place of 100 ps took 15% off the transient time, but moved the
+  delay line's taps, SAE, STROBE and Q by a median of 25 ps and up to 88 ps. The 100 ps step
+  is part of the accuracy, so it stays.
+- Gear integration took 27% more time, the sparse solver in place of KLU twice as much,
+  bypass off 47% more. A larger Newton limit per time point changed nothing, because every
+  rejected point was a truncation-error rejection. Transparent huge pages for ngspice's heap
+  gave 2% under a full load.
+- The transient is two thirds device loading, for about 3,900 kit transistors. Each kit
+  device copies every size bin that the cut model file keeps (6 for the NMOS, 11 for the
+  PMOS), and a copy of the startup deck with the cut file in place of the kit's whole file
+  ran its transient 13% faster with the same figures (runs st). The bins kept are those
+  that the design's sizes select, so little is left to cut there.
+
+The cuts kept are in the benches:
+
+- The column bench's trip ramps force the sense node from 0.3 to 0.7 of VDD in 16 ns, the
+  old ramp's slope, in place of 0 to VDD in 40 ns. Every trip point seen lies between 0.43
+  and 0.54 of VDD, and a point outside the ramp fails the measure.
+- TRIM changes with the CLK edge of the idle cycle that follows it, as the trim sequencer's
+  register changes it, so a code change costs one idle cycle, not two.
+- Every preset deck starts from its operating point with one idle edge at 5 ns, in place of
+  two at 15 and 20 ns. The pattern deck, which ramps the supply, is unchanged.
+
+On tt samples 1 and 2 and their 1.62 V crossings, run side by side on the old and new
+benches, a column run went from 2.13 to 1.73 CPU-minutes (runs cmp_old and cmp_new). Over all
+68 column runs, against run ci8, no code changed and the trip points moved by at most
+0.3 mV. The figures timed at an edge moved more: up to 32 mV of low margin and 41 ps of
+latch hold (both tt sample 7), 42 ps of WWL fall, 12 ps of write flip and 0.29 taps of
+drift. The reads are the same and only the deck's start moved, so we take this as the
+share of those figures that comes from the simulator's time grid. ff_hot sample 8 now also misses the guard read
+(run v_col, 125 CPU-minutes in all). The trim maps and codes of the five macro runs are unchanged and so are their map
+checks, and their pattern decks are the same files as before (run v_macro, stopped once the
+pattern decks were written). The core's sign-off now runs beside the macro's in CI.

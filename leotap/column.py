@@ -8,14 +8,15 @@ from . import macro, measure, spice, trim
 from .raw import read_raw
 
 PERIOD = 5e-9
-START = 10e-9
+START = 5e-9  # every deck starts from its operating point
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
 CODE_TRIM = 15
 ROWS = 16
 TAPS = 16
 MARGIN = 0.2  # the sense rows' distance from the trip point
-RAMP = 40e-9  # trip-point ramp, slow against the sense inverter
+RAMP = 16e-9  # trip-point ramp, 0.4 VDD in 16 ns, slow against the sense inverter
+RAMP_RANGE = (0.3, 0.7)  # of VDD; the trip points seen lie from 0.43 to 0.54 of VDD
 # Trim sweep stages: codes 0 to 5 hold the guard band of a first pass up to 3, which every
 # sample has shown at 1.8 V and 27 C; a later first pass runs the rest of the codes.
 SWEEP = (range(0, 6), range(6, trim.CODES))
@@ -35,7 +36,7 @@ def word(row, column=0):
     return 2 * row + column
 
 
-def circuit(sense):
+def circuit(sense, vdd):
     """Bit 0 of the macro, with the rest of the macro's load as real gates tied off."""
     rwle = " ".join(f"RWLE{r}" for r in range(ROWS))
     rwlo = " ".join(f"RWLO{r}" for r in range(ROWS))
@@ -84,7 +85,8 @@ def circuit(sense):
     ]
     # Sense trip point. The forcing resistor is open for the access transient and
     # closed for a second, slow ramp; a dc sweep needed gmin stepping at every point.
-    lines += [f"RFORCE {sense} FORCE 1e12", f"VFORCE FORCE 0 PWL(0 0 {RAMP} {{vdd}})"]
+    low, high = (fraction * vdd for fraction in RAMP_RANGE)
+    lines += [f"RFORCE {sense} FORCE 1e12", f"VFORCE FORCE 0 PWL(0 {low:.4f} {RAMP:.3e} {high:.4f})"]
     return lines
 
 
@@ -102,7 +104,7 @@ def build(workdir, name, ops, vdd, code, stored, saves, usage, temp=None, sweep=
     stimulus = spice.Stimulus(vdd)
     edges = spice.schedule(stimulus, ops, PERIOD, START, code, data_bits=1)
     body = [f"VDD VDD 0 {vdd}", f"VIO VDDIO 0 {vdd}", "VSS VSS 0 0"]
-    body += stimulus.sources() + circuit(core("xcs.sense")) + presets(stored, vdd)
+    body += stimulus.sources() + circuit(core("xcs.sense"), vdd) + presets(stored, vdd)
     stop = START + (len(ops) + 0.2) * PERIOD
     raw = workdir / f"{name}.raw"
     text = macro.timed(spice.deck(f"leotap column {name}", body, saves, stop, raw.name, temp=temp, top=False))
@@ -126,8 +128,7 @@ def build(workdir, name, ops, vdd, code, stored, saves, usage, temp=None, sweep=
     trip = None
     if sweep:
         curve = read_raw(workdir / f"{name}_trip.raw")
-        trip = measure.trip_point(curve[f"v({core('xcs.sense')})"], curve[f"v({core('xcs.sout')})"],
-                                  t=curve["time"])
+        trip = measure.trip_point(curve["time"], curve[f"v({core('xcs.sense')})"], curve[f"v({core('xcs.sout')})"])
     return edges, data, trip
 
 
@@ -141,7 +142,7 @@ def trim_phase(workdir, usage):
     # The stored 1 of row 0 stands for the checkerboard and the stored 0 of row 15
     # for its complement. The cells are preset, so the sweep needs no write. Like the
     # production trim, the sweep stops at the top of the first pass's guard band: it runs
-    # in stages, each a deck from two idle cycles, until the codes read decide the trim.
+    # in stages, each a deck from an idle cycle, until the codes read decide the trim.
     stored = {(0, r): 1 for r in range(ROWS)}
     stored[(0, ROWS - 1)] = 0
     stored.update({(1, r): 1 for r in range(ROWS)})
@@ -150,11 +151,11 @@ def trim_phase(workdir, usage):
     discharging = {}
     trim_trip = None
     for stage, codes in enumerate(SWEEP):
-        ops = [idle(), idle()]
+        ops = [idle()]
         reads = []
         for code in codes:
             if code != codes[0]:
-                ops += [idle(), spice.Op(write=False, address=0, enable=False, trim=code)]
+                ops.append(spice.Op(write=False, address=0, enable=False, trim=code))
             reads.append(len(ops))
             ops += [spice.Op(False, word(0)), spice.Op(False, word(ROWS - 1))]
 
@@ -206,12 +207,12 @@ def corner_phase(workdir, vdd, code, usage):
     stored[(1, 13)] = 0
     writes = [(13, 1), (14, 1), (15, 0)]
     reads = [(0, 1), (ROWS - 1, 0)]  # discharging cell, held cell
-    ops = [idle(), idle()]
+    ops = [idle()]
     first_write = len(ops)
     ops += [spice.Op(True, word(row), bit) for row, bit in writes]
     first_read = len(ops)
     ops += [spice.Op(False, word(row)) for row, _ in reads]
-    ops += [idle(), spice.Op(write=False, address=0, enable=False, trim=code - 1)]
+    ops.append(spice.Op(write=False, address=0, enable=False, trim=code - 1))
     guard_read = len(ops)
     ops += [spice.Op(False, word(row)) for row, _ in reads]
 

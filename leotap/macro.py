@@ -12,6 +12,7 @@ from .raw import read_raw
 
 PERIOD = 5e-9
 START = 10e-9  # supply ramp and two idle cycles before the first edge
+PRESET_START = 5e-9  # preset decks start from their operating point, with no ramp
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
 RIPPLE_MEAN = 1.75
@@ -111,11 +112,12 @@ def supplies(vdd, ripple=False, ramp=True):
 
 
 def build(workdir, name, ops, vdd, code, saves, temp=None, ripple=False, usage=None, presets=()):
+    start = PRESET_START if presets else START
     stimulus = spice.Stimulus(vdd)
-    edges = spice.schedule(stimulus, ops, PERIOD, START, code)
+    edges = spice.schedule(stimulus, ops, PERIOD, start, code)
     body = supplies(vdd, ripple, ramp=not presets) + stimulus.sources() + [spice.macro_instance()]
     body += spice.q_loads() + list(presets)
-    stop = START + (len(ops) + 0.2) * PERIOD
+    stop = start + (len(ops) + 0.2) * PERIOD
     raw = workdir / f"{name}.raw"
     text = timed(spice.deck(f"leotap {name}", body, saves, stop, raw.name, temp=temp))
     path = workdir / f"{name}.sp"
@@ -143,11 +145,11 @@ def trim_phase(workdir, usage):
     lead = None
     for name in ("checkerboard", "complement"):
         values = {word: patterns.PATTERNS[name](word) for word in range(patterns.WORDS)}
-        ops = [idle(), idle()] + read_all()
+        ops = [idle()] + read_all()
         edges, data = build(workdir, f"trim_{name}", ops, vdd, CODE_TRIM, saves, temp=TRIM_TEMP, usage=usage,
                             presets=cell_presets(values, vdd))
         t = data["time"]
-        starts = edges[2:]
+        starts = edges[-patterns.WORDS:]
         expected = [values[word] for word in range(patterns.WORDS)]
 
         # Map from each latch's master at the instant it would have closed
@@ -228,11 +230,11 @@ def map_check(workdir, results, slowest, first, usage):
     # Each pick is read as the trim pass read it: after the word before it, which sets the
     # column and row that the read switches from, or for word 0 after an idle cycle.
     codes = [first - 1, first] if first > 0 else [first]
-    ops = [idle(), idle()]
+    ops = [idle()]
     checked = []
     for code in codes:
         if code != codes[0]:
-            ops += [idle(), spice.Op(write=False, address=0, enable=False, trim=code)]
+            ops.append(spice.Op(write=False, address=0, enable=False, trim=code))
         for name, word in picks:
             ops.append(idle() if word == 0 else spice.Op(False, word - 1))
             checked.append((len(ops), name, word, code))

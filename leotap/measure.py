@@ -15,18 +15,18 @@ class MeasureError(ValueError):
 
 # INPUT CHECKS
 
-def _series(t, *waves, axis="time"):
-    t = _array(t, axis)
+def _series(t, *waves):
+    t = _array(t, "time")
     if len(t) < 2:
-        raise MeasureError(f"{axis} has {len(t)} points, at least 2 are needed")
+        raise MeasureError(f"time has {len(t)} points, at least 2 are needed")
     if numpy.any(numpy.diff(t) < 0):
-        raise MeasureError(f"{axis} decreases")
+        raise MeasureError("time decreases")
 
     arrays = [t]
     for number, wave in enumerate(waves):
         wave = _array(wave, f"waveform {number}")
         if len(wave) != len(t):
-            raise MeasureError(f"waveform {number} has {len(wave)} points, {axis} has {len(t)}")
+            raise MeasureError(f"waveform {number} has {len(wave)} points, time has {len(t)}")
         arrays.append(wave)
     return arrays
 
@@ -376,30 +376,19 @@ def decision_margin(t, masters, clocks, word, vdd, start, stop, closing="fall"):
 
 # CELL AND INVERTER
 
-def trip_point(vin, vout, t=None):
-    """Input level where an inverter's output equals its input.
+def trip_point(t, vin, vout):
+    """Forced input level where an inverter's output equals its input.
 
-    With t, vin is a forced ramp in time: the crossing is found in time and vin read
-    there, so that a microvolt step of the forced node, where another source's
-    breakpoint cuts the time step, does not stop the measure.
+    The crossing is found in time and vin read there, so that a microvolt step of the forced
+    node, where another source's breakpoint cuts the time step, does not stop the measure.
     """
-    vin = _array(vin, "vin")
-    vout = _array(vout, "vout")
-    if t is not None:
-        t, vin, vout = _series(t, vin, vout)
-        points = _crossings(t, vout - vin, 0.0, "either")
-    else:
-        if len(vin) >= 2 and vin[-1] < vin[0]:
-            vin, vout = vin[::-1], vout[::-1]
-        vin, vout = _series(vin, vout, axis="vin")
-        points = _crossings(vin, vout - vin, 0.0, "either")
+    t, vin, vout = _series(t, _array(vin, "vin"), _array(vout, "vout"))
+    points = _crossings(t, vout - vin, 0.0, "either")
     if len(points) == 0:
         raise MeasureError("vout never equals vin in the sweep")
     if len(points) > 1:
         raise MeasureError(f"vout equals vin {len(points)} times, an inverter crosses once")
-    if t is not None:
-        return float(numpy.interp(points[0], t, vin))
-    return float(points[0])
+    return float(numpy.interp(points[0], t, vin))
 
 
 def flip_time(t, wl, q, qb, bit, vdd, start, stop):

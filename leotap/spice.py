@@ -95,8 +95,8 @@ class Stimulus:
 def schedule(stimulus, ops, period, start, trim, address_bits=5, data_bits=8):
     """Set the macro's inputs for each op a half period ahead of its CLK edge.
 
-    TRIM may change only on an idle op that follows an idle op, so the change
-    falls in an idle cycle and a whole idle cycle follows it.
+    TRIM changes only with the CLK edge of an idle op, as the trim sequencer's
+    register changes it, so a whole idle cycle follows the change.
     """
     stimulus.level("CLK", 0.0, 0)
     code = _code(trim)
@@ -107,11 +107,11 @@ def schedule(stimulus, ops, period, start, trim, address_bits=5, data_bits=8):
         edge = start + index * period
         setup = edge - period / 2
         if op.trim is not None and _code(op.trim) != code:
-            if index == 0 or op.enable or ops[index - 1].enable:
-                raise ValueError(f"op {index} changes TRIM outside two idle cycles")
+            if index == 0 or op.enable:
+                raise ValueError(f"op {index} changes TRIM outside an idle cycle")
             code = op.trim
             for bit in range(4):
-                stimulus.level(f"TRIM{bit}", setup, (code >> bit) & 1)
+                stimulus.level(f"TRIM{bit}", edge, (code >> bit) & 1)
         stimulus.level("CE", setup, op.enable)
         stimulus.level("WE", setup, op.write)
         for bit in range(address_bits):

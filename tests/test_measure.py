@@ -685,39 +685,45 @@ def inverter(vin):
     return numpy.interp(vin, [0.0, 0.7, 0.9, 1.8], [VDD, VDD, 0.0, 0.0])
 
 
+def ramp_time(vin):
+    return numpy.linspace(0, 40 * NS, len(vin))
+
+
 def test_trip_point():
     vin = numpy.linspace(0, 1.8, 361)
-    assert trip_point(vin, inverter(vin)) == pytest.approx(0.81, abs=1e-9)
-    assert trip_point(vin[::-1], inverter(vin[::-1])) == pytest.approx(0.81, abs=1e-9)
+    assert trip_point(ramp_time(vin), vin, inverter(vin)) == pytest.approx(0.81, abs=1e-9)
+    falling = vin[::-1]
+    assert trip_point(ramp_time(falling), falling, inverter(falling)) == pytest.approx(0.81, abs=1e-9)
     coarse = numpy.linspace(0, 1.8, 7)
-    assert trip_point(coarse, inverter(coarse)) == pytest.approx(0.6 + 0.3 * 1.2 / 2.1, abs=1e-9)
+    assert trip_point(ramp_time(coarse), coarse, inverter(coarse)) == pytest.approx(0.6 + 0.3 * 1.2 / 2.1,
+                                                                                     abs=1e-9)
 
 
-def test_trip_point_in_time():
+def test_trip_point_through_a_step_back():
     # A forced ramp with a one-microvolt step back, as a breakpoint of another source
-    # leaves it in the simulator: the crossing is found in time.
-    t = numpy.linspace(0, 40 * NS, 401)
+    # leaves it in the simulator
     vin = numpy.linspace(0, 1.8, 401)
     vin[300] = vin[299] - 1e-6
-    assert trip_point(vin, inverter(vin), t=t) == pytest.approx(0.81, abs=1e-9)
+    t = ramp_time(vin)
+    assert trip_point(t, vin, inverter(vin)) == pytest.approx(0.81, abs=1e-9)
     with pytest.raises(MeasureError, match="decreases"):
-        trip_point(vin, inverter(vin))
-    with pytest.raises(MeasureError, match="decreases"):
-        trip_point(vin, inverter(vin), t=t[::-1])
+        trip_point(t[::-1], vin, inverter(vin))
 
 
 def test_trip_point_bad_input():
     vin = numpy.linspace(0, 1.5, 151)
+    t = ramp_time(vin)
     with pytest.raises(MeasureError, match="never"):
-        trip_point(vin, numpy.full_like(vin, VDD))
+        trip_point(t, vin, numpy.full_like(vin, VDD))
+    twice = numpy.concatenate((vin, vin))
     with pytest.raises(MeasureError):
-        trip_point(numpy.concatenate((vin, vin)), numpy.concatenate((inverter(vin), inverter(vin))))
+        trip_point(ramp_time(twice), twice, numpy.concatenate((inverter(vin), inverter(vin))))
     with pytest.raises(MeasureError):
-        trip_point(vin, inverter(vin)[:-1])
+        trip_point(t, vin, inverter(vin)[:-1])
     with pytest.raises(MeasureError):
-        trip_point([], [])
+        trip_point([], [], [])
     with pytest.raises(MeasureError, match="crosses once"):
-        trip_point(vin, numpy.where(vin > 1.2, 1.4, inverter(vin)))
+        trip_point(t, vin, numpy.where(vin > 1.2, 1.4, inverter(vin)))
 
 
 def cell_case():
@@ -909,19 +915,18 @@ def test_checkpoints_follow_the_last_read():
 
 # BENCH SCHEDULE
 
-def test_schedule_changes_trim_after_two_idle_ops():
-    idle = spice.Op(False, 0, enable=False)
-    ops = [spice.Op(False, 1), idle, spice.Op(False, 0, enable=False, trim=6), spice.Op(False, 1)]
+def test_schedule_changes_trim_with_an_idle_edge():
+    ops = [spice.Op(False, 1), spice.Op(False, 0, enable=False, trim=6), spice.Op(False, 1)]
     stimulus = spice.Stimulus(1.0)
     spice.schedule(stimulus, ops, 5e-9, 10e-9, trim=9)
-    # 9 = 1001 and 6 = 0110, changed half a period ahead of the third edge
-    assert stimulus.pwl("TRIM0") == "PWL(0.0000e+00 1 1.7500e-08 1 1.7600e-08 0)"
-    assert stimulus.pwl("TRIM1") == "PWL(0.0000e+00 0 1.7500e-08 0 1.7600e-08 1)"
+    # 9 = 1001 and 6 = 0110, changed with the second edge, a whole cycle ahead of the read
+    assert stimulus.pwl("TRIM0") == "PWL(0.0000e+00 1 1.5000e-08 1 1.5100e-08 0)"
+    assert stimulus.pwl("TRIM1") == "PWL(0.0000e+00 0 1.5000e-08 0 1.5100e-08 1)"
 
 
 @pytest.mark.parametrize("ops", [
     [spice.Op(False, 0, enable=False, trim=6)],
-    [spice.Op(False, 1), spice.Op(False, 0, enable=False, trim=6)],
+    [spice.Op(False, 1, trim=6)],
     [spice.Op(False, 0, enable=False), spice.Op(False, 1, trim=6)],
     [spice.Op(False, 0, enable=False), spice.Op(False, 0, enable=False, trim=16)],
 ])

@@ -72,7 +72,7 @@ def project_sizes():
     netlist.read_file(spice.kit_cells())
     stimulus = spice.Stimulus(1.8)
     stimulus.level("CLK", 0.0, 0)
-    body = stimulus.sources() + [spice.macro_instance()] + spice.q_loads() + column.circuit("xcore.xcs.sense")
+    body = stimulus.sources() + [spice.macro_instance()] + spice.q_loads() + column.circuit("xcore.xcs.sense", 1.8)
     netlist.read_text("\n".join(body))
     return models.device_sizes(netlist, FAMILIES)
 

@@ -37,22 +37,14 @@ the core, which is drawn in Magic and simulated from its extracted netlist.
 
 ## Results
 
-The CI run of b4f90a4 (`bash .ci/run` on a clean clone, 5016 s, exit 1) passed the build,
-the tests and `signoff run signoff/core.toml`, and failed three rows of the macro's
-sign-off: access at ss_cold, 3.5355 ns against 3.5, because the first passing code on the
-ss process had gone from 3 to 4; write_flip, whose ss_cold sample 13 stopped in the trip
-ramp's measure; and guard, one wrong bit in ff_hot sample 6. This landing mends the first
-two (doc/failures.rst). A0 and its complement now have a flop each, so the read wordline no
-longer waits an inverter for A0N; the output latch's slave passes a rising node through a
-wider PMOS; and the trip point is found in time. The guard rows stay open for the replica's
-drift at the hot corners (signoff/pending).
+The circuits are those of bbaf7d6. This landing cuts the CPU time of the column bench and
+of the decks that start from preset cells (doc/failures.rst, CI time after the access fix).
+The macro bench's trim maps, codes and map checks are unchanged, and its pattern decks are
+the same files as before (run v_macro, stopped once they were written), so its figures are
+those of runs m5_* and ci8. The column figures come from run v_col on this landing's
+benches. All figures are from the extracted core, with the rest of the macro as schematic.
 
-Run ci8, `bash .ci/run` on a clean clone of bbaf7d6 with an empty HOME, took 4221 s and
-exited 0 (the commit after bbaf7d6 changes only the docs and the reasons in
-signoff/pending): `SIGNOFF PASS core` and `SIGNOFF OPEN leotap`, with only the rows of
-signoff/pending open (model_access, the five bist rows, guard, guard_crossed and
-map_check). The figures below come from the runs named in each table, on this landing's
-netlists: the extracted core, with the rest of the macro as schematic.
+CI_RUN_PARAGRAPH
 
 Macro bench, one run per corner (runs m5_*; run ci8 printed the same figures):
 
@@ -72,23 +64,22 @@ The access at ss_cold meets its row by 0.04 ps: the ss process trims to code 6, 
 slowest of the 96 reads, word 17 of the complement, reads 3.49996 ns (printed 3.5000). The
 read energy at tt meets its row by 0.04 pJ. Neither has margin.
 
-Column bench, 8 mismatch samples at each corner and 20 at ss_cold (run ci8):
+Column bench, 8 mismatch samples at each corner and 20 at ss_cold (run v_col):
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| Discharging bitline below trip at the latch edge (mV) | at least 200 | 588 | 699 | 398 | 638 | 394 |
-| Held bitline above trip at the latch edge (mV) | at least 200 | 977 | 807 | 1116 | 901 | 1039 |
+| Discharging bitline below trip at the latch edge (mV) | at least 200 | 588 | 697 | 399 | 638 | 394 |
+| Held bitline above trip at the latch edge (mV) | at least 200 | 977 | 808 | 1116 | 901 | 1039 |
 | Write flip after WWL (ns) | 1.2 at ss_cold | 0.21 | 0.34 | 0.16 | 0.25 | 0.22 |
-| Half-selected cell separation (mV) | at least 500 | 1530 | 1410 | 1642 | 1380 | 1676 |
-| Latch hold against precharge (ps) | 100 at ff_hot, fs_hot | 354 | 586 | 198 | 522 | 299 |
-| Samples with a wrong bit at the trimmed code minus one | 0; open | none | none | sample 3 | none | sample 6 |
-| Replica drift against the bitline (taps) | 2, aim 1; open | -0.22 to +0.14 | +1.81 to +2.66 | -2.26 to -1.58 | +1.44 to +1.91 | -2.14 to -1.65 |
+| Half-selected cell separation (mV) | at least 500 | 1528 | 1410 | 1642 | 1380 | 1676 |
+| Latch hold against precharge (ps) | 100 at ff_hot, fs_hot | 368 | 586 | 198 | 524 | 297 |
+| Samples with a wrong bit at the trimmed code minus one | 0; open | none | none | samples 3 and 8 | none | sample 6 |
+| Replica drift against the bitline (taps) | 2, aim 1; open | -0.23 to +0.02 | +1.81 to +2.60 | -2.26 to -1.56 | +1.42 to +1.93 | -2.31 to -1.63 |
 
 At 1.62 V and 85 C, the rows guard_crossed, sense_low_crossed and sense_high_crossed, ff
 samples 4 and 8 and fs sample 6 read a wrong bit at the trimmed code minus one, with drift
-from -1.85 to -1.13 taps; the low margins were at least 410 mV and the high margins at
-least 772 mV (run ci8). The same column runs outside signoff gave the same figures at
-ff_hot and fs_hot (runs col_pf_ff and col_pf_fs).
+from -1.86 to -1.14 taps; the low margins were at least 410 mV and the high margins at
+least 772 mV (run v_col).
 
 The code-15 pass returned every bit at every process. The startup deck cleared ACTIVE 2.50
 ns after power-up at ss_cold and 1.29 ns at ff_hot and read the preset word on the first
@@ -180,7 +171,8 @@ shows every parameter of the cut file identical to the kit's at tt, ss and ff.
 The macro bench works in two phases. The trim phase runs at 1.8 V and 27 C on the corner's
 process. It reads the checkerboard with code 15 from cells preset to it, and then the
 complement, one deck for each, because the pass only reads and the presets save 64 write
-cycles. The delay line runs to its last stage in every read, so tap k rises where code k
+cycles. A preset deck starts from its operating point, with its first CLK edge, an idle
+one, at 5 ns. The delay line runs to its last stage in every read, so tap k rises where code k
 would fire. The pass and fail map of all sixteen codes is built from each output latch's
 master inverter output MB, sampled where the latch would close if that tap had fired (STBF
 rising, which shuts the master's PMOS input) and judged against VDD/2. `python -m leotap.trim MAP.csv` turns the
@@ -202,7 +194,7 @@ inverted in bits 7 to 5.
 
 The column bench treats each mismatch sample as a die. At 1.8 V and 27 C it sweeps the code
 upward from 0 with real reads of a stored 1 and a stored 0, one idle cycle after every TRIM
-change, stops as production does at the top of the first passing code's guard band (codes
+change (TRIM changes with that cycle's CLK edge, as the trim sequencer's register changes it), stops as production does at the top of the first passing code's guard band (codes
 0 to 5 in a first deck, the rest in a second only if that band lies higher), and trims on
 what Q returned. At the corner it writes rows 13 and 14 beside a
 half-selected 0 and 1 and row 15 back to 0 (a write counts only if the storage nodes cross
@@ -210,8 +202,10 @@ once and stay apart to the end of the cycle), then reads a discharging cell and 
 row 15, whose fifteen neighbours store 1, and reads both again at the trimmed code minus
 one. Margins are taken where STBF, which shuts the latch master's PMOS input, rises through
 VDD/2, on the bitline and on the sense node, against the sample's own sense-inverter trip
-point from a slow ramp, and the worse node is printed. The ramp reruns the deck's stimulus
-with CE and CLK held low, so no cycle disturbs it and no register clocks.
+point from a slow ramp, and the worse node is printed. The ramp forces the sense node from
+0.3 to 0.7 of VDD in 16 ns (every trip point seen lies between 0.43 and 0.54 of VDD) and
+reruns the deck's stimulus with CE and CLK held low, so no cycle disturbs it and no
+register clocks.
 
 drift_taps comes from the reads that the bench already makes. For the discharging read at
 the trimmed code, lead_taps is the time from the sense node's fall through the trip point
