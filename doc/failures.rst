@@ -606,3 +606,9 @@ share of those figures that comes from the simulator's time grid. ff_hot sample 
 (run v_col, 125 CPU-minutes in all). The trim maps and codes of the five macro runs are unchanged and so are their map
 checks, and their pattern decks are the same files as before (run v_macro, stopped once the
 pattern decks were written). The core's sign-off now runs beside the macro's in CI.
+
+Run ci11, the CI run of these benches, took 65 minutes (3904 s). The column runs took 153
+CPU-minutes against 179 in run ci8. The six whole-macro runs took 48 to 57 CPU-minutes at
+10.1 to 11.2 s a cycle, against 50 to 58 and 9.7 to 10.8 in run ci8: their preset decks got
+shorter, but the machine ran slower. Those runs set the time, because each must finish its
+trim pass before its pattern deck can start. The budget stays open (signoff/pending).

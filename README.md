@@ -39,14 +39,17 @@ the core, which is drawn in Magic and simulated from its extracted netlist.
 
 The circuits are those of bbaf7d6. This landing cuts the CPU time of the column bench and
 of the decks that start from preset cells (doc/failures.rst, CI time after the access fix).
-The macro bench's trim maps, codes and map checks are unchanged, and its pattern decks are
-the same files as before (run v_macro, stopped once they were written), so its figures are
-those of runs m5_* and ci8. The column figures come from run v_col on this landing's
-benches. All figures are from the extracted core, with the rest of the macro as schematic.
+All figures are from the extracted core, with the rest of the macro as schematic.
 
-CI_RUN_PARAGRAPH
+Run ci11, `bash .ci/run` on a clean clone of 589beb9 with an empty HOME, took 3904 s and
+exited 0: `SIGNOFF PASS core` and `SIGNOFF OPEN leotap`, with only the rows of
+signoff/pending open (model_access, the five bist rows, guard, guard_crossed and
+map_check). The commits after 589beb9 change only the docs and the reasons in
+signoff/pending. The macro runs printed the figures of runs m5_* and ci8, whose pattern decks
+were the same files, except that the code-15 cycle end and STROBE's lead moved by up to
+1.4 ps with the trim decks' earlier start. The column runs printed the figures of run v_col.
 
-Macro bench, one run per corner (runs m5_*; run ci8 printed the same figures):
+Macro bench, one run per corner (run ci11):
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -58,13 +61,13 @@ Macro bench, one run per corner (runs m5_*; run ci8 printed the same figures):
 | WREN in a read cycle (V) | 0.15 | 0.0009 | 0.0008 | 0.0023 | 0.0008 | 0.0011 |
 | Map check, bits disagreeing with real reads | 0; open | 0 | 28 | 48 | 42 | 32 |
 | Code-15 cycle end after CLK, 1.8 V (ns) | 5 at tt | 4.03 | 4.82 | 3.51 | 4.09 | 4.01 |
-| STROBE ahead of precharge, code 15 (ps) | 0 at tt | 327 | 403 | 275 | 318 | 334 |
+| STROBE ahead of precharge, code 15 (ps) | 0 at tt | 327 | 404 | 274 | 319 | 334 |
 
 The access at ss_cold meets its row by 0.04 ps: the ss process trims to code 6, and the
 slowest of the 96 reads, word 17 of the complement, reads 3.49996 ns (printed 3.5000). The
 read energy at tt meets its row by 0.04 pJ. Neither has margin.
 
-Column bench, 8 mismatch samples at each corner and 20 at ss_cold (run v_col):
+Column bench, 8 mismatch samples at each corner and 20 at ss_cold (runs v_col and ci11):
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -79,7 +82,7 @@ Column bench, 8 mismatch samples at each corner and 20 at ss_cold (run v_col):
 At 1.62 V and 85 C, the rows guard_crossed, sense_low_crossed and sense_high_crossed, ff
 samples 4 and 8 and fs sample 6 read a wrong bit at the trimmed code minus one, with drift
 from -1.86 to -1.14 taps; the low margins were at least 410 mV and the high margins at
-least 772 mV (run v_col).
+least 772 mV (runs v_col and ci11).
 
 The code-15 pass returned every bit at every process. The startup deck cleared ACTIVE 2.50
 ns after power-up at ss_cold and 1.29 ns at ff_hot and read the preset word on the first
@@ -295,24 +298,28 @@ yet.
 
 Every command bench prints the CPU time of its own simulations (cpu_min) and the transient
 analysis time per simulated 5 ns cycle (sec_per_cycle). The figures below come from run
-ci8, the whole CI run on this machine's 8 cores.
+ci11, the whole CI run on this machine's 8 cores.
 
-| Bench | Plan's budget | Measured in run ci8 |
+| Bench | Plan's budget | Measured in run ci11 |
 |---|---|---|
-| macro, one corner | 45 CPU-minutes | 55.4 to 57.6 CPU-minutes, 9.7 to 10.7 s a cycle |
-| ripple, tt | | 50.5 CPU-minutes, 10.8 s a cycle |
-| column, one sample | 3 CPU-minutes | 2.0 to 4.1 CPU-minutes, 2.6 on average over 68 runs |
-| signoff/core.toml, whole | | about 2 minutes |
-| whole CI run | 60 minutes on 8 cores | 70 minutes (4221 s); the macro's sign-off 3996 s |
+| macro, one corner | 45 CPU-minutes | 51.2 to 56.9 CPU-minutes, 10.1 to 11.2 s a cycle |
+| ripple, tt | | 47.9 CPU-minutes, 10.6 s a cycle |
+| column, one sample | 3 CPU-minutes | 1.9 to 2.7 CPU-minutes, 2.25 on average over 68 runs (153 in all) |
+| signoff/core.toml, whole | | runs beside the macro's sign-off; its spec check took 58 s |
+| whole CI run | 60 minutes on 8 cores | 65 minutes (3904 s); the macro's spec check 3691 s and its fault 197 s |
 
-The CI run of b4f90a4 took 84 minutes (5016 s). Run ci8 is CPU-bound: six whole-macro
-runs of 50 to 58 CPU-minutes (333 in all) and 68 column runs (179) hold about 8.5
-CPU-hours, 64 minutes of the 8 cores at best. A whole-macro deck expands to about 22,000 circuit equations, and ngspice
-spends about 41 s of each deck expanding and parsing it and about two thirds of its
-transient time loading the devices (a copy of the demo deck with `rusage all`, run x2_ss).
-The column bench's trip ramps now hold CLK low as well as CE, so no register clocks during
-them, which took a ramp from 23 to 12 s of transient time (run ovh). The specification's
-30-minute aim and the plan's 60 minutes stand open (signoff/pending).
+Run ci11 is bound by the whole-macro runs. Each holds about 290 simulated cycles and
+took 51 to 57 CPU-minutes, while the column runs shared the two cores left, so the spec
+check ended with the last column runs a few minutes after the macro runs. The previous
+landing's benches took 63 minutes in run ci10 and 74 minutes in the CI run of ddf6688, the
+same work twice, so the machine's speed moves these figures by a tenth or more. A whole-macro deck expands to about 22,000
+circuit equations and 3,900 kit transistors. ngspice spends about 16 s of each deck parsing
+it, about 19 s reaching the first operating point, and two thirds of its transient time
+loading the devices (a 12-cycle copy of the tt trim deck with `rusage all`, runs step). The
+column bench's trip ramps, its TRIM changes and the preset decks' start were cut in this
+landing (doc/failures.rst), which took a column run from 2.13 to 1.73 CPU-minutes run side
+by side (runs cmp_old and cmp_new). The specification's 30-minute aim and the plan's 60
+minutes stand open (signoff/pending).
 
 ## Files
 
