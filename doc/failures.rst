@@ -582,8 +582,9 @@ and e_*):
   gave 2% under a full load.
 - The transient is two thirds device loading, for about 3,900 kit transistors. Each kit
   device copies every size bin that the cut model file keeps (6 for the NMOS, 11 for the
-  PMOS), and a copy of the startup deck with the cut file in place of the kit's whole file
-  ran its transient 13% faster with the same figures (runs st). The bins kept are those
+  PMOS), because the kit defines its models inside the device subcircuit. A copy of the
+  startup deck with the cut file in place of the kit's whole file needed 0.7 GB in place of
+  3.3 GB and ran its transient 13% faster with the same figures (runs st). The bins kept are those
   that the design's sizes select, so little is left to cut there.
 
 The cuts kept are in the benches:
