@@ -571,7 +571,8 @@ CI time after the access fix
 Run ci8 took 70 minutes on 8 cores, with six whole-macro runs of 50 to 58 CPU-minutes and 68
 column runs of 179 in all. We tried three things on the simulator before touching the
 benches, each on a 12-cycle copy of the tt trim deck with ngspice's own counters (runs step
-and e_*):
+and e_*). Every deck in this note simulates the extracted core with the rest of the macro as
+schematic.
 
 - A 1 ns transient step in place of 100 ps took 15% off the transient time, but moved the
   delay line's taps, SAE, STROBE and Q by a median of 25 ps and up to 88 ps. The 100 ps step
