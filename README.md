@@ -306,7 +306,7 @@ ci11, the whole CI run on this machine's 8 cores.
 | ripple, tt | | 47.9 CPU-minutes, 10.6 s a cycle |
 | column, one sample | 3 CPU-minutes | 1.9 to 2.7 CPU-minutes, 2.25 on average over 68 runs (153 in all) |
 | signoff/core.toml, whole | | runs beside the macro's sign-off; its spec check took 58 s |
-| whole CI run | 60 minutes on 8 cores | 65 minutes (3904 s); the macro's spec check 3691 s and its fault 197 s |
+| whole CI run | 60 minutes on 8 cores | 65 minutes (3904 s); the macro's spec check 3691 s and its fault 197 s; run ci12, on 12c4c16 with the same figures, 61 minutes (3672 s) |
 
 Run ci11 is bound by the whole-macro runs. Each holds about 290 simulated cycles and
 took 51 to 57 CPU-minutes, while the column runs shared the two cores left, so the spec
