@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/leotap.toml
 CORNERS := ss_cold ff_hot sf_cold fs_hot
 
-.PHONY: all setup lint test demo signoff ripple-corners layout layout-plot clean
+.PHONY: all setup lint test demo flow signoff ripple-corners layout layout-plot clean
 
 all: lint layout
 
@@ -19,15 +19,19 @@ demo: layout
 	signoff sim $(CONFIG) demo --corner tt --out build/demo
 	@cat build/demo/spec/demo/tt/command.log
 
+flow:
+	$(PYTHON) -m leotap.flow
+
 signoff: layout
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
-# The ripple row binds at tt alone; these runs record the other corners.
-ripple-corners: layout
-	for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) ripple --corner $$corner --out build/ripple_$$corner || exit 1; \
-	done
+# The ripple row binds at tt alone; these runs record the other corners (make -j4 runs them
+# side by side).
+ripple-corners: $(addprefix build/ripple_,$(CORNERS))
+
+build/ripple_%: layout
+	signoff sim $(CONFIG) ripple --corner $* --out $@
 
 # The core's layout is built from its script, never committed. Magic carries on past an
 # error in a script, so the build is judged by the GDS it leaves.

@@ -585,8 +585,8 @@ schematic.
   device copies every size bin that the cut model file keeps (6 for the NMOS, 11 for the
   PMOS), because the kit defines its models inside the device subcircuit. A copy of the
   startup deck with the cut file in place of the kit's whole file needed 0.7 GB in place of
-  3.3 GB and ran its transient 13% faster with the same figures (runs st). The bins kept are those
-  that the design's sizes select, so little is left to cut there.
+  3.3 GB and ran its transient 13% faster with the same figures (runs st). We took the kept
+  bins for the end of that road, which was wrong (see the next note).
 
 The cuts kept are in the benches:
 
@@ -614,3 +614,52 @@ CPU-minutes against 179 in run ci8. The six whole-macro runs took 48 to 57 CPU-m
 10.1 to 11.2 s a cycle, against 50 to 58 and 9.7 to 10.8 in run ci8: their preset decks got
 shorter, but the machine ran slower. Those runs set the time, because each must finish its
 trim pass before its pattern deck can start. The budget stays open (signoff/pending).
+
+Model cards out of the device subcircuits
+-----------------------------------------
+
+ngspice copies every model card of a subcircuit into each instance of it, so a whole-macro
+deck on the cut file still held about 20,000 cards for 3,900 transistors. The only card
+parameter that depends on the instance is the sheet resistance, rsh = {swx_nrds}, and BSIM4
+uses it only as rsh times the drain and source squares. We moved the cards of nfet_01v8,
+pfet_01v8 and pfet_01v8_hvt to the top level with rsh = 1 and the squares multiplied by
+swx_nrds, so every device keeps its drain and source resistance. ngspice's own dump then
+matched the kit's in every other model and instance parameter for every project size at
+tt, ss and ff. A size on the edge between two bins fits both, and ngspice takes the first
+card it meets, which inside a subcircuit depends on how the size reached the device: the
+control's long-channel inverters, sized through parameters, took the short bin and the
+bitcells' read ports the long one. With the cards moved, both take the long one. The two
+bins meet there to about 1e-7 in drain current, gm and threshold. Mismatch draws change,
+as the kit notes say of any such file, so each sample becomes a new draw.
+
+On a 12-cycle copy of the tt trim deck (runs s16/e_b and s16/e_h, side by side, extracted
+core) the moved cards took ngspice from 705 to 110 MB, subcircuit expansion from 10.8 to
+1.5 s and the transient from 93 to 82 s. Edges agreed within 0.3 ps once the registers
+had clocked, and by up to 36 ps in the first reads, because the operating point left two
+predecode registers in other states. Whole runs, four at once:
+
+- macro at tt (run h_tt): 36.3 CPU-minutes at 7.2 s a cycle, against 51.4 and 10.0 in run
+  ci12; access 2.3151 ns and read energy 5.9601 pJ, against 2.3151 and 5.9600.
+- macro at ss_cold (run h_ss_cold): 37.0 CPU-minutes; the same codes, but access 3.5030 ns
+  against the 3.5 ns row, where run ci12 read 3.49996 ns. Read by read, the 96 accesses
+  moved by -23 to +29 ps with a median of 0, and the slowest read changed from word 17 of
+  the complement to another. Bit 0, the drawn slice, is the last to cross in the slowest
+  reads, about 12 ps after slices 1 to 7.
+- column at ff_hot, 8 samples (run h_col_ff): 1.2 to 1.6 CPU-minutes a run, against 1.9 to
+  2.7. The guard read now misses at sample 1 alone, and the low margin fell to 364 mV,
+  with the new draws.
+
+The ss_cold access had 0.04 ps of margin, and the simulator's rounding alone moves each
+read by tens of picoseconds, so the faster file makes the row fail. It is not kept. The
+access needs real margin at ss_cold before the file can land, and the CI time waits on
+that. Two demo-deck attempts at ss_cold and code 6 (runs s16/demo v1 to v9) show where the
+margin is not:
+
+- Larger inverters in the enable wait brought RWL_R 20 to 80 ps earlier, but not the read
+  wordline, which waits for the A0 register at the foot of the read enable's NAND3 (A0Q and
+  A0N settle 0.29 to 0.36 ns after CLK, the row predecode 0.39 to 0.42 ns). The replica
+  would then fire early against the real bitline.
+- The read enables' and the replica enable's NAND3 NMOS at twice the width brought the read
+  wordline 28 ps earlier and cost 0.075 pJ a read at tt (demo 6.059 to 6.134 pJ), past the
+  0.04 pJ left under the energy row.
+

@@ -65,7 +65,10 @@ Macro bench, one run per corner (run ci11):
 
 The access at ss_cold meets its row by 0.04 ps: the ss process trims to code 6, and the
 slowest of the 96 reads, word 17 of the complement, reads 3.49996 ns (printed 3.5000). The
-read energy at tt meets its row by 0.04 pJ. Neither has margin.
+read energy at tt meets its row by 0.04 pJ. Neither has margin. The access is within the
+simulator's own scatter: with a model file that moves the kit's cards out of the device
+subcircuits, the same pattern deck read 3.5030 ns, each read moving by -23 to +29 ps (run
+h_ss_cold, extracted core; doc/failures.rst, Model cards out of the device subcircuits).
 
 Column bench, 8 mismatch samples at each corner and 20 at ss_cold (runs v_col and ci11):
 
@@ -165,6 +168,7 @@ core into build/layout/core.gds, and `make layout-plot` redraws doc/core_layout.
 | startup | plain deck, whole macro powered up with ACTIVE and WE high | active_clear_ns, startup_errors |
 | demo | whole macro, four writes and four reads, code 5 or DEMO_CODE | errors, access_ns, read_energy_pj, read_energy_max_pj, wren_runt_v, rwl_to_sae_ns, sae_to_q_ns, and CLK to each stage of the slowest read (clk_to_*_ns) |
 | core_reset | plain deck, the drawn core alone (signoff/core.toml) | reset_ns |
+| flow | the trim sequencer through OpenROAD-flow-scripts on sky130hd, run once | violations, slow_slack_ns, fast_slack_ns, and setup and hold apart at each corner |
 
 Every command bench also prints cpu_min, the CPU time of its simulations, and
 sec_per_cycle, the transient analysis time per simulated 5 ns cycle. Each deck includes a
@@ -294,6 +298,58 @@ pitch. The macro as a whole is not drawn, so its area is an estimate that we hav
 yet.
 
 
+## Trim sequencer
+
+rtl/leotap_trim.sv runs the production trim on chip from the macro's own CLK. After START
+it writes the checkerboard at TRIM 15, reads all 32 words at every code from 0 to 15, then
+writes the complement and reads it from code 0 upward until the first code at which both
+patterns read cleanly, plus two, has been read. TRIM changes only at the edge of an idle
+cycle, and a whole idle cycle follows every change. The result follows leotap/trim.py: the
+first passing code plus two, with FAIL when no code passes, when the sum passes 15, or when
+a code of the guard band fails.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | in | the macro's clock |
+| RST | in | synchronous reset, active high |
+| START | in | a rising edge starts one trim |
+| Q[7:0] | in | the macro's read data, registered at the edge after each read |
+| CE, WE, A[4:0], D[7:0] | out | the macro's inputs while the trim runs, all from registers |
+| TRIM[3:0] | out | 15 after reset and for the writes, the code under test, then the trimmed code (15 on FAIL) |
+| DONE, FAIL | out | set when a trim ends, cleared by the next START |
+
+A trim takes (18 + n) x 34 + 2 cycles, where n is the number of complement codes read: 1158
+cycles (5.79 us at 200 MHz) for a full sweep and 818 cycles for a first pass at code 3. Q is
+registered as it arrives and compared a cycle later, so the macro's access time stays off
+the compare logic.
+
+tests/test_trim_rtl.py runs the sequencer in Icarus around a behavioural macro that reads a
+chosen word wrong at each code a forced map fails. On 16 maps (first passes at 0, 3, 7, 13,
+14 and 15, no pass, a failing code inside and above the guard band for each pattern, and
+patterns that pass from different codes) the sequencer settles on the code or the failure
+that leotap/trim.py gives. The testbench also fails on a write at a code other than 15, a
+TRIM change that is not followed by an idle edge, a sweep that skips a word or a code, and
+any unknown output after reset. The bist bench around the real-number model, which the
+bist rows need, is not built yet (signoff/pending).
+
+The flow bench (`make flow`, or the flow bench under signoff) takes the sequencer through
+OpenROAD-flow-scripts on sky130hd at 200 MHz with a 5% derate and reads each figure from
+the flow's own reports, with OpenSTA loading the slow (ss, 100 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V) Liberty one at a time on the routed netlist and its parasitics. Q's input
+delay is the macro's access, 3.5 ns at most and 1.75 ns at least.
+
+| Figure (flow bench, run helper_flow, routed layout) | Limit | Result |
+|---|---|---|
+| Routing, DRC and antenna violations | 0 | 0 |
+| Worst slack at the slow corner (setup 0.2136, hold 0.8173 ns) | at least 0 | 0.2136 ns |
+| Worst slack at the fast corner (setup 1.4424, hold 0.2357 ns) | at least 0 | 0.2357 ns |
+| Cells, core area | | 457 cells, 7,292 um^2 |
+| CPU time | | 3.9 minutes |
+
+The slow corner's setup path runs from the word counter through its incrementer and the
+next-state logic into the CE register.
+
+
 ## Run time
 
 Every command bench prints the CPU time of its own simulations (cpu_min) and the transient
@@ -328,6 +384,8 @@ minutes stand open (signoff/pending).
 | cells/ | one subcircuit per file; leotap.sp is the top level, and slice.sp wraps a schematic slice with the drawn slice's extracted loads |
 | layout/ | core.tcl, the Magic script that draws the core; plot.py, which draws its picture |
 | benches/ | plain ngspice decks: startup and the core's reset bench |
+| rtl/ | leotap_trim.sv, the trim sequencer |
+| flow/ | the trim sequencer's OpenROAD-flow-scripts configuration, constraints and a placement hook |
 | leotap/ | command benches, trim procedure, measurement code, model-file cut, raw-file reader, netlist rules |
 | signoff/ | leotap.toml and core.toml, the locked limits and the pending list |
 | tests/ | pytest suite; tests/cases holds the inputs it writes, tests/faults the planted faults |
