@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/leotap.toml
 CORNERS := ss_cold ff_hot sf_cold fs_hot
 
-.PHONY: all setup lint test demo flow signoff ripple-corners layout layout-plot clean
+.PHONY: all setup lint test demo flow signoff ripple-corners setup-hold layout layout-plot clean
 
 all: lint layout
 
@@ -32,6 +32,12 @@ ripple-corners: $(addprefix build/ripple_,$(CORNERS))
 
 build/ripple_%: layout
 	signoff sim $(CONFIG) ripple --corner $* --out $@
+
+# Setup and hold times for the datasheet (make -j2 runs both corners side by side).
+setup-hold: build/setup_hold_ss_cold build/setup_hold_ff_hot
+
+build/setup_hold_%: layout
+	signoff sim $(CONFIG) setup_hold --corner $* --out $@
 
 # The core's layout is built from its script, never committed. Magic carries on past an
 # error in a script, so the build is judged by the GDS it leaves.

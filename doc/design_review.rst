@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading it against the specification and
 working concrete cases through it by hand. A second reading later added the half-select
-case, and a review of the extracted design added findings 26 to 40. Every finding below changed the plan or the circuit, and each
+case, a third reading added findings 23 to 25 on the trim sequencer, and a review of the
+extracted design added findings 26 to 40. Every finding below changed the plan or the circuit, and each
 one names the test or run that covers it. "Runs now" means the check is part of
 ``signoff run signoff/leotap.toml`` or of the pytest suite today. "Planned" means the part
 that would run it is not built yet and stands in ``signoff/pending``.
@@ -206,6 +207,33 @@ that would run it is not built yet and stands in ``signoff/pending``.
      - Each bench has a minutes bound above its measured time, and every bench prints its CPU
        time and seconds per simulated cycle.
      - The CPU figures in the README (run now).
+
+   * - 23
+     - SAE ends writes too, so a sequencer that wrote its patterns at code 0 would give the
+       weakest cell about 0.9 ns at ss-like currents, and stale cells would fail the trim or
+       pass it on a chance match.
+     - serious
+     - The sequencer and the benches' sweeps write at code 15.
+     - tests/test_trim_rtl.py fails on any write at another code (runs now); write_flip at
+       the trimmed code in the column bench (runs now). The bist bench's check is planned.
+
+   * - 24
+     - TRIM changing on the edge that launches a read lands where the replica edge enters the
+       delay line, so the first read at a new code can run at the old one.
+     - moderate
+     - TRIM changes only at an idle edge, and a whole idle cycle follows each change.
+     - tests/test_trim_rtl.py fails on a change that no idle edge follows, and spice.schedule
+       refuses one in every bench (runs now). The bist bench's check and the datasheet's TRIM
+       timing are planned.
+
+   * - 25
+     - A map that passes at 3, fails at 4 and passes from 5 makes trim.py fail, while a
+       sequencer that stopped at the first pass would drive code 5 and raise DONE.
+     - moderate
+     - The sequencer applies trim.py's rules, guard band included.
+     - tests/test_trim_rtl.py forces such maps, inside and at the top of the guard band for
+       each pattern, and compares with trim.py (runs now). The bist bench's model override is
+       planned.
 
    * - 26
      - Slices 1 to 7 carried no wire loads. With the drawn slice's extracted loads on them

@@ -652,7 +652,7 @@ predecode registers in other states. Whole runs, four at once:
 The ss_cold access had 0.04 ps of margin, and the simulator's rounding alone moves each
 read by tens of picoseconds, so the faster file makes the row fail. It is not kept. The
 access needs real margin at ss_cold before the file can land, and the CI time waits on
-that. Two demo-deck attempts at ss_cold and code 6 (runs s16/demo v1 to v9) show where the
+that. Three demo-deck attempts at ss_cold and code 6 (runs s16/demo v1 to v11) show where the
 margin is not:
 
 - Larger inverters in the enable wait brought RWL_R 20 to 80 ps earlier, but not the read
@@ -662,4 +662,8 @@ margin is not:
 - The read enables' and the replica enable's NAND3 NMOS at twice the width brought the read
   wordline 28 ps earlier and cost 0.075 pJ a read at tt (demo 6.059 to 6.134 pJ), past the
   0.04 pJ left under the energy row.
+- The eight predecode registers' slave gates at 0.42 um in place of 0.84 um lightened LE
+  and LEB, which brought A0Q and A0N about 10 ps earlier and saved 0.013 pJ at tt (run
+  s16/demo v11). But the predecode then settled 0.45 to 0.51 ns after CLK, within 30 ps of
+  the read enable, and the wordline did not move.
 

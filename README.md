@@ -87,6 +87,19 @@ samples 4 and 8 and fs sample 6 read a wrong bit at the trimmed code minus one, 
 from -1.86 to -1.14 taps; the low margins were at least 410 mV and the high margins at
 least 772 mV (runs v_col and ci11).
 
+With 100 mV peak-to-peak of 10 MHz ripple around 1.75 V, the patterns read and wrote
+without an error at every corner. The row binds at tt (run ci11); `make -j4 ripple-corners`
+ran the other corners at their own process and temperature (runs rc_ss_cold, rc_ff_hot,
+rc_sf_cold and rc_fs_hot, extracted core):
+
+| Ripple run | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Errors (bits) | 0 | 0 | 0 | 0 | 0 |
+| Code (first passing code plus two) | 5 | 6 | 4 | 4 | 6 |
+| Read access (ns) | 2.54 | 3.11 | 2.15 | 2.43 | 2.73 |
+| Read energy, mean and largest (pJ) | 5.65, 7.30 | 5.63, 7.29 | 5.89, 7.65 | 5.44, 7.03 | 5.98, 7.73 |
+| WREN in a read cycle (V) | 0.0009 | 0.0019 | 0.0021 | 0.0032 | 0.0011 |
+
 The code-15 pass returned every bit at every process. The startup deck cleared ACTIVE 2.50
 ns after power-up at ss_cold and 1.29 ns at ff_hot and read the preset word on the first
 edge (runs st5_ss and st5_ff).
@@ -136,9 +149,29 @@ registers, so the array sees them change only at the rising CLK edge, however la
 cycle's wordlines fall. CE is latched while CLK is low, because it only gates the set pulse.
 The addressed read wordline rises in every cycle, writes included, which the 8T cell's
 separate read port allows, so the read enable never waits for the WE register. Only STROBE,
-and with it Q, is kept to reads. Inputs must be stable from before the CLK edge until
-after it, and the benches change them at the falling edge. The setup and hold times are not
-characterised yet. Q is unknown after power-up until the first read.
+and with it Q, is kept to reads. The benches change the inputs at the falling edge. Q is
+unknown after power-up until the first read.
+
+The setup and hold bench (`make -j2 setup-hold`) moves one input's change toward the CLK
+edge and past it, on bit 0 of the macro (the column bench's circuit) at the code that bit
+0's own trim gives (4 at ss_cold, 3 at ff_hot), and bisects to 10 ps at the pins. A deck passes only when every read returns the right
+word and every cell of the column pair holds what an ideal macro leaves. For TRIM, the read
+must also fire within 20 ps of the same read with TRIM settled, so the TRIM figures follow
+that tolerance. A negative setup means the input may change after the edge. Figures are in
+ns, nominal sample, schematic with the extracted core (runs sh_ss_cold and sh_ff_hot):
+
+| Input | Setup, ss_cold | Hold, ss_cold | Setup, ff_hot | Hold, ff_hot |
+|---|---|---|---|---|
+| A[4:0] | 0.235 | 0.110 | 0.086 | 0.064 |
+| D | -0.111 | 0.251 | -0.078 | 0.125 |
+| WE | 0.056 | 0.107 | 0.012 | 0.059 |
+| CE | 0.110 | 0.114 | 0.038 | 0.066 |
+| TRIM | -1.119 | 1.887 | -0.384 | 1.483 |
+
+TRIM only picks the tap that ends the replica's delay, so it matters from about 1.1 ns to
+1.9 ns after the edge at ss_cold. The pin rule above, a change only while the macro is idle
+and a cycle ahead of the next enabled edge, is what the trim sequencer and the benches keep.
+
 
 ## Getting started
 
@@ -168,6 +201,7 @@ core into build/layout/core.gds, and `make layout-plot` redraws doc/core_layout.
 | startup | plain deck, whole macro powered up with ACTIVE and WE high | active_clear_ns, startup_errors |
 | demo | whole macro, four writes and four reads, code 5 or DEMO_CODE | errors, access_ns, read_energy_pj, read_energy_max_pj, wren_runt_v, rwl_to_sae_ns, sae_to_q_ns, and CLK to each stage of the slowest read (clk_to_*_ns) |
 | core_reset | plain deck, the drawn core alone (signoff/core.toml) | reset_ns |
+| setup_hold | the column bench's circuit at the trimmed code, one input moved at a time (make setup-hold) | setup and hold of A, D, WE, CE and TRIM (setup_a_ns, hold_a_ns and so on) |
 | flow | the trim sequencer through OpenROAD-flow-scripts on sky130hd, run once | violations, slow_slack_ns, fast_slack_ns, and setup and hold apart at each corner |
 
 Every command bench also prints cpu_min, the CPU time of its simulations, and
