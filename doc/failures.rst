@@ -667,3 +667,8 @@ margin is not:
   s16/demo v11). But the predecode then settled 0.45 to 0.51 ns after CLK, within 30 ps of
   the read enable, and the wordline did not move.
 
+Run ci13, on 6ff8068 with the flow bench added and the model file unchanged, took 3355 s
+(56 minutes), with the macro runs at 8.7 to 9.3 s a cycle against 10.1 to 11.2 in run ci11.
+The CI of the landing 2950bb2 had taken 3573 s. The plan's 60 minutes on 8 cores held in
+both, and the machine's speed decides by how much.
+

@@ -37,19 +37,18 @@ the core, which is drawn in Magic and simulated from its extracted netlist.
 
 ## Results
 
-The circuits are those of bbaf7d6. This landing cuts the CPU time of the column bench and
-of the decks that start from preset cells (doc/failures.rst, CI time after the access fix).
-All figures are from the extracted core, with the rest of the macro as schematic.
+The circuits are those of bbaf7d6. This landing adds the trim sequencer with its flow
+bench, the setup and hold bench, and the ripple runs at the other corners. All figures are
+from the extracted core, with the rest of the macro as schematic.
 
-Run ci11, `bash .ci/run` on a clean clone of 589beb9 with an empty HOME, took 3904 s and
+Run ci13, `bash .ci/run` on a clean clone of 6ff8068 with an empty HOME, took 3355 s and
 exited 0: `SIGNOFF PASS core` and `SIGNOFF OPEN leotap`, with only the rows of
-signoff/pending open (model_access, the five bist rows, guard, guard_crossed and
-map_check). The commits after 589beb9 change only the docs and the reasons in
-signoff/pending. The macro runs printed the figures of runs m5_* and ci8, whose pattern decks
-were the same files, except that the code-15 cycle end and STROBE's lead moved by up to
-1.4 ps with the trim decks' earlier start. The column runs printed the figures of run v_col.
+signoff/pending open (model_access, bist_bench, bist_reset, guard, guard_crossed and
+map_check). The commits after 6ff8068 change only the docs and the reasons in
+signoff/pending. Its macro, ripple and column runs printed the same figures as runs ci11
+and v_col, because their decks and netlists are unchanged.
 
-Macro bench, one run per corner (run ci11):
+Macro bench, one run per corner (runs ci11 and ci13):
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -70,7 +69,7 @@ simulator's own scatter: with a model file that moves the kit's cards out of the
 subcircuits, the same pattern deck read 3.5030 ns, each read moving by -23 to +29 ps (run
 h_ss_cold, extracted core; doc/failures.rst, Model cards out of the device subcircuits).
 
-Column bench, 8 mismatch samples at each corner and 20 at ss_cold (runs v_col and ci11):
+Column bench, 8 mismatch samples at each corner and 20 at ss_cold (runs v_col, ci11 and ci13):
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -88,7 +87,7 @@ from -1.86 to -1.14 taps; the low margins were at least 410 mV and the high marg
 least 772 mV (runs v_col and ci11).
 
 With 100 mV peak-to-peak of 10 MHz ripple around 1.75 V, the patterns read and wrote
-without an error at every corner. The row binds at tt (run ci11); `make -j4 ripple-corners`
+without an error at every corner. The row binds at tt (run ci13); `make -j4 ripple-corners`
 ran the other corners at their own process and temperature (runs rc_ss_cold, rc_ff_hot,
 rc_sf_cold and rc_fs_hot, extracted core):
 
@@ -372,13 +371,13 @@ the flow's own reports, with OpenSTA loading the slow (ss, 100 C, 1.60 V) and fa
 -40 C, 1.95 V) Liberty one at a time on the routed netlist and its parasitics. Q's input
 delay is the macro's access, 3.5 ns at most and 1.75 ns at least.
 
-| Figure (flow bench, run helper_flow, routed layout) | Limit | Result |
+| Figure (flow bench, run ci13, routed layout) | Limit | Result |
 |---|---|---|
 | Routing, DRC and antenna violations | 0 | 0 |
 | Worst slack at the slow corner (setup 0.2136, hold 0.8173 ns) | at least 0 | 0.2136 ns |
 | Worst slack at the fast corner (setup 1.4424, hold 0.2357 ns) | at least 0 | 0.2357 ns |
 | Cells, core area | | 457 cells, 7,292 um^2 |
-| CPU time | | 3.9 minutes |
+| CPU time | | 4.1 minutes |
 
 The slow corner's setup path runs from the word counter through its incrementer and the
 next-state logic into the CE register.
@@ -388,28 +387,30 @@ next-state logic into the CE register.
 
 Every command bench prints the CPU time of its own simulations (cpu_min) and the transient
 analysis time per simulated 5 ns cycle (sec_per_cycle). The figures below come from run
-ci11, the whole CI run on this machine's 8 cores.
+ci13, the whole CI run on this machine's 8 cores.
 
-| Bench | Plan's budget | Measured in run ci11 |
+| Bench | Plan's budget | Measured in run ci13 |
 |---|---|---|
-| macro, one corner | 45 CPU-minutes | 51.2 to 56.9 CPU-minutes, 10.1 to 11.2 s a cycle |
-| ripple, tt | | 47.9 CPU-minutes, 10.6 s a cycle |
-| column, one sample | 3 CPU-minutes | 1.9 to 2.7 CPU-minutes, 2.25 on average over 68 runs (153 in all) |
-| signoff/core.toml, whole | | runs beside the macro's sign-off; its spec check took 58 s |
-| whole CI run | 60 minutes on 8 cores | 65 minutes (3904 s); the macro's spec check 3691 s and its fault 197 s; run ci12, on 12c4c16 with the same figures, 61 minutes (3672 s) |
+| macro, one corner | 45 CPU-minutes | 45.0 to 47.8 CPU-minutes, 8.7 to 9.3 s a cycle |
+| ripple, tt | | 40.7 CPU-minutes, 8.9 s a cycle |
+| column, one sample | 3 CPU-minutes | 1.6 to 2.5 CPU-minutes, 1.97 on average over 68 runs (134 in all) |
+| flow | | 4.1 CPU-minutes |
+| signoff/core.toml, whole | | runs beside the macro's sign-off; its spec check took 64 s |
+| whole CI run | 60 minutes on 8 cores | 56 minutes (3355 s); the macro's spec check 3212 s and its fault 122 s |
 
-Run ci11 is bound by the whole-macro runs. Each holds about 290 simulated cycles and
-took 51 to 57 CPU-minutes, while the column runs shared the two cores left, so the spec
-check ended with the last column runs a few minutes after the macro runs. The previous
-landing's benches took 63 minutes in run ci10 and 74 minutes in the CI run of ddf6688, the
-same work twice, so the machine's speed moves these figures by a tenth or more. A whole-macro deck expands to about 22,000
-circuit equations and 3,900 kit transistors. ngspice spends about 16 s of each deck parsing
-it, about 19 s reaching the first operating point, and two thirds of its transient time
-loading the devices (a 12-cycle copy of the tt trim deck with `rusage all`, runs step). The
-column bench's trip ramps, its TRIM changes and the preset decks' start were cut in this
-landing (doc/failures.rst), which took a column run from 2.13 to 1.73 CPU-minutes run side
-by side (runs cmp_old and cmp_new). The specification's 30-minute aim and the plan's 60
-minutes stand open (signoff/pending).
+The same benches took 61 and 65 minutes in runs ci12 and ci11 here and 3573 s in the CI
+of the landing 2950bb2, with the macro runs at 10.1 to 11.2 s a cycle in run ci11 against
+8.7 to 9.3 in run ci13, so the machine's speed moves the whole run by a tenth. The run is
+bound by the whole-macro runs. Each holds about 290 simulated cycles, while the column runs
+share the two cores left, so the spec check ends with the last column runs a few minutes
+after the macro runs. A whole-macro deck expands to about 22,000 circuit equations and
+3,900 kit transistors. ngspice spends about 16 s of each deck parsing it, about 19 s
+reaching the first operating point, and two thirds of its transient time loading the
+devices (a 12-cycle copy of the tt trim deck with `rusage all`, runs step). Moving the
+kit's model cards out of the device subcircuits would take a whole-macro run from 51 to 36
+CPU-minutes, but it waits for access margin at ss_cold (doc/failures.rst). The
+specification's 30-minute aim, and the 120 minutes that a 2-core machine would allow,
+stand open (signoff/pending).
 
 ## Files
 
