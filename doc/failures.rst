@@ -635,8 +635,8 @@ as the kit notes say of any such file, so each sample becomes a new draw.
 On a 12-cycle copy of the tt trim deck (runs s16/e_b and s16/e_h, side by side, extracted
 core) the moved cards took ngspice from 705 to 110 MB, subcircuit expansion from 10.8 to
 1.5 s and the transient from 93 to 82 s. Edges agreed within 0.3 ps once the registers
-had clocked, and by up to 36 ps in the first reads, because the operating point left two
-predecode registers in other states. Whole runs, four at once:
+had clocked, and by up to 36 ps in the first reads, because the operating point left several
+input registers in other states. Whole runs, four at once:
 
 - macro at tt (run h_tt): 36.3 CPU-minutes at 7.2 s a cycle, against 51.4 and 10.0 in run
   ci12; access 2.3151 ns and read energy 5.9601 pJ, against 2.3151 and 5.9600.
@@ -646,7 +646,7 @@ predecode registers in other states. Whole runs, four at once:
   the complement to another. Bit 0, the drawn slice, is the last to cross in the slowest
   reads, about 12 ps after slices 1 to 7.
 - column at ff_hot, 8 samples (run h_col_ff): 1.2 to 1.6 CPU-minutes a run, against 1.9 to
-  2.7. The guard read now misses at sample 1 alone, and the low margin fell to 364 mV,
+  2.7 over the column runs of run ci11. The guard read now misses at sample 1 alone, and the low margin fell to 364 mV,
   with the new draws.
 
 The ss_cold access had 0.04 ps of margin, and the simulator's rounding alone moves each
