@@ -175,7 +175,9 @@ and a cycle ahead of the next enabled edge, is what the trim sequencer and the b
 ## Getting started
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Magic, Python 3 with NumPy
-and pytest, GNU make, and `signoff`, the project's sign-off command. Only a last line of
+and pytest, GNU make, Icarus Verilog for the sequencer's test, OpenROAD-flow-scripts under
+`$FLOW_HOME` with Yosys, OpenROAD, OpenSTA and KLayout for the flow bench, and `signoff`,
+the project's sign-off command. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`.
 
