@@ -636,7 +636,7 @@ On a 12-cycle copy of the tt trim deck (runs s16/e_b and s16/e_h, side by side, 
 core) the moved cards took ngspice from 705 to 110 MB, subcircuit expansion from 10.8 to
 1.5 s and the transient from 93 to 82 s. Edges agreed within 0.3 ps once the registers
 had clocked, and by up to 36 ps in the first reads, because the operating point left several
-input registers in other states. Whole runs, four at once:
+input registers in other states. Whole runs, four at once, extracted core:
 
 - macro at tt (run h_tt): 36.3 CPU-minutes at 7.2 s a cycle, against 51.4 and 10.0 in run
   ci12; access 2.3151 ns and read energy 5.9601 pJ, against 2.3151 and 5.9600.
@@ -652,7 +652,8 @@ input registers in other states. Whole runs, four at once:
 The ss_cold access had 0.04 ps of margin, and the simulator's rounding alone moves each
 read by tens of picoseconds, so the faster file makes the row fail. It is not kept. The
 access needs real margin at ss_cold before the file can land, and the CI time waits on
-that. Three demo-deck attempts at ss_cold and code 6 (runs s16/demo v1 to v11) show where the
+that. Three demo-deck attempts at ss_cold and code 6 (runs s16/demo v1 to v11, extracted
+core) show where the
 margin is not:
 
 - Larger inverters in the enable wait brought RWL_R 20 to 80 ps earlier, but not the read

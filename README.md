@@ -353,8 +353,10 @@ a code of the guard band fails.
 | TRIM[3:0] | out | 15 after reset and for the writes, the code under test, then the trimmed code (15 on FAIL) |
 | DONE, FAIL | out | set when a trim ends, cleared by the next START |
 
-A trim takes (18 + n) x 34 + 2 cycles, where n is the number of complement codes read: 1158
-cycles (5.79 us at 200 MHz) for a full sweep and 818 cycles for a first pass at code 3. Q is
+A trim takes (18 + n) x 34 + 2 cycles from the edge that samples START to DONE, where n is
+the number of complement codes read: 1158
+cycles (5.79 us at 200 MHz) for a full sweep and 818 cycles for a first pass at code 3, as
+the RTL runs in Icarus (tests/test_trim_rtl.py checks the count). Q is
 registered as it arrives and compared a cycle later, so the macro's access time stays off
 the compare logic.
 
