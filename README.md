@@ -37,9 +37,10 @@ the core, which is drawn in Magic and simulated from its extracted netlist.
 
 ## Results
 
-The circuits are those of bbaf7d6. This landing adds the trim sequencer with its flow
-bench, the setup and hold bench, and the ripple runs at the other corners. All figures are
-from the extracted core, with the rest of the macro as schematic.
+The circuits are those of bbaf7d6; the trim sequencer with its flow bench, the setup and
+hold bench and the ripple runs at the other corners came after it. All figures are from the
+extracted core, with the rest of the macro as schematic. Every figure is taken with each Q
+loaded by 10 fF of wire and one sky130_fd_sc_hd__inv_2 input.
 
 Run ci13, `bash .ci/run` on a clean clone of 6ff8068 with an empty HOME, took 3355 s and
 exited 0: `SIGNOFF PASS core` and `SIGNOFF OPEN leotap`, with only the rows of
@@ -54,13 +55,16 @@ Macro bench, one run per corner (runs ci11 and ci13):
 |---|---|---|---|---|---|---|
 | Pattern errors, reads and writes (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Read access, CLK to Q (ns) | 3.5 at ss_cold (2.5 stretch) | 2.32 | 3.49996 | 1.75 | 2.74 | 2.19 |
-| First passing code at 1.8 V, 27 C, macro map | 1 to 13 | 3 | 4 | 2 | 2 | 4 |
+| First passing code at 1.8 V, 27 C, macro map | 1 to 13 | 3 | 4 | 2\* | 2\* | 4 |
 | Read energy per access (pJ) | 6 at tt; 5.4 budget, open | 5.960 | 4.74 | 7.80 | 4.58 | 7.86 |
 | Largest single read's energy (pJ) | aim 6 | 7.62 | 5.86 | 10.03 | 5.86 | 10.07 |
 | WREN in a read cycle (V) | 0.15 | 0.0009 | 0.0008 | 0.0023 | 0.0008 | 0.0011 |
 | Map check, bits disagreeing with real reads | 0; open | 0 | 28 | 48 | 42 | 32 |
 | Code-15 cycle end after CLK, 1.8 V (ns) | 5 at tt | 4.03 | 4.82 | 3.51 | 4.09 | 4.01 |
 | STROBE ahead of precharge, code 15 (ps) | 0 at tt | 327 | 404 | 274 | 319 | 334 |
+
+\* The map's code. On the ff and sf processes real reads fail at it, so they first pass at a
+higher code (the trim map below).
 
 The access at ss_cold meets its row by 0.04 ps: the ss process trims to code 6, and the
 slowest of the 96 reads, word 17 of the complement, reads 3.49996 ns (printed 3.5000). The
@@ -94,10 +98,13 @@ rc_sf_cold and rc_fs_hot, extracted core):
 | Ripple run | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | Errors (bits) | 0 | 0 | 0 | 0 | 0 |
-| Code (first passing code plus two) | 5 | 6 | 4 | 4 | 6 |
+| Code (the map's first passing code plus two) | 5 | 6 | 4\* | 4\* | 6 |
 | Read access (ns) | 2.54 | 3.11 | 2.15 | 2.43 | 2.73 |
 | Read energy, mean and largest (pJ) | 5.65, 7.30 | 5.63, 7.29 | 5.89, 7.65 | 5.44, 7.03 | 5.98, 7.73 |
 | WREN in a read cycle (V) | 0.0009 | 0.0019 | 0.0021 | 0.0032 | 0.0011 |
+
+\* The map's first passing code plus two. On ff and sf real reads first pass above the map's
+code, so this code keeps at most one code of guard.
 
 The code-15 pass returned every bit at every process. The startup deck cleared ACTIVE 2.50
 ns after power-up at ss_cold and 1.29 ns at ff_hot and read the preset word on the first
@@ -122,12 +129,17 @@ d6_ss). The 2.5 ns stretch is not met: at ss_cold the replica's drift of about +
 and the two guard codes are about 0.7 ns of the read.
 
 The trim map is built from each output latch's master inverter output where STBF rises.
-The real reads of the slowest words agree with it at tt. On the ss, ff and fs processes they
-already read right one code below the map's first pass (28, 48 and 32 bits), so the map is
-a code late there, which costs a tap of access but no data. On the sf process bits 1 to 7
-of those words read wrong at the map's first pass (42 bits; bit 0, the drawn slice, read
-right), so the map is a code early there and the trimmed code keeps at most one code of
-guard, not two; the patterns at sf_cold still read right at it (runs m5_*). The map check has no
+The real reads of the slowest words agree with it at tt. On the ss and fs processes they
+already read right one code below the map's first pass (28 and 32 bits), so the map is a
+code late there, which costs a tap of access but no data. On the ff and sf processes the map
+is a code early. On sf bits 1 to 7 of those words read wrong at the map's first pass (42
+bits; bit 0, the drawn slice, read right). On ff real reads at the map's first pass fail,
+and they read right there only with the 100 ps maximum step that the macro bench's decks
+take (a 100 ps print step and no maximum step); in those decks the map check counts 48 bits
+read right one code below. So on ff and sf the map's trimmed code keeps at most one code of
+guard, not two, and the production trim, which reads the arrays for real, trims a die there
+above the map's code plus two. The patterns at ff_hot and sf_cold read right at the map's
+trimmed code in the macro bench's decks (runs m5_*, ci11 and ci13). The map check has no
 further attempt before the specification is built (signoff/pending).
 
 ## Pins
@@ -268,13 +280,16 @@ ss process in the macro bench.
 ### Crossings
 
 The column bench, the shortest bench that holds every block, was run once on its nominal
-sample at each crossing of the specification's ranges, on the extracted core and the
-netlists of this landing, by `signoff sim signoff/leotap.toml column --corner CORNER
---samples 0 --at ...` (runs xc_*). Every block worked and every row was met at every
-crossing, the guard read included, and drift_taps stayed within two taps; the largest was
--1.75 taps at sf, 1.98 V and 85 C, which had passed two taps (-2.17) before the A0 register
-and slave changes. sf at 1.62 V and -20 C and fs at 1.98 V and 85 C are the corners sf_cold
-and fs_hot of the results table.
+sample at the eight crossings of the table below, on the extracted core and the circuits
+of bbaf7d6, by `signoff sim signoff/leotap.toml column --corner CORNER --samples 0 --at
+...` (runs xc_*). Every block worked and every row was met at each of the eight, the guard
+read included, and drift_taps stayed within two taps; the largest was -1.75 taps at sf,
+1.98 V and 85 C, which had passed two taps (-2.17) before the A0 register and slave
+changes. With the corners sf_cold and fs_hot of the results table they are the plan's
+crossings: fast and hot at 1.62 V, slow and cold at 1.98 V, and sf and fs at both supply
+ends and both temperature ends. The other crossings of the specification's ranges were not
+run: ss at 85 C and ff at -20 C, each at 1.62 and 1.98 V, and tt at 1.62 and 1.98 V with
+-20 and 85 C.
 
 | Crossing | first code | low margin (mV) | high margin (mV) | guard errors | flip (ns) | half-select (mV) | hold (ps) | drift (taps) |
 |---|---|---|---|---|---|---|---|---|
