@@ -133,14 +133,16 @@ The real reads of the slowest words agree with it at tt. On the ss and fs proces
 already read right one code below the map's first pass (28 and 32 bits), so the map is a
 code late there, which costs a tap of access but no data. On the ff and sf processes the map
 is a code early. On sf bits 1 to 7 of those words read wrong at the map's first pass (42
-bits; bit 0, the drawn slice, read right). On ff real reads at the map's first pass fail,
-and they read right there only with the 100 ps maximum step that the macro bench's decks
-take (a 100 ps print step and no maximum step); in those decks the map check counts 48 bits
-read right one code below. So on ff and sf the map's trimmed code keeps at most one code of
-guard, not two, and the production trim, which reads the arrays for real, trims a die there
-above the map's code plus two. The patterns at ff_hot and sf_cold read right at the map's
-trimmed code in the macro bench's decks (runs m5_*, ci11 and ci13). The map check has no
-further attempt before the specification is built (signoff/pending).
+bits; bit 0, the drawn slice, read right). On ff real reads at the map's first pass fail
+with a 20 ps maximum step (bits 1 to 7 of words 1 and 5, 0xFF) and read right there with
+the 100 ps maximum step that the macro bench's decks take, a 100 ps print step and no
+maximum step (runs s17/f23_s20 and s17/f23_s100, nominal sample, 1.8 V and 27 C, extracted
+core); in those decks the map check counts 48 bits read right one code below. So on ff and
+sf the map's trimmed code keeps at most one code of guard, not two, and the production
+trim, which reads the arrays for real, trims a die there above the map's code plus two.
+The patterns at ff_hot and sf_cold read right at the map's trimmed code in the macro
+bench's decks (runs m5_*, ci11 and ci13). The map check has no further attempt before the
+specification is built (signoff/pending).
 
 ## Pins
 
