@@ -45,7 +45,7 @@ loaded by 10 fF of wire and one sky130_fd_sc_hd__inv_2 input.
 Run ci13, `bash .ci/run` on a clean clone of 6ff8068 with an empty HOME, took 3355 s and
 exited 0: `SIGNOFF PASS core` and `SIGNOFF OPEN leotap`, with only the rows of
 signoff/pending open (model_access, bist_bench, bist_reset, guard, guard_crossed and
-map_check). The commits after 6ff8068 change only the docs and the reasons in
+map_check). The commits after 6ff8068 change only the docs and
 signoff/pending. Its macro, ripple and column runs printed the same figures as runs ci11
 and v_col, because their decks and netlists are unchanged.
 
@@ -68,7 +68,9 @@ higher code (the trim map below).
 
 The access at ss_cold meets its row by 0.04 ps: the ss process trims to code 6, and the
 slowest of the 96 reads, word 17 of the complement, reads 3.49996 ns (printed 3.5000). The
-read energy at tt meets its row by 0.04 pJ. Neither has margin. The access is within the
+read energy at tt meets its row by 0.04 pJ. Neither has margin, so the plan's 3.15 ns gate
+for the access and its 5.4 pJ budget for the energy stand open (signoff/pending, access_gate
+and energy_budget). The access is within the
 simulator's own scatter: with a model file that moves the kit's cards out of the device
 subcircuits, the same pattern deck read 3.5030 ns, each read moving by -23 to +29 ps (run
 h_ss_cold, extracted core; doc/failures.rst, Model cards out of the device subcircuits).
@@ -429,9 +431,15 @@ after the macro runs. A whole-macro deck expands to about 22,000 circuit equatio
 reaching the first operating point, and two thirds of its transient time loading the
 devices (a 12-cycle copy of the tt trim deck with `rusage all`, runs step). Moving the
 kit's model cards out of the device subcircuits would take a whole-macro run from 51 to 36
-CPU-minutes, but it waits for access margin at ss_cold (doc/failures.rst). The
-specification's 30-minute aim, and the 120 minutes that a 2-core machine would allow,
-stand open (signoff/pending).
+CPU-minutes, but it waits for access margin at ss_cold (doc/failures.rst).
+
+Run ci15, `.ci/run` on a clean clone of 21f1c8a, whose decks and netlists are those of
+run ci13, took 1574 s on a machine about twice as fast: the five macro runs took 21.2 to
+22.9 CPU-minutes each at 4.1 to 4.4 s a cycle, the ripple run 19.6, the 68 column runs
+56.4 and the flow 1.9 CPU-minutes (about 189 in all), and the macro's spec check 1485 s.
+The specification's 30-minute aim, and the 120 minutes that a 2-core machine would allow,
+stand open (signoff/pending), because on the machine of run ci13 the same benches needed
+about 420 CPU-minutes.
 
 ## Files
 
